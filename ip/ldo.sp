@@ -1,0 +1,30 @@
+* ldo: top level of rutile-wake, the capless 1.2 V LDO (not a sign-off cell: decks
+* .include it, and the sign-off tool supplies the leaf cells)
+* Ports: vin vss vdig vref fb out en_bias en_amp boost vin_ok
+*   vin    - input, 2.7 to 3.6 V
+*   vdig   - the sequencer's 1.2 V supply (1.08 to 1.32 V)
+*   vref   - 1.2 V reference (from the bench, through its source impedance)
+*   fb     - Kelvin sense of out; tied to out except in the loop bench
+*   en_bias, en_amp, boost - vdig-level enables from the sequencer (through kit buffers)
+*   vin_ok - vdig-level, to the sequencer: VIN is in its working range
+.subckt ldo vin vss vdig vref fb out en_bias en_amp boost vin_ok
+* guard: holds every shifter off while vdig is absent or VIN is low (DR-5, DR-6)
+Xguard vin vdig vss hold vin_ok guard
+* level shifters, vdig -> VIN (y follows a; hold forces y = 0)
+Xls_bias  vin vdig vss en_bias hold eb  ebb  ls
+Xls_amp   vin vdig vss en_amp  hold ea_en ea_enb ls
+Xls_boost vin vdig vss boost   hold bo  bob  ls
+* bias, error amplifier, compensation, pass device, boost
+Xbias  vin vss eb ebb nb bias
+Xea    vin vss fb vref gate nb ea_en ea_enb ea
+Xcomp  gate out comp
+Xpass  vin gate out eb pass
+Xboost vin vss gate nb bo bob boost
+* Estimated wire loads until the cells are drawn: gate (amplifier, pass, boost and
+* comp meet on it, ~200 um of metal), out (pass drain to the load and the sense
+* point), nb (bias to the amplifier tail and the boost mirrors), ref
+Xcw_gate gate vss cparasitic c=50f
+Xcw_out  out  vss cparasitic c=100f
+Xcw_nb   nb   vss cparasitic c=50f
+Xcw_ref  vref vss cparasitic c=30f
+.ends ldo

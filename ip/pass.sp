@@ -1,0 +1,14 @@
+* pass: hv PMOS pass device of rutile-wake (stage 2 of the Miller loop)
+* Ports: vin gate out en
+*   en - bias enable, VIN level: en = 0 pulls the gate to VIN (pass off)
+.subckt pass vin gate out en
+* 200u/0.45u in 20 fingers of 10u: >= 5 mA at ss_cold, VIN 2.7 V with margin (100u
+* gave 5 mA at Vsg 1.88 V, the edge); gm 9 mS at 3 mA for the stage-2 gain that PSRR
+* needs (100u: 6.3 mS, 8 dB into 400 Ohm); gate capacitance ~0.3 pF, well under
+* Cc/3 = 2 pF; off leakage ~2 nA at ff, 85 C, 3.6 V. Minimum L for the least gate
+* capacitance and the highest gm at 0.1 mA
+XMPASS out gate vin vin sg13_hv_pmos w=200u l=0.45u ng=20
+* Gate pull-up while disabled: small, so its drain adds little to the gate node;
+* on at en = 0, off (gate at VIN) when enabled
+XMPU   gate en  vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+.ends pass
