@@ -1,0 +1,21 @@
+# rutile-wake build. Relative paths only; run from the repository root.
+
+RTL_SRC   := rtl/seq_wrap.sv rtl/seq.sv
+BUILD_RTL := build/rtl
+
+.PHONY: all clean
+
+all: $(BUILD_RTL)/seq_wrap.so
+
+# The sequencer as a shared library for ngspice's d_cosim, built by ngspice's
+# vlnggen script (Verilator). vlnggen names its output after a source ending in
+# .v; from .sv sources it writes ".so", renamed here.
+$(BUILD_RTL)/seq_wrap.so: $(RTL_SRC)
+	rm -rf $(BUILD_RTL)
+	mkdir -p $(BUILD_RTL)
+	cd $(BUILD_RTL) && ngspice -- vlnggen -Wall --top-module seq_wrap $(addprefix ../../,$(RTL_SRC)) > vlnggen.log 2>&1
+	cd $(BUILD_RTL) && if [ -f .so ]; then mv .so seq_wrap.so; fi
+	@test -f $@ || { cat $(BUILD_RTL)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+clean:
+	rm -rf build
