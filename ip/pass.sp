@@ -8,7 +8,9 @@
 * Cc/3 = 2 pF; off leakage ~2 nA at ff, 85 C, 3.6 V. Minimum L for the least gate
 * capacitance and the highest gm at 0.1 mA
 XMPASS out gate vin vin sg13_hv_pmos w=200u l=0.45u ng=20
-* Gate pull-up while disabled: small, so its drain adds little to the gate node;
-* on at en = 0, off (gate at VIN) when enabled
-XMPU   gate en  vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+* Gate pull-up while disabled: on at en = 0 with its gate at 0 (Vsg = VIN), so it
+* holds the gate at VIN while VIN ramps; 1u let the gate lag a 1 us VIN ramp and
+* out rose to 170 mV, 4u to 57 mV, 10u to 33 mV (power bench, tt, no guard yet);
+* off (gate at VIN) when enabled; its drain adds ~10 fF to the gate node
+XMPU   gate en  vin vin sg13_hv_pmos w=10u l=0.45u ng=1
 .ends pass

@@ -1,0 +1,45 @@
+rutile-wake power bench: VIN first with vdig absent (DR-5)
+* Two copies of the regulator, each with its own input: VIN ramps 0 -> {vdd} in
+* 1 us (dut 1) and in 1 ms (dut 2) while vdig is absent (held at 0 by 10 kOhm, a
+* discharged rail). The sequencer is unpowered, so its kit buffers are too: their
+* inputs sit at 0. The guard must hold every shifter off: out stays near 0 and the
+* input current is the off current. Load 400 Ohm and 100 pF on each out.
+* vout_max_mv: the highest out of either copy; iin_na: the larger input current,
+* averaged over the last 20 us, VIN then at {vdd} for 30 us (dut 2) and 1 ms (dut 1).
+.include ../ip/ldo.sp
+
+Vvin1 vin1 0 pwl(0 0 1u {vdd})
+Vvin2 vin2 0 pwl(0 0 1m {vdd})
+Rvdig vdig 0 10k
+Vref vrs 0 {vref}
+Rref vrs vref 1k
+Roff 0 aoff 1k
+Xb_bias en_bias aoff vdig 0 sg13g2_buf_1
+Xb_amp  en_amp  aoff vdig 0 sg13g2_buf_1
+Xb_bst  boost   aoff vdig 0 sg13g2_buf_1
+Xdut1 vin1 0 vdig vref out1 out1 en_bias en_amp boost vin_ok ldo
+Xdut2 vin2 0 vdig vref out2 out2 en_bias en_amp boost vin_ok ldo
+Cok vin_ok 0 5f
+XCL1 out1 0 cap_cmim w=258u l=258u
+XCL2 out2 0 cap_cmim w=258u l=258u
+Rload1 out1 0 400
+Rload2 out2 0 400
+
+.control
+set num_threads=1
+tran 20n 1.03m 0 1u
+meas tran vo1 max v(out1)
+meas tran vo2 max v(out2)
+meas tran i1 avg i(Vvin1) from=1.01m to=1.03m
+meas tran i2 avg i(Vvin2) from=1.01m to=1.03m
+let vout_max_mv = vo1*1000
+if vo2 gt vo1
+  let vout_max_mv = vo2*1000
+end
+let iin_na = -i1*1e9
+if -i2 gt -i1
+  let iin_na = -i2*1e9
+end
+print vout_max_mv iin_na
+.endc
+.end

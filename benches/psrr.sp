@@ -1,0 +1,33 @@
+rutile-wake psrr bench: AC on VIN at {iload}, enables held on
+* Enables held on through the kit buffers and the shifters, boost off; load 100 pF
+* cap_cmim and a resistor for {iload} at 1.2 V; fb tied to out.
+* PSRR = -20 log10 |v(out)/v(vin)| at 1 kHz and 100 kHz.
+.include ../ip/ldo.sp
+
+Vvin vin 0 dc {vdd} ac 1
+Vvdig vdig 0 {vdig}
+Vref vrs 0 {vref}
+Rref vrs vref 1k
+Von von 0 {vdig}
+Ron von aon 1k
+Roff 0 aoff 1k
+Xb_bias en_bias aon  vdig 0 sg13g2_buf_1
+Xb_amp  en_amp  aon  vdig 0 sg13g2_buf_1
+Xb_bst  boost   aoff vdig 0 sg13g2_buf_1
+Xdut vin 0 vdig vref out out en_bias en_amp boost vin_ok ldo
+Cok vin_ok 0 5f
+XCL out 0 cap_cmim w=258u l=258u
+Rload out 0 {1.2/iload}
+
+.control
+set num_threads=1
+op
+print v(out)
+ac dec 20 100 10meg
+meas ac g1k find vdb(out) at=1e3
+meas ac g100k find vdb(out) at=1e5
+let psrr_1k_db = -g1k
+let psrr_100k_db = -g100k
+print psrr_1k_db psrr_100k_db
+.endc
+.end

@@ -1,0 +1,37 @@
+rutile-wake step bench: 0.1 to 3 mA load step with 1 us edges, once in regulation
+* Everything starts off; the enables rise in the sequencer's order through the kit
+* buffers. Load 100 pF, 12 kOhm (0.1 mA) and a 0 to 2.9 mA current step with 1 us
+* edges from 10 us, when out is in regulation. step.txt holds time, v(out) and the
+* step current; rutile_wake.post measures the undershoot.
+.include ../ip/ldo.sp
+
+Vvin vin 0 {vdd}
+Vvdig vdig 0 {vdig}
+Vref vrs 0 {vref}
+Rref vrs vref 1k
+Vsb sb 0 pwl(0 0 0.2u 0 0.202u {vdig})
+Vsa sa 0 pwl(0 0 0.8u 0 0.802u {vdig})
+Vsc sc 0 pwl(0 0 0.2u 0 0.202u {vdig} 1.0u {vdig} 1.002u 0)
+Rsb sb ab 1k
+Rsa sa aa 1k
+Rsc sc ac 1k
+Xb_bias en_bias ab vdig 0 sg13g2_buf_1
+Xb_amp  en_amp  aa vdig 0 sg13g2_buf_1
+Xb_bst  boost   ac vdig 0 sg13g2_buf_1
+Xdut vin 0 vdig vref out out en_bias en_amp boost vin_ok ldo
+Cok vin_ok 0 5f
+XCL out 0 cap_cmim w=258u l=258u
+Rload out 0 12k
+Vist out nst 0
+Istep nst 0 pwl(0 0 10u 0 11u 2.9m 20u 2.9m 21u 0)
+
+.control
+set num_threads=1
+tran 5n 30u
+let istep = i(Vist)
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(out) istep
+.endc
+.end

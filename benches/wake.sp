@@ -1,0 +1,50 @@
+rutile-wake wake bench: enable to regulation with the sequencer acting
+* The sequencer (rtl/seq.sv, Verilator through d_cosim) runs from a 10 MHz clock;
+* clock, reset and en reach it through 1 kOhm with 2 ns edges and adc bridges; its
+* outputs leave through dac bridges (2 ns edges) and a kit buffer each (DR-7);
+* vin_ok comes back from the guard. Load: 100 pF and {rload} (400 Ohm: 3 mA at
+* 1.2 V; 12 kOhm: 0.1 mA); a resistor, so nothing pulls out below 0 (DR-2).
+* wake.txt holds time, en, out and ready; rutile_wake.post measures the settling.
+.include ../ip/ldo.sp
+
+Vvin vin 0 {vdd}
+Vvdig vdig 0 {vdig}
+Vref vrs 0 {vref}
+Rref vrs vref 1k
+
+* bench logic: 10 MHz clock, reset released at 0.2 us, en rising at 1.03 us
+Vclk clks 0 pulse(0 {vdig} 50n 2n 2n 48n 100n)
+Vrst rsts 0 pwl(0 0 0.2u 0 0.202u {vdig})
+Ven  ens  0 pwl(0 0 1.03u 0 1.032u {vdig})
+Rclk clks clk 1k
+Rrst rsts rst_n 1k
+Ren  ens  en 1k
+Cclk clk 0 5f
+Crst rst_n 0 5f
+Cen  en 0 5f
+Cok  vin_ok 0 5f
+aadc [vin_ok en rst_n clk] [d_ok d_en d_rst d_clk] adcb
+.model adcb adc_bridge(in_low={0.35*vdig} in_high={0.65*vdig})
+aseq [d_ok d_en d_rst d_clk] [d_ready d_boost d_amp d_bias] seqm
+.model seqm d_cosim(simulation="$ROOT/build/rtl/seq_wrap.so")
+adac [d_bias d_amp d_boost d_ready] [s_bias s_amp s_boost ready] dacb
+.model dacb dac_bridge(out_low=0 out_high={vdig} t_rise=2n t_fall=2n)
+Cready ready 0 5f
+Xb_bias en_bias s_bias  vdig 0 sg13g2_buf_1
+Xb_amp  en_amp  s_amp   vdig 0 sg13g2_buf_1
+Xb_bst  boost   s_boost vdig 0 sg13g2_buf_1
+
+Xdut vin 0 vdig vref out out en_bias en_amp boost vin_ok ldo
+XCL out 0 cap_cmim w=258u l=258u
+.param rload=400
+Rload out 0 {rload}
+
+.control
+set num_threads=1
+tran 2n 5u
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) v(out) v(ready)
+.endc
+.end
