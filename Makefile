@@ -19,3 +19,10 @@ $(BUILD_RTL)/seq_wrap.so: $(RTL_SRC)
 
 clean:
 	rm -rf build
+
+# Crossings run of the level shifter (outside CI): benches/shift.sp at the crossings that the
+# specification's ranges allow, two ngspice runs at a time under build/crossings/; writes
+# docs/crossings.md and exits non-zero if any crossing fails or cannot run. Needs PDK_ROOT.
+.PHONY: crossings
+crossings:
+	python3 tools/crossings.py
