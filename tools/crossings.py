@@ -79,6 +79,10 @@ class Result:
         return not self.problems
 
 
+# a plain decimal number as ngspice prints it (nan and inf pass here and are refused below)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf)", re.IGNORECASE)
+
+
 def read_figures(log_text):
     """Figures echoed by the bench as 'name = value', each expected exactly once.
 
@@ -94,11 +98,10 @@ def read_figures(log_text):
         if len(hits) > 1:
             problems.append(f"{name} written {len(hits)} times")
             continue
-        try:
-            value = float(hits[0])
-        except ValueError:
+        if not NUMBER.fullmatch(hits[0]):
             problems.append(f"{name} = '{hits[0]}' is not a number")
             continue
+        value = float(hits[0])
         if not math.isfinite(value):
             problems.append(f"{name} = {hits[0]} is not finite")
             continue
