@@ -26,3 +26,11 @@ clean:
 .PHONY: crossings
 crossings:
 	python3 tools/crossings.py
+
+# The design note's two checks at typical (schematic): GBW against gm1/(2 pi Cc) at 0.1, 1 and
+# 3 mA, and PM, GM and f_unity with Cc = 4, 6 and 8 pF at 0.1 and 3 mA. Decks under
+# build/design/, two ngspice runs at a time; writes docs/design_checks.md and exits non-zero if
+# any run fails or any figure is missing. Needs PDK_ROOT.
+.PHONY: design-checks
+design-checks:
+	python3 tools/design_checks.py

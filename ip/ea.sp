@@ -24,8 +24,9 @@ XMEN ts   en   vss  vss sg13_hv_nmos w=10u l=0.45u ng=1
 XM1  d1  fb   s1   vss sg13_hv_nmos w=40u l=2u ng=4
 XM2  gate ref s2   vss sg13_hv_nmos w=40u l=2u ng=4
 
-* Degeneration, rppd 2u x 76u (38 sq, ~10 kOhm at 260 Ohm/sq): gm1 ~ 80 uS, so
-* GBW ~ 2 MHz with Cc = 6 pF; wide for matching, I*Rs ~ 0.12 V of headroom
+* Degeneration, rppd 2u x 76u (38 sq, ~10 kOhm at 260 Ohm/sq): gm1 = 1/(Rs + 1/gm)
+* ~ 53 uS at tt (make design-checks), so GBW = gm1/(2*pi*Cc) ~ 2 MHz with Cc = 4.1 pF;
+* wide for matching; I*Rs ~ 0.12 V of headroom
 XRS1 s1 tail vss rppd w=2u l=76u b=0
 XRS2 s2 tail vss rppd w=2u l=76u b=0
 
