@@ -3,7 +3,7 @@
 RTL_SRC   := rtl/seq_wrap.sv rtl/seq.sv
 BUILD_RTL := build/rtl
 
-.PHONY: all clean
+.PHONY: all clean venv test typical
 
 all: $(BUILD_RTL)/seq_wrap.so
 
@@ -19,6 +19,27 @@ $(BUILD_RTL)/seq_wrap.so: $(RTL_SRC)
 
 clean:
 	rm -rf build
+
+# Python for the measurements and their tests: a venv with the packages the project
+# imports (numpy; matplotlib for the datasheet plots) and pytest for its tests.
+VENV := .venv
+venv: $(VENV)/ok
+$(VENV)/ok:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q numpy matplotlib pytest
+	touch $@
+
+# The tests of the measurement code and the tools
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+# The main job: the whole regulator at typical on its transistors, sequencer acting
+# (enable, load steps, disable, enable again), then its enable-to-regulation and
+# load-step figures; prints each figure and the rows it meets or misses.
+typical: all venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml run --corner tt
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml wake --corner tt
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml step --corner tt
 
 # Crossings run of the level shifter (outside CI): benches/shift.sp at the crossings that the
 # specification's ranges allow, two ngspice runs at a time under build/crossings/; writes
