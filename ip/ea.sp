@@ -10,10 +10,11 @@
 * GBW = gm1/(2*pi*Cc) follows R*C and not the tail current (DR-3, DR-4).
 .subckt ea vin vss fb ref gate nb en enb
 
-* Tail: 12 units of nb (24 uA at tt, ~18 uA at ss_cold) for the slew charge
-* Cc*(dVout + dVsg) + Cgate*dVsg ~ 11 pC in 0.6 us (DR-3); l=2u as the nb diode
-XMT  tail nb   ts   vss sg13_hv_nmos w=24u l=2u ng=3
-* Enable switch under the tail: 10u/0.45u drops ~20 mV at 24 uA, keeps headroom
+* Tail: 14 units of nb (28 uA at tt; 19 uA at ss_cold, where the unit falls to
+* 0.69x) for the slew charge Cc*(dVout + dVsg) + Cgate*dVsg in 0.6 us, >= 18 uA at
+* ss_cold (DR-3: 12 units gave 16.6 uA there); l=2u as the nb diode, 7u fingers
+XMT  tail nb   ts   vss sg13_hv_nmos w=28u l=2u ng=4
+* Enable switch under the tail: 10u/0.45u drops ~20 mV at 28 uA, keeps headroom
 XMEN ts   en   vss  vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 * Input pair as two separate devices (never m=) for a common-centroid layout later.
@@ -35,7 +36,7 @@ XRS2 s2 tail vss rppd w=2u l=76u b=0
 * mid-load level
 XMP1 d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=1
 XMP2 gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=1
-* Head switch, on (enb = 0) while enabled: 10u/0.45u drops ~10 mV at 24 uA, common
+* Head switch, on (enb = 0) while enabled: 10u/0.45u drops ~10 mV at 28 uA, common
 * to both mirror halves. Off, it cuts every path from VIN through the amplifier, so
 * the disabled amplifier neither sources into nor sinks from the gate
 XMHD hd   enb vin vin sg13_hv_pmos w=10u l=0.45u ng=1

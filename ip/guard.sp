@@ -1,0 +1,85 @@
+* guard: vdig-absent and VIN-low hold for the level shifters, VIN domain, always on
+*
+* Ports: vin vdig vss hold vin_ok
+*   hold    VIN level (0 / VIN): 1 while vdig is absent or VIN is below its working range;
+*           drives the hold inputs of the three level shifters
+*   vin_ok  vdig level (0 / vdig): 1 when VIN is in range; 0 whenever VIN is absent
+*
+* Reference: a resistor-free nA current source. The weak-inversion pair M3 (1x) : M4 (4x)
+* sets x at about nVT ln 4 over vss; the self-cascode M2 (4 x 10u, saturated) over M1
+* (4 x 10u, triode), both on gate g, turns that PTAT voltage into a current of the order of
+* the specific current of a 0.3u/40u device: 2.2 nA at tt, 1.3 nA at ss_cold, 3.0 nA at
+* ff_hot, and within +-5 % from VIN 1.4 to 3.6 V. The PMOS mirror (M5 : M6 : M7 = 2 : 3 : 3
+* fingers) closes the loop with a gain of 1.5, so the loop gain is above 1 at low current and
+* falls through 1 where the self-cascode leaves weak inversion.
+* Start-up: n is held near vss by Cn while VIN rises; Mpu then pulls xs high and Ms pulls pb
+* down until the mirror copy Mn lifts n to VIN; Md (a copy of M3) then holds xs at vss.
+* Running, the start-up draws nothing; Mnl (leakage only) re-arms it if the reference stops.
+*
+* vdig absent: Mvd (gate on vdig) pulls a to vss against the mirror copy Mpa (about 3.6 nA
+* at tt). Ca couples a to VIN so that a fast VIN edge keeps hold high before the reference runs.
+* VIN low: the chain P1 (diode) - Mc (gate on vdig) lifts e once VIN > vdig + Vsg(P1) + Vsg(Mc)
+* at the sink current (about 2 x vdig), against the sink Mk1 (1 unit) plus Mk2 (3 units, only
+* while okb = 1): rising threshold at 4 units, falling at 1 unit, about 0.15-0.2 V hysteresis.
+* vdig is the sequencer's supply; without it hold is 1 anyway.
+* Static VIN current: 14 nA at tt, 20 nA at ff_hot, vdig on (11 / 15 nA vdig off).
+
+.subckt guard vin vdig vss hold vin_ok
+
+* --- nA reference ---
+XM3  h h vss vss sg13_hv_nmos w=0.3u l=10u ng=1        ; weak-inversion diode of the pair, 1 unit
+XM4  pb h x vss sg13_hv_nmos w=1.2u l=10u ng=4         ; 4 units of M3: x = nVT ln 4 above vss in weak inversion
+XM2a g g m2a vss sg13_hv_nmos w=0.3u l=10u ng=1        ; self-cascode top (4 in series, 0.3u/40u): saturated, carries 1 I
+XM2b m2a g m2b vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode top, 2 of 4
+XM2c m2b g m2c vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode top, 3 of 4
+XM2d m2c g x vss sg13_hv_nmos w=0.3u l=10u ng=1        ; self-cascode top, 4 of 4
+XM1a x g m1a vss sg13_hv_nmos w=0.3u l=10u ng=1        ; self-cascode bottom (4 in series, 0.3u/40u): triode at Vds = x, sets I
+XM1b m1a g m1b vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode bottom, 2 of 4
+XM1c m1b g m1c vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode bottom, 3 of 4
+XM1d m1c g vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode bottom, 4 of 4
+XM5  pb pb vin vin sg13_hv_pmos w=0.6u l=10u ng=2      ; mirror diode, 2 fingers of 0.3u/10u; long L for VIN rejection
+XM6  h pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3       ; 3 fingers: loop gain 1.5 into the pair
+XM7  g pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3       ; 3 fingers into the self-cascode
+
+* --- start-up of the reference ---
+XMn  n pb vin vin sg13_hv_pmos w=0.3u l=10u ng=1       ; copy of the reference (0.7 nA) lifts n to VIN once running
+XCn  n vss cap_cmim w=5u l=5u                          ; 37 fF: holds n near vss while VIN rises, against Mn's well junction
+XMnl n vss vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; off device: leakage (pA) lowers n if the reference ever stops
+XMpu xs n vin vin sg13_hv_pmos w=0.3u l=1u ng=1        ; on while n is low: raises xs
+XMd  xs h vss vss sg13_hv_nmos w=0.3u l=10u ng=1       ; copy of M3: holds xs at vss once running
+XMs  pb xs vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; injector: pulls pb down, so the mirror kicks h and g, until n rises
+
+* --- vdig absent ---
+XMpa a pb vin vin sg13_hv_pmos w=1.5u l=10u ng=5       ; pull-up of a, 5 fingers: about 3.6 nA at tt, 5 nA at ff_hot
+XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA against nA, a = 0; vdig = 0: leakage only
+XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
+
+* --- VIN low ---
+XP1  f f vin vin sg13_hv_pmos w=2u l=2u ng=1           ; diode: one Vsg of the threshold; W/L 1 keeps it low at nA
+XMc  e vdig f f sg13_hv_pmos w=2u l=2u ng=1            ; compares f with vdig: conducts once f > vdig + Vsg; own n-well (bulk f)
+XMk1 e h vss vss sg13_hv_nmos w=0.3u l=10u ng=1        ; sink, 1 unit of the reference: falling threshold
+XMk2 e2 h vss vss sg13_hv_nmos w=0.9u l=10u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
+XMsw e okb e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; switches Mk2 in while okb = 1 (hysteresis)
+XCe  e vss cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: e stays low on a fast VIN edge
+XMpo okb pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3     ; nA pull-up of okb (e reaches only VIN - Vsg, so no CMOS gate on e)
+XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e rises
+XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows VIN (not ok) while VIN rises
+XCk  ok vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: ok stays low while VIN is too low for the gates
+
+* --- logic, VIN domain (inputs at the rails: no static current) ---
+XIp1 ok okb vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; ok = not okb; minimum hv devices
+XIn1 ok okb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; ok = not okb
+XIp2 ab a vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1     ; ab = not a
+XIn2 ab a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1     ; ab = not a
+XNp1 hold ab vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; hold = not (ab and ok) = a or okb; 1u for 3 x 20 fF of shifter inputs
+XNp2 hold ok vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; second pull-up of the NAND
+XNn1 hold ab nn vss sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND pull-down, upper
+XNn2 nn ok vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; NAND pull-down, lower
+
+* --- vin_ok, vdig domain: two inverters on vdig, input ok at VIN level (0 when VIN is absent) ---
+XDp1 okd ok vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; hv: the gate sees VIN; off when ok = VIN > vdig
+XDn1 okd ok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; first inverter on vdig
+XDp2 vin_ok okd vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; output inverter, drives one standard-cell input (5 fF)
+XDn2 vin_ok okd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; output inverter
+
+.ends guard

@@ -1,0 +1,74 @@
+# rutile-wake: design note
+
+rutile-wake is a capless 1.2 V LDO for a duty-cycled sensor domain on IHP SG13G2 (VIN 2.7 to
+3.6 V, -40 to 85 C, load 100 pF and 0.1 to 3 mA). Its loop is the classic two-stage Miller OTA,
+carried to this kit from a 1.2 V design with 1 um devices, a 1 pF load and a 300 fF Cc (the
+walk-through "Miller CMOS Operational Transconductance Amplifier", sections 1 and 2). This note
+says what changed from that original and why, and repeats its two checks on this kit. Every
+figure here is from a schematic simulation (the leaf cells in `ip/`, with estimated wire loads);
+the run that made it is named beside it.
+
+## The loop
+
+```
+ ref --|M2         M1|-- fb (= out)       stage 1: ip/ea.sp, NMOS-input 5T
+        \__Rs   Rs__/                       gm1 = 1/(Rs + 1/gm) with Rs = rppd 10 kOhm
+            tail (12 x nb)
+ gate = M2's drain, PMOS mirror load        stage 2: ip/pass.sp, 200u/0.45u hv PMOS
+ gate --Rz (rsil ~15 kOhm)-- Cc (cmim 4.1 pF) -- out      ip/comp.sp
+ out: 100 pF and 0.1 to 3 mA (bench)
+```
+
+## What changed from the original, and why
+
+**hv devices everywhere.** VIN reaches 3.6 V, above the 1.2 to 1.5 V rating of sg13_lv, so every
+analog device is sg13_hv (L >= 0.45 um NMOS, 0.40 um PMOS, Vth about 0.6 to 0.7 V at tt). The
+original's 1 um devices at 1.2 V become 2 um input devices (40u/2u) and 4 um mirror devices
+(8u/4u): the NMOS side sets the first stage's output resistance, and L = 1 um gave only 41 dB of
+stage gain (docs/failures.md).
+
+**One bias network for two bias voltages.** The original needed two bias voltages (800 mV for
+the tail, 900 mV for the second stage's load) and could not make one serve both. Here the second
+stage is the pass device, whose load is the regulator's load, so it needs no bias at all; the one
+bias left is the tail's, and the wake-up boost's two currents. All three are NMOS mirrors (l = 2u,
+w = n x 2u) of one unit diode, nb, fed by a beta multiplier (`ip/bias.sp`, rppd resistor, 2 uA a
+unit at tt). One network and one mirror rule also mean that nothing pulls the pass gate before
+the bias runs (DR-1).
+
+**Source degeneration.** gm1 is set by rppd resistors in the input pair's sources,
+gm1 ~ 1/(Rs + 1/gm), so GBW = gm1/(2 pi Cc) follows R and C and not the tail current. The tail can
+then be sized for slewing at ss_cold (DR-3: 12 units, 24 uA at tt) without raising the GBW.
+
+**The second stage is the pass device.** 200u/0.45u in 20 fingers: at least 5 mA at ss_cold with
+the gate at the amplifier's lowest level, 9 mS at 3 mA for the stage-2 gain that PSRR needs, and
+a gate capacitance of about 0.3 pF, well under Cc/3. The load is 100 pF and 0.1 to 3 mA instead
+of 1 pF, so the output pole gm_pass/(2 pi CL) moves with the load and is lowest at 0.1 mA, where
+the pass device is in moderate inversion (about 1.6 mS).
+
+**Rz and where its zero goes.** The plain Miller stage has a right-half-plane zero at
+gm_pass/(2 pi Cc). An rsil resistor Rz in series with Cc moves it to
+s = 1/(Cc (1/gm_pass - Rz)), into the left half plane once Rz > 1/gm_pass, at about
+1/(2 pi Rz Cc) once Rz >> 1/gm_pass. It is placed on the
+light-load output pole: Rz ~ (1 + CL/Cc)/gm_pass(0.1 mA) ~ 16 kOhm with Cc = 4.1 pF, so at 0.1 mA
+(the stability corner, DR-4) the zero cancels the output pole. The pole that Rz makes with the
+gate capacitance, 1/(2 pi Rz Cgate) ~ 25 MHz, stays far above the GBW. The cmim's bottom plate,
+with the larger substrate capacitance, goes to out, which the 100 pF makes a quiet node.
+
+**The wake-up boost.** From its enable the regulator must be in regulation within 3 us. The slow
+part is the gate: it starts at VIN (pass off) and must come down by a Vsg through Cc before the
+pass device conducts. While boost = 1, `ip/boost.sp` pulls the gate down with 25 units (50 uA at
+tt) through a PMOS clamp whose gate sits two diode drops below VIN: a 1/10 replica of the pass
+device, then a copy of the clamp, both at one unit. The clamp stops pulling as the gate nears the
+replica's level, where a matched replica diode on the gate sources what the clamp sinks: the gate
+settles at Vpre, with the pass device near 10 units (20 uA), the edge of conduction, so out cannot
+rise while the amplifier is not in control. Both currents are mirrored from nb: before the bias
+runs, nothing pulls. boost = 0: every branch is switched off.
+
+**The sequence.** A SystemVerilog sequencer (`rtl/seq.sv`, 10 MHz) takes en & vin_ok through a
+two-flop synchroniser and raises en_bias and boost at cycle 0, en_amp at cycle 6 and releases the
+boost at cycle 8; ready follows at cycle 24. A fall at any cycle turns everything off on one edge.
+Each output reaches the VIN domain through a kit buffer (sg13g2_buf_1) and a level shifter
+(`ip/ls.sp`), and a guard cell (`ip/guard.sp`) holds the shifters off while vdig is absent or VIN
+is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilator.
+
+## The original's two checks, on this kit
