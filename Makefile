@@ -3,7 +3,7 @@
 RTL_SRC   := rtl/seq_wrap.sv rtl/seq.sv
 BUILD_RTL := build/rtl
 
-.PHONY: all clean venv test typical
+.PHONY: all clean venv test typical plots
 
 all: $(BUILD_RTL)/seq_wrap.so
 
@@ -40,6 +40,12 @@ typical: all venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml run --corner tt
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml wake --corner tt
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml step --corner tt
+
+# Datasheet plots (docs/wake_tt.png, docs/loop_tt.png) from the wake and loop benches at tt
+plots: all venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml wake --corner tt --at rload=400,12000
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml loop --corner tt --at iload=1e-4,1e-3,3e-3
+	$(VENV)/bin/python -m tools.plots
 
 # Crossings run of the level shifter (outside CI): benches/shift.sp at the crossings that the
 # specification's ranges allow, two ngspice runs at a time under build/crossings/; writes

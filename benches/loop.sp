@@ -23,6 +23,11 @@ Vprobe fb out dc 0 ac 1
 XCL out 0 cap_cmim w=258u l=258u
 Rload out 0 {1.2/iload}
 
+* Convergence aid: 10 GOhm from every node to ground lets the first operating point
+* converge by gmin stepping (without it ngspice fell back to a transient operating
+* point, which failed in 28 of 360 vout runs); it adds at most 0.36 nA a node.
+.options rshunt=1e10
+
 .control
 set num_threads=1
 op

@@ -25,6 +25,11 @@ Rload out 0 12k
 Vist out nst 0
 Istep nst 0 pwl(0 0 10u 0 11u 2.9m 20u 2.9m 21u 0)
 
+* Convergence aid: 10 GOhm from every node to ground lets the first operating point
+* converge by gmin stepping (without it ngspice fell back to a transient operating
+* point, which failed in 28 of 360 vout runs); it adds at most 0.36 nA a node.
+.options rshunt=1e10
+
 .control
 set num_threads=1
 tran 5n 30u
