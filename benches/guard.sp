@@ -33,7 +33,9 @@ chold3 hold 0 20f
 vdgl  vdigl 0 pwl(0 0 1.1m 0 1.101m {vdig})
 xload okload vin_ok vdigl 0 sg13g2_buf_1
 
-.options method=gear
+* reltol 1e-4: with the default, run 2 stopped on 'timestep too small' at node vdig in 2 of 180
+* crossing runs (fs, -40 C, wcs, 3.6 V); with 1e-4 none did.
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

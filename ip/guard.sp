@@ -18,11 +18,19 @@
 *
 * vdig absent: Mvd (gate on vdig) pulls a to vss against the mirror copy Mpa (about 3.6 nA
 * at tt). Ca couples a to VIN so that a fast VIN edge keeps hold high before the reference runs.
-* VIN low: the chain P1 (diode) - Mc (gate on vdig) lifts e once VIN > vdig + Vsg(P1) + Vsg(Mc)
-* at the sink current (about 2 x vdig), against the sink Mk1 (1 unit) plus Mk2 (3 units, only
-* while okb = 1): rising threshold at 4 units, falling at 1 unit, about 0.15-0.2 V hysteresis.
+* VIN low: Mc (gate on vdig, source and n-well on VIN) lifts e once VIN > vdig + Vsg(Mc) at the
+* sink current, against the sink Mk1 (1 unit) plus Mk2 (3 units, only while okb = 1): rising
+* threshold at 4 units, falling at 1 unit. One Vsg, not two, so that the threshold moves with
+* vdig (1.08-1.32 V at any corner) plus a single device's process and temperature spread.
+* Mc is one 0.3u/100u device: at the reference's few nA it runs in moderate inversion, where
+* Vsg is near 1.05 V and the overdrive's rise with T offsets most of the fall of |Vth|
+* (+1 mV/K, against -1.3 mV/K for each 2u/2u diode in weak inversion). Vsg(Mc) at 4 units,
+* hand DC runs: 0.94 V (ff, -40 C) to 1.17 V (ss, 85 C), 1.07 V at tt; a 0.3u/10u would sit
+* at 0.67-0.81 V, two 2u/2u diodes in series at 0.88-1.40 V. Bench at 90 crossings (tt ss ff
+* sf fs; -40 27 85 C; res/cap typ wcs bcs; vdig 1.08 and 1.32 V), each at VIN 2.7 and 3.6 V:
+* vin_up 2.03 to 2.51 V, vin_dn 1.76 to 2.14 V, hysteresis 0.23-0.41 V.
 * vdig is the sequencer's supply; without it hold is 1 anyway.
-* Static VIN current: 14 nA at tt, 20 nA at ff_hot, vdig on (11 / 15 nA vdig off).
+* Static VIN current: 14 nA at tt, 20 nA at ff_hot, vdig on (10 / 15 nA vdig off).
 
 .subckt guard vin vdig vss hold vin_ok
 
@@ -55,13 +63,12 @@ XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA
 XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
 
 * --- VIN low ---
-XP1  f f vin vin sg13_hv_pmos w=2u l=2u ng=1           ; diode: one Vsg of the threshold; W/L 1 keeps it low at nA
-XMc  e vdig f f sg13_hv_pmos w=2u l=2u ng=1            ; compares f with vdig: conducts once f > vdig + Vsg; own n-well (bulk f)
+XMc  e vdig vin vin sg13_hv_pmos w=0.3u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; 0.3u/100u: Vsg 0.94-1.17 V at 4 units; one device (a series stack's inner nodes stalled the transient)
 XMk1 e h vss vss sg13_hv_nmos w=0.3u l=10u ng=1        ; sink, 1 unit of the reference: falling threshold
 XMk2 e2 h vss vss sg13_hv_nmos w=0.9u l=10u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
 XMsw e okb e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; switches Mk2 in while okb = 1 (hysteresis)
 XCe  e vss cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: e stays low on a fast VIN edge
-XMpo okb pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3     ; nA pull-up of okb (e reaches only VIN - Vsg, so no CMOS gate on e)
+XMpo okb pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3     ; nA pull-up of okb (e moves slowly through mid-rail near the threshold, so no CMOS gate on e)
 XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e rises
 XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows VIN (not ok) while VIN rises
 XCk  ok vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: ok stays low while VIN is too low for the gates
