@@ -33,6 +33,7 @@ rutile-wake brownout bench: power order with en high and the sequencer acting (D
 *                    A ready that never rises counts as rising at 0, an out that
 *                    never enters the band as entering at the window's end (20 us in
 *                    (a), 1.02 ms in (b)): a wake that does not finish fails here.
+*   ready_margin_us  the same with its sign turned (>= 0: ready after regulation)
 *   vout_off_v       out 20 us after vdig reached 0 in (c)
 *   iin_off_na       VIN current averaged over 120 to 170 us of run 1 (VIN at {vdd},
 *                    vdig at 0 since 21 us)
@@ -159,6 +160,8 @@ let vin_ready_b_v = m_vin_b
 let vout_b_v = m_vend_b
 echo "vout_max_v = $&vout_max_v"
 echo "ready_early_us = $&ready_early_us"
+let ready_margin_us = -ready_early_us
+echo "ready_margin_us = $&ready_margin_us"
 echo "vout_off_v = $&vout_off_v"
 echo "iin_off_na = $&iin_off_na"
 echo "t_ok_a_us = $&t_ok_a_us"
