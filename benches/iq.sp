@@ -27,7 +27,7 @@ Rload nl 0 {1.2/iload}
 
 .control
 set num_threads=1
-tran 5n 10u
+tran 5n 10u 0 20n
 meas tran iin avg i(Vvin) from=8u to=10u
 meas tran il avg i(Vil) from=8u to=10u
 meas tran vo avg v(out) from=8u to=10u

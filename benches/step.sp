@@ -32,7 +32,7 @@ Istep nst 0 pwl(0 0 10u 0 11u 2.9m 20u 2.9m 21u 0)
 
 .control
 set num_threads=1
-tran 5n 30u
+tran 5n 30u 0 20n
 let istep = i(Vist)
 set numdgt=15
 set wr_singlescale

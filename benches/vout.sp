@@ -27,9 +27,16 @@ Cok vin_ok 0 5f
 XCL out 0 cap_cmim w=258u l=258u
 Rload out 0 {1.2/iload}
 
+* Convergence aid: 1 TOhm from every node to ground; without it the first
+* operating point (everything off) failed, even by ngspice's transient fallback, in
+* 2 of 360 runs (ss_cold, VIN 3.6 V). It adds at most 3.6 pA a node. The 20 ns
+* maximum step: without it one run of 120 at ss_cold stopped at the amplifier's
+* enable edge (timestep too small at vref).
+.options rshunt=1e12
+
 .control
 set num_threads=1
-tran 5n 10u
+tran 5n 10u 0 20n
 meas tran vout_v avg v(out) from=8u to=10u
 print vout_v
 .endc

@@ -45,8 +45,56 @@ runs of the benches at tt unless named), what caused it and what was changed.
   a 1u pull-down never overpowered the 1u/1u latch PMOS; 2u took 211 ns and 4u 14 ns. Cause:
   the pull-down sees only vdig while the PMOS sees VIN. Fix: 8u pull-downs (7.9 ns).
 
+## Bias (ip/bias.sp)
+
+- **Slow start with nb inside the core loop.** With the unit diode on nb as part of the beta
+  multiplier's loop, nb's 0.7 pF of mirror gates settled with a time constant of about 110 ns
+  and the start-up took about 350 ns. Fix: a 1 uA core and a separate 1:2 copy into the nb
+  diode, outside the loop (about 100 ns at tt).
+- **Line regulation.** The plain core moved 4.4% over VIN 2.7 to 3.6 V through the Vds of the
+  K-side NMOS. Fix: a stacked diode and a cascode hold both core NMOS at Vds = Vgs (0.7%).
+- **Start-up drawing current once started.** The first start-up pull-up, from VIN with its gate
+  on nc, drew 190 nA at tt and 370 nA at ff_hot while running. Fix: its source on pb (fA at tt,
+  0.7 nA at ff_hot).
+- **nb 4% low.** A 1:2 mirror of one 2u finger against 1u fingers (narrow-width Vth). Fix: two
+  fingers of the reference's width.
+- **Off-current tail.** After a disable nr decayed slowly and drew about 0.3 nA for microseconds.
+  Fix: nr and nc pulled to vss while off.
+- **Too little tail current at ss_cold.** The unit current falls to 0.69x at ss_cold, so a
+  12-unit amplifier tail got 16.6 uA, under DR-3's 18 uA. Fix: 14 units in ip/ea.sp (19 uA).
+
+## Guard (ip/guard.sp)
+
+- **Current source spread.** Subthreshold stacks fed from VIN or vdig spread over 3 to 4 decades
+  across corners. Fix: a self-cascode reference of a few nA with its own start-up (the first
+  sizing gave 350 nA; resized with a loop-break sweep; it did not start from leakage on a VIN
+  ramp until the start-up was added).
+- **vin_ok glitch.** The first guard raised vin_ok at VIN ~0.95 V during a 1 us VIN edge with
+  vdig present. Fix: small capacitors on its internal complement (to VIN) and on ok (to vss).
+- **VIN threshold out of range at a crossing.** The first VIN-low detector released at
+  vdig + 2 Vsg: 2.20 to 2.49 V over the three corners, but at ss, -40 C with vdig 1.32 V (a
+  crossing the ranges allow) above 2.7 V, so the regulator could never have enabled at the
+  lowest VIN. Fix: one long PMOS (0.3u/100u) in moderate inversion, vdig + 1 Vsg: 2.03 to
+  2.51 V over 181 crossings. A stack of ten 0.3u/10u in its place stopped 71 of 181 runs with
+  "timestep too small" (nA inner nodes); the single device runs clean with reltol 1e-4.
+
 ## Benches
 
+- **vout as a DC operating point.** With the enables held on, the operating point of the whole
+  regulator (latches, beta multiplier, guard) converged only by ngspice's transient fallback in
+  110 of 120 runs, and in 5 of them the fallback failed or left out at 0 V (the guard still
+  holding). Fix: vout is a 10 us transient from the off state with the enables raised in the
+  sequencer's order (about 70 s for 120 runs at one corner on 8 cores).
+- **Convergence of the loop and psrr operating points.** Same cause; fix: `.options
+  rshunt=1e10` in the decks that start from an operating point with the regulator on (about
+  0.36 nA a node at most).
+- **Two sequencer instances in one deck** (brownout): two d_cosim instances of one library
+  crashed, then crossed their outputs (the Verilator glue keeps static state). Fix: two runs of
+  one instance through alterparam and reset.
+- **d_cosim timing** (brownout): with the default 1 ns output delay and a digital clock, d_cosim
+  cut the analog step to each clock edge and runs stopped at ss_cold and ff_hot ("timestep too
+  small"); 2 ns dac-bridge edges stopped 4 of 18 runs. Fix: 50 ns output delay with a 40 ns
+  maximum step, and 10 ns bridge edges.
 - In ngspice's `.control`, `>` and `<` inside `let` and `if` are read as redirections: the
   first run bench failed with "ambiguous output redirect". Fix: `gt` and `lt`.
 - A `.control` expression cannot read a deck parameter (`iload`): the first iq bench failed.
