@@ -47,12 +47,14 @@ plots: all venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml loop --corner tt --at iload=1e-4,1e-3,3e-3
 	$(VENV)/bin/python -m tools.plots
 
-# Crossings run of the level shifter (outside CI): benches/shift.sp at the crossings that the
-# specification's ranges allow, two ngspice runs at a time under build/crossings/; writes
-# docs/crossings.md and exits non-zero if any crossing fails or cannot run. Needs PDK_ROOT.
+# Crossings run (outside CI): each block's shortest bench (shift, bias, guard; loop at 0.1 and
+# 3 mA and step on the whole regulator) at the crossings that the specification's ranges allow,
+# vdig at both ends, two ngspice runs at a time under build/crossings/; loop and step measured by
+# rutile_wake.post. Writes docs/crossings.md, a table a bench, and exits non-zero if any run
+# fails or cannot run. Needs PDK_ROOT.
 .PHONY: crossings
-crossings:
-	python3 tools/crossings.py
+crossings: venv
+	$(VENV)/bin/python tools/crossings.py
 
 # The design note's two checks at typical (schematic): GBW against gm1/(2 pi Cc) at 0.1, 1 and
 # 3 mA, and PM, GM and f_unity with Cc = 4, 6 and 8 pF at 0.1 and 3 mA. Decks under

@@ -23,10 +23,10 @@ Vprobe fb out dc 0 ac 1
 XCL out 0 cap_cmim w=258u l=258u
 Rload out 0 {1.2/iload}
 
-* Convergence aid: 10 GOhm from every node to ground lets the first operating point
-* converge by gmin stepping (without it ngspice fell back to a transient operating
-* point, which failed in 28 of 360 vout runs); it adds at most 0.36 nA a node.
-.options rshunt=1e10
+* Convergence aid: 1 TOhm from every node to ground (at most 3.6 pA a node) for the
+* first operating point. 10 GOhm (0.36 nA a node) was tried first: it upset the
+* guard's nA reference at 85 C, VIN 2.7 V, and the regulator stayed off.
+.options rshunt=1e12
 
 .control
 set num_threads=1
