@@ -72,3 +72,37 @@ Each output reaches the VIN domain through a kit buffer (sg13g2_buf_1) and a lev
 is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilator.
 
 ## The original's two checks, on this kit
+
+Both are made by `make design-checks` (tools/design_checks.py), which writes
+[docs/design_checks.md](docs/design_checks.md); the figures below are from its run of
+2026-12-25, schematic, at tt (mos_tt, 27 C, VIN 3.3 V, res_typ, cap_typ), 100 pF load.
+
+**GBW against gm1/(2 pi Cc).** In the original, GBW = gm1/(2 pi (CL + Cn)) held within a few
+percent for its one-stage OTA (92.3 MHz predicted, 91.7 simulated), and the Miller OTA's GBW was
+2.73 MHz with Cc = 300 fF. Here gm1 is measured on the amplifier alone at its operating point,
+54 uS (degenerated: 1/(Rs + 1/gm) with Rs ~10 kOhm; the 1/gm part is larger than first assumed,
+so gm1 is below the 80 uS of the first estimate), and Cc is 4.06 pF: gm1/(2 pi Cc) = 2.12 MHz.
+The loop's unity-gain frequency is 1.78, 2.37 and 2.05 MHz at 0.1, 1 and 3 mA: 0.84 to 1.12 of
+the prediction. It departs from it where the output pole (0.1 mA) or the Rz zero (1 and 3 mA)
+sits near the crossing, which the one-stage check of the original did not have.
+
+**Phase margin at three Cc.** The original moved Cc from 100 fF to 600 fF and saw the phase move
+a lot and the gain and GBW little. Here, with Rz fixed:
+
+| Cc | PM at 0.1 mA | PM at 3 mA | f_unity at 0.1 mA |
+|---|---|---|---|
+| 4.06 pF (the design) | 76.8 deg | 117 deg | 1.78 MHz |
+| 6.15 pF | 90.8 deg | 122 deg | 1.39 MHz |
+| 8.01 pF | 98.7 deg | 124 deg | 1.16 MHz |
+
+The light load is the margin corner, as DR-4 said; the heavy load has margin to spare because
+the output pole is far out and the Rz zero adds phase. GM is 33 dB at 0.1 mA and 19.4 dB at
+3 mA for every Cc: it is set by the high-frequency poles, not by Cc. The smallest Cc was taken
+(within the plan's 4 to 8 pF) for the faster loop: undershoot and PSRR at 100 kHz follow f_unity.
+
+## Over the corners
+
+The whole regulator's rows over tt, ss_cold and ff_hot are in README.md, from `signoff run`.
+The loop's worst PM is at ff_hot, 0.1 mA (76 deg), as the plan expected; its worst GM at ff_hot,
+3 mA (18 dB). The crossings the specification's ranges allow (docs/crossings.md, `make
+crossings`) are run outside CI; what fails there is on the pending list.
