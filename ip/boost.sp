@@ -21,7 +21,7 @@ XSWR  sr   boostb vin vin sg13_hv_pmos w=4u l=0.45u ng=1
 XMA   ra   ra   sr   vin sg13_hv_pmos w=20u l=0.45u ng=2
 * MB: copy of MC, sets MC's gate one Vsg(I_r) below ra
 XMB   rb   rb   ra   vin sg13_hv_pmos w=16u l=0.45u ng=2
-XNSR  rb   boost nr  vss sg13_hv_nmos w=2u l=0.45u ng=1
+XNSR  rb   boost nr  vss sg13_hv_nmos w=2u l=0.45u ng=1 ; switch, on while boost = 1; min L, drops mV at 2 uA
 * I_r = 1 unit (2 uA at tt): w=2u l=2u, a copy of the nb diode
 XNMR  nr   nb   vss  vss sg13_hv_nmos w=2u l=2u ng=1
 
@@ -34,7 +34,7 @@ XMG   gate gate sg   vin sg13_hv_pmos w=20u l=0.45u ng=2
 * MC, a copy of MB, passes the full 50 uA while the gate is far above Vpre; 50 uA
 * moves Cc*dVsg ~ 6 pF * 0.8 V in ~100 ns (budget 200 ns)
 XMC   ns   rb   gate vin sg13_hv_pmos w=16u l=0.45u ng=2
-XNSS  ns   boost ns2 vss sg13_hv_nmos w=10u l=0.45u ng=1
+XNSS  ns   boost ns2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ; switch, on while boost = 1; 10u keeps its drop small at 50 uA
 * 25 units: w=50u l=2u in 5 fingers of 10u
 XNMS  ns2  nb   vss  vss sg13_hv_nmos w=50u l=2u ng=5
 .ends boost

@@ -23,19 +23,19 @@ XMEN ts   en   vss  vss sg13_hv_nmos w=10u l=0.45u ng=1
 * the NMOS side's (degeneration does not raise gm*ro), so L sets the stage gain
 * (1u gave 41 dB at tt); sqrt(W*L) = 9 um for a small offset
 XM1  d1  fb   s1   vss sg13_hv_nmos w=40u l=2u ng=4
-XM2  gate ref s2   vss sg13_hv_nmos w=40u l=2u ng=4
+XM2  gate ref s2   vss sg13_hv_nmos w=40u l=2u ng=4 ; matched to XM1, same size
 
 * Degeneration, rppd 2u x 76u (38 sq, ~10 kOhm at 260 Ohm/sq): gm1 = 1/(Rs + 1/gm)
 * ~ 53 uS at tt (make design-checks), so GBW = gm1/(2*pi*Cc) ~ 2 MHz with Cc = 4.1 pF;
 * wide for matching; I*Rs ~ 0.12 V of headroom
 XRS1 s1 tail vss rppd w=2u l=76u b=0
-XRS2 s2 tail vss rppd w=2u l=76u b=0
+XRS2 s2 tail vss rppd w=2u l=76u b=0 ; matched to XRS1, same size
 
 * PMOS mirror load: l=4u for output resistance and 8u wide for matching
 * (W*L = 32 um^2); Vsg ~ 0.95 V puts the balanced gate near the pass device's
 * mid-load level
 XMP1 d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=1
-XMP2 gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=1
+XMP2 gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=1 ; matched to XMP1, same size
 * Head switch, on (enb = 0) while enabled: 10u/0.45u drops ~10 mV at 28 uA, common
 * to both mirror halves. Off, it cuts every path from VIN through the amplifier, so
 * the disabled amplifier neither sources into nor sinks from the gate
