@@ -18,30 +18,19 @@
 *
 * vdig absent: Mvd (gate on vdig) pulls a to vss against the mirror copy Mpa (about 3.6 nA
 * at tt). Ca couples a to VIN so that a fast VIN edge keeps hold high before the reference runs.
-* VIN low: Mc (gate on vdig, source and n-well on VIN) lifts e against a sink that copies Mr,
-* Mc's own type with its source and n-well on vdig and its gate on vss, so Vsg = vdig. Mr's
-* current goes into Mrd (3 units); the sink is Mk1 (1 unit) plus Mk2 (4 units, only while
-* okb = 1). Mc has 4x Mr's W/L, so e rises once a device at Vsg = VIN - vdig carries 5/12 of
-* its current at Vsg = vdig, and falls below 1/12: in square law VIN_up = vdig + Vth +
-* 0.65 (vdig - Vth), VIN_dn = vdig + Vth + 0.29 (vdig - Vth). No reference current enters the
-* comparison: the threshold moves with vdig and with a third of Vth's spread.
-* okb (not ok) is pulled up by a kick, Mkl (a copy of Mc) through Mks while e is low, and held
-* up by a latch, one mirror finger Mlc through Mls while ok = 0, which keeps okb high once VIN
-* falls below vdig + Vth and Mkl turns off; Mno pulls okb down once e rises.
-* DC operating point: ngspice's gmin stepping loads every node, which pulls pb down and runs
-* the nA reference far above its current. A comparison against reference units (the sinks
-* were copies of M3 and okb's pull-up a mirror finger) then read "VIN low" from about 1e-9 to
-* 3e-6 S of gmin, hold rose, and the regulator had to start from off in the last steps, which
-* failed (transient fallback). Now e's devices have their gates on vdig and vss, okb's kick is
-* weaker than Mc, and the latch is off while ok = 1: a gmin sweep of the guard alone (3e-5
-* to 1e-13 S on every node, continued from one step to the next) keeps okb below 3 uV and hold
-* below 0.13 V at the 3 corners and 20 crossings.
-* Bench at the 3 corners and 20 crossings (tt ss ff sf fs; -40 27 85 C; VIN 2.7, 3.3, 3.6 V;
-* vdig 1.08, 1.2, 1.32 V): vin_up 1.96 to 2.44 V, vin_dn 1.68 to 2.19 V, hysteresis 0.20 to
-* 0.35 V.
-* vdig is the sequencer's supply; without it hold is 1 anyway, and Mr draws nothing.
-* Static VIN current: 15 nA at tt, 22 nA at ff_hot, vdig on (6 / 8 nA vdig off); vdig current
-* (Mr) 15 nA at tt, 7 to 27 nA over the crossings.
+* VIN low: Mc (gate on vdig, source and n-well on VIN) lifts e once VIN > vdig + Vsg(Mc) at the
+* sink current, against the sink Mk1 (1 unit) plus Mk2 (3 units, only while okb = 1): rising
+* threshold at 4 units, falling at 1 unit. One Vsg, not two, so that the threshold moves with
+* vdig (1.08-1.32 V at any corner) plus a single device's process and temperature spread.
+* Mc is one 0.3u/100u device: at the reference's few nA it runs in moderate inversion, where
+* Vsg is near 1.05 V and the overdrive's rise with T offsets most of the fall of |Vth|
+* (+1 mV/K, against -1.3 mV/K for each 2u/2u diode in weak inversion). Vsg(Mc) at 4 units,
+* hand DC runs: 0.94 V (ff, -40 C) to 1.17 V (ss, 85 C), 1.07 V at tt; a 0.3u/10u would sit
+* at 0.67-0.81 V, two 2u/2u diodes in series at 0.88-1.40 V. Bench at 90 crossings (tt ss ff
+* sf fs; -40 27 85 C; res/cap typ wcs bcs; vdig 1.08 and 1.32 V), each at VIN 2.7 and 3.6 V:
+* vin_up 2.03 to 2.51 V, vin_dn 1.76 to 2.14 V, hysteresis 0.23-0.41 V.
+* vdig is the sequencer's supply; without it hold is 1 anyway.
+* Static VIN current: 14 nA at tt, 20 nA at ff_hot, vdig on (10 / 15 nA vdig off).
 
 .subckt guard vin vdig vss hold vin_ok
 
@@ -74,18 +63,13 @@ XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA
 XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
 
 * --- VIN low ---
-XMc  e vdig vin vin sg13_hv_pmos w=0.3u l=25u ng=1     ; compares VIN - vdig with Mr at vdig; 4x Mr's W/L; L 25u, not 100u: its gate area slowed e, and vin_ok never fell at -40 C, 3.6 V, vdig 1.08 V
-XMr  rd vss vdig vdig sg13_hv_pmos w=0.3u l=100u ng=1  ; Mc's type at Vsg = vdig (n-well on vdig): the comparison's reference, 7-27 nA from vdig; L 100u keeps it that low
-XMrd rd rd vss vss sg13_hv_nmos w=0.9u l=10u ng=3      ; diode, 3 units of Mr's current, weak inversion (2-9 nA a unit)
-XMk1 e rd vss vss sg13_hv_nmos w=0.3u l=10u ng=1       ; sink, 1 unit (Mr/3): falling threshold at 1/12 of Mc's current at Vsg = vdig
-XMk2 e2 rd vss vss sg13_hv_nmos w=1.2u l=10u ng=4      ; sink, 4 more units while okb = 1: rising threshold at 5/12
+XMc  e vdig vin vin sg13_hv_pmos w=0.3u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; 0.3u/100u: Vsg 0.94-1.17 V at 4 units; one device (a series stack's inner nodes stalled the transient)
+XMk1 e h vss vss sg13_hv_nmos w=0.3u l=10u ng=1        ; sink, 1 unit of the reference: falling threshold
+XMk2 e2 h vss vss sg13_hv_nmos w=0.9u l=10u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
 XMsw e okb e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; switches Mk2 in while okb = 1 (hysteresis)
-XCe  e vss cap_cmim w=3.7u l=3.7u                      ; 20 fF: e stays low on a fast VIN edge, against Mc's drain junction
-XMkl kk vdig vin vin sg13_hv_pmos w=0.3u l=25u ng=1    ; kick current, a copy of Mc: 2-9 nA at the falling threshold (Mc's own current there); over about 2x Mc it would lift okb where gmin holds e low
-XMks okb e kk vin sg13_hv_pmos w=0.3u l=1u ng=1        ; kick switch: on while e is low; small, so e carries no large gate
-XMlc kl pb vin vin sg13_hv_pmos w=0.3u l=10u ng=1      ; latch current, one finger of the mirror (0.5 I_ref): holds okb at VIN below vdig + Vth, where Mkl is off
-XMls okb ok kl vin sg13_hv_pmos w=0.3u l=1u ng=1       ; latch switch on ok: off while ok = 1, so the reference (run up by gmin at DC) cannot lift okb
-XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e rises; uA against nA
+XCe  e vss cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: e stays low on a fast VIN edge
+XMpo okb pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3     ; nA pull-up of okb (e moves slowly through mid-rail near the threshold, so no CMOS gate on e)
+XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e rises
 XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows VIN (not ok) while VIN rises
 XCk  ok vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: ok stays low while VIN is too low for the gates
 
