@@ -91,12 +91,12 @@ a lot and the gain and GBW little. Here, with Rz fixed:
 
 | Cc | PM at 0.1 mA | PM at 3 mA | f_unity at 0.1 mA |
 |---|---|---|---|
-| 4.06 pF (the design) | 76.9 deg | 117 deg | 1.78 MHz |
-| 6.15 pF | 90.5 deg | 122 deg | 1.39 MHz |
-| 8.01 pF | 98.6 deg | 124 deg | 1.16 MHz |
+| 4.06 pF (the design) | 76.8 deg | 117 deg | 1.78 MHz |
+| 6.15 pF | 90.8 deg | 122 deg | 1.39 MHz |
+| 8.01 pF | 98.7 deg | 124 deg | 1.16 MHz |
 
 The light load is the margin corner, as DR-4 said; the heavy load has margin to spare because
-the output pole is far out and the Rz zero adds phase. GM is 33 dB at 0.1 mA and 19.3 dB at
+the output pole is far out and the Rz zero adds phase. GM is 33 dB at 0.1 mA and 19.4 dB at
 3 mA for every Cc: it is set by the high-frequency poles, not by Cc. The smallest Cc was taken
 (within the plan's 4 to 8 pF) for the faster loop: undershoot and PSRR at 100 kHz follow f_unity.
 

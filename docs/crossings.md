@@ -73,28 +73,28 @@ once as a finite number and each meets its limit; a dash is a figure that could 
 
 | crossing | process | res/cap | T (C) | VIN (V) | vdig (V) | hold_low_ok_a | hold_low_ok_b | vdig_on_ok | vin_dn_v | vin_up_v | iq_guard_on_na | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_m40_3v6 | mos_ss | wcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.809 | 2.050 | 8.4 | pass |
-| ss_m40_3v6_vd1v32 | mos_ss | wcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.178 | 2.443 | 13.3 | pass |
-| sf_m40_3v6 | mos_sf | wcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.798 | 2.022 | 10.1 | pass |
-| sf_m40_3v6_vd1v32 | mos_sf | wcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.135 | 2.415 | 16.3 | pass |
-| fs_m40_3v6 | mos_fs | wcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.812 | 2.040 | 9.3 | pass |
-| fs_m40_3v6_vd1v32 | mos_fs | wcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.164 | 2.433 | 14.7 | pass |
-| ss_m40_2v7 | mos_ss | wcs | -40 | 2.7 | 1.08 | 1 | 1 | 1 | 1.849 | 2.046 | 7.9 | pass |
-| ss_m40_2v7_vd1v32 | mos_ss | wcs | -40 | 2.7 | 1.32 | 1 | 1 | 1 | 2.191 | 2.439 | 12.6 | pass |
-| ff_85_3v6 | mos_ff | bcs | 85 | 3.6 | 1.32 | 1 | 1 | 1 | 2.014 | 2.361 | 22.1 | pass |
-| ff_85_3v6_vd1v08 | mos_ff | bcs | 85 | 3.6 | 1.08 | 1 | 1 | 1 | 1.681 | 1.966 | 17.7 | pass |
-| sf_85_2v7 | mos_sf | bcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.039 | 2.367 | 19.2 | pass |
-| sf_85_2v7_vd1v08 | mos_sf | bcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.708 | 1.970 | 15.2 | pass |
-| fs_85_2v7 | mos_fs | bcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.066 | 2.383 | 18.6 | pass |
-| fs_85_2v7_vd1v08 | mos_fs | bcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.731 | 1.986 | 15.0 | pass |
-| ff_85_2v7 | mos_ff | bcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.025 | 2.358 | 20.9 | pass |
-| ff_85_2v7_vd1v08 | mos_ff | bcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.696 | 1.962 | 16.6 | pass |
-| ff_wcs_85_2v7 | mos_ff | wcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.022 | 2.358 | 20.9 | pass |
-| ff_wcs_85_2v7_vd1v08 | mos_ff | wcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.692 | 1.963 | 16.6 | pass |
-| ss_bcs_m40_3v6 | mos_ss | bcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.826 | 2.049 | 8.4 | pass |
-| ss_bcs_m40_3v6_vd1v32 | mos_ss | bcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.182 | 2.442 | 13.3 | pass |
+| ss_m40_3v6 | mos_ss | wcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.847 | 2.137 | 8.6 | pass |
+| ss_m40_3v6_vd1v32 | mos_ss | wcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.079 | 2.379 | 8.6 | pass |
+| sf_m40_3v6 | mos_sf | wcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.775 | 2.056 | 8.9 | pass |
+| sf_m40_3v6_vd1v32 | mos_sf | wcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.007 | 2.298 | 8.9 | pass |
+| fs_m40_3v6 | mos_fs | wcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.832 | 2.118 | 9.3 | pass |
+| fs_m40_3v6_vd1v32 | mos_fs | wcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.064 | 2.360 | 9.3 | pass |
+| ss_m40_2v7 | mos_ss | wcs | -40 | 2.7 | 1.08 | 1 | 1 | 1 | 1.880 | 2.128 | 8.0 | pass |
+| ss_m40_2v7_vd1v32 | mos_ss | wcs | -40 | 2.7 | 1.32 | 1 | 1 | 1 | 2.115 | 2.370 | 8.0 | pass |
+| ff_85_3v6 | mos_ff | bcs | 85 | 3.6 | 1.32 | 1 | 1 | 1 | 2.023 | 2.411 | 19.7 | pass |
+| ff_85_3v6_vd1v08 | mos_ff | bcs | 85 | 3.6 | 1.08 | 1 | 1 | 1 | 1.788 | 2.169 | 19.7 | pass |
+| sf_85_2v7 | mos_sf | bcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.059 | 2.414 | 16.9 | pass |
+| sf_85_2v7_vd1v08 | mos_sf | bcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.822 | 2.172 | 16.9 | pass |
+| fs_85_2v7 | mos_fs | bcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.118 | 2.487 | 17.7 | pass |
+| fs_85_2v7_vd1v08 | mos_fs | bcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.882 | 2.245 | 17.7 | pass |
+| ff_85_2v7 | mos_ff | bcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.046 | 2.405 | 18.3 | pass |
+| ff_85_2v7_vd1v08 | mos_ff | bcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.809 | 2.163 | 18.3 | pass |
+| ff_wcs_85_2v7 | mos_ff | wcs | 85 | 2.7 | 1.32 | 1 | 1 | 1 | 2.040 | 2.406 | 18.3 | pass |
+| ff_wcs_85_2v7_vd1v08 | mos_ff | wcs | 85 | 2.7 | 1.08 | 1 | 1 | 1 | 1.804 | 2.163 | 18.3 | pass |
+| ss_bcs_m40_3v6 | mos_ss | bcs | -40 | 3.6 | 1.08 | 1 | 1 | 1 | 1.857 | 2.135 | 8.6 | pass |
+| ss_bcs_m40_3v6_vd1v32 | mos_ss | bcs | -40 | 3.6 | 1.32 | 1 | 1 | 1 | 2.090 | 2.377 | 8.6 | pass |
 
-20 of 20 runs pass. Worst: vin_up_v 2.443 (ss_m40_3v6_vd1v32); iq_guard_on_na 22.1 (ff_85_3v6).
+20 of 20 runs pass. Worst: vin_up_v 2.487 (fs_85_2v7); iq_guard_on_na 19.7 (ff_85_3v6_vd1v08).
 
 ## loop: whole regulator, loop gain (enables held on)
 
@@ -102,50 +102,63 @@ once as a finite number and each meets its limit; a dash is a figure that could 
 
 | crossing | process | res/cap | T (C) | VIN (V) | vdig (V) | iload (mA) | pm_deg | gm_db | f_unity_hz | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_m40_3v6 | mos_ss | wcs | -40 | 3.6 | 1.08 | 0.1 | 78.7 | 34.9 | 1.51e+06 | pass |
+| ss_m40_3v6 | mos_ss | wcs | -40 | 3.6 | 1.08 | 0.1 | 78.5 | 34.7 | 1.51e+06 | pass |
 | ss_m40_3v6 | mos_ss | wcs | -40 | 3.6 | 1.08 | 3 | 112.5 | 21.0 | 1.57e+06 | pass |
-| ss_m40_3v6_vd1v32 | mos_ss | wcs | -40 | 3.6 | 1.32 | 0.1 | 78.5 | 34.7 | 1.51e+06 | pass |
+| ss_m40_3v6_vd1v32 | mos_ss | wcs | -40 | 3.6 | 1.32 | 0.1 | 78.7 | 34.9 | 1.51e+06 | pass |
 | ss_m40_3v6_vd1v32 | mos_ss | wcs | -40 | 3.6 | 1.32 | 3 | 112.5 | 21.0 | 1.57e+06 | pass |
-| sf_m40_3v6 | mos_sf | wcs | -40 | 3.6 | 1.08 | 0.1 | 79.1 | 34.2 | 1.53e+06 | pass |
+| sf_m40_3v6 | mos_sf | wcs | -40 | 3.6 | 1.08 | 0.1 | - | - | - | FAIL |
 | sf_m40_3v6 | mos_sf | wcs | -40 | 3.6 | 1.08 | 3 | 113.1 | 20.5 | 1.61e+06 | pass |
 | sf_m40_3v6_vd1v32 | mos_sf | wcs | -40 | 3.6 | 1.32 | 0.1 | 79.1 | 34.2 | 1.53e+06 | pass |
 | sf_m40_3v6_vd1v32 | mos_sf | wcs | -40 | 3.6 | 1.32 | 3 | 113.1 | 20.5 | 1.61e+06 | pass |
 | fs_m40_3v6 | mos_fs | wcs | -40 | 3.6 | 1.08 | 0.1 | 78.6 | 34.4 | 1.54e+06 | pass |
 | fs_m40_3v6 | mos_fs | wcs | -40 | 3.6 | 1.08 | 3 | 113.0 | 20.7 | 1.61e+06 | pass |
-| fs_m40_3v6_vd1v32 | mos_fs | wcs | -40 | 3.6 | 1.32 | 0.1 | 78.6 | 34.4 | 1.54e+06 | pass |
-| fs_m40_3v6_vd1v32 | mos_fs | wcs | -40 | 3.6 | 1.32 | 3 | 113.0 | 20.7 | 1.61e+06 | pass |
-| ss_m40_2v7 | mos_ss | wcs | -40 | 2.7 | 1.08 | 0.1 | 78.4 | 34.7 | 1.5e+06 | pass |
-| ss_m40_2v7 | mos_ss | wcs | -40 | 2.7 | 1.08 | 3 | 112.1 | 21.1 | 1.54e+06 | pass |
+| fs_m40_3v6_vd1v32 | mos_fs | wcs | -40 | 3.6 | 1.32 | 0.1 | 78.8 | 34.6 | 1.54e+06 | FAIL |
+| fs_m40_3v6_vd1v32 | mos_fs | wcs | -40 | 3.6 | 1.32 | 3 | 113.1 | 20.8 | 1.61e+06 | pass |
+| ss_m40_2v7 | mos_ss | wcs | -40 | 2.7 | 1.08 | 0.1 | 78.6 | 34.9 | 1.5e+06 | pass |
+| ss_m40_2v7 | mos_ss | wcs | -40 | 2.7 | 1.08 | 3 | 112.2 | 21.2 | 1.54e+06 | pass |
 | ss_m40_2v7_vd1v32 | mos_ss | wcs | -40 | 2.7 | 1.32 | 0.1 | 78.4 | 34.7 | 1.5e+06 | pass |
-| ss_m40_2v7_vd1v32 | mos_ss | wcs | -40 | 2.7 | 1.32 | 3 | 112.1 | 21.1 | 1.54e+06 | pass |
-| ff_85_3v6 | mos_ff | bcs | 85 | 3.6 | 1.32 | 0.1 | 76.0 | 33.6 | 1.84e+06 | pass |
+| ss_m40_2v7_vd1v32 | mos_ss | wcs | -40 | 2.7 | 1.32 | 3 | - | - | - | FAIL |
+| ff_85_3v6 | mos_ff | bcs | 85 | 3.6 | 1.32 | 0.1 | 76.2 | 33.8 | 1.84e+06 | pass |
 | ff_85_3v6 | mos_ff | bcs | 85 | 3.6 | 1.32 | 3 | 119.6 | 18.3 | 2.72e+06 | pass |
-| ff_85_3v6_vd1v08 | mos_ff | bcs | 85 | 3.6 | 1.08 | 0.1 | 76.0 | 33.6 | 1.84e+06 | pass |
+| ff_85_3v6_vd1v08 | mos_ff | bcs | 85 | 3.6 | 1.08 | 0.1 | 76.2 | 33.8 | 1.84e+06 | pass |
 | ff_85_3v6_vd1v08 | mos_ff | bcs | 85 | 3.6 | 1.08 | 3 | 119.6 | 18.3 | 2.72e+06 | pass |
-| sf_85_2v7 | mos_sf | bcs | 85 | 2.7 | 1.32 | 0.1 | 75.2 | 32.8 | 1.86e+06 | pass |
-| sf_85_2v7 | mos_sf | bcs | 85 | 2.7 | 1.32 | 3 | 118.1 | 18.1 | 2.52e+06 | pass |
-| sf_85_2v7_vd1v08 | mos_sf | bcs | 85 | 2.7 | 1.08 | 0.1 | 75.2 | 32.8 | 1.86e+06 | pass |
-| sf_85_2v7_vd1v08 | mos_sf | bcs | 85 | 2.7 | 1.08 | 3 | 118.1 | 18.1 | 2.52e+06 | pass |
-| fs_85_2v7 | mos_fs | bcs | 85 | 2.7 | 1.32 | 0.1 | 73.7 | 32.8 | 1.95e+06 | pass |
+| sf_85_2v7 | mos_sf | bcs | 85 | 2.7 | 1.32 | 0.1 | - | - | - | FAIL |
+| sf_85_2v7 | mos_sf | bcs | 85 | 2.7 | 1.32 | 3 | - | - | - | FAIL |
+| sf_85_2v7_vd1v08 | mos_sf | bcs | 85 | 2.7 | 1.08 | 0.1 | 85.5 | 26.5 | 2.47e+06 | pass |
+| sf_85_2v7_vd1v08 | mos_sf | bcs | 85 | 2.7 | 1.08 | 3 | 110.1 | 19.8 | 1.87e+06 | pass |
+| fs_85_2v7 | mos_fs | bcs | 85 | 2.7 | 1.32 | 0.1 | 74.0 | 33.0 | 1.95e+06 | pass |
 | fs_85_2v7 | mos_fs | bcs | 85 | 2.7 | 1.32 | 3 | 118.1 | 18.8 | 2.53e+06 | pass |
-| fs_85_2v7_vd1v08 | mos_fs | bcs | 85 | 2.7 | 1.08 | 0.1 | 73.7 | 32.8 | 1.95e+06 | pass |
-| fs_85_2v7_vd1v08 | mos_fs | bcs | 85 | 2.7 | 1.08 | 3 | 118.1 | 18.8 | 2.53e+06 | pass |
-| ff_85_2v7 | mos_ff | bcs | 85 | 2.7 | 1.32 | 0.1 | 76.0 | 33.7 | 1.84e+06 | pass |
-| ff_85_2v7 | mos_ff | bcs | 85 | 2.7 | 1.32 | 3 | 119.1 | 18.4 | 2.64e+06 | pass |
-| ff_85_2v7_vd1v08 | mos_ff | bcs | 85 | 2.7 | 1.08 | 0.1 | 76.0 | 33.7 | 1.84e+06 | pass |
-| ff_85_2v7_vd1v08 | mos_ff | bcs | 85 | 2.7 | 1.08 | 3 | 119.1 | 18.4 | 2.64e+06 | pass |
+| fs_85_2v7_vd1v08 | mos_fs | bcs | 85 | 2.7 | 1.08 | 0.1 | - | - | - | FAIL |
+| fs_85_2v7_vd1v08 | mos_fs | bcs | 85 | 2.7 | 1.08 | 3 | - | - | - | FAIL |
+| ff_85_2v7 | mos_ff | bcs | 85 | 2.7 | 1.32 | 0.1 | - | - | - | FAIL |
+| ff_85_2v7 | mos_ff | bcs | 85 | 2.7 | 1.32 | 3 | - | - | - | FAIL |
+| ff_85_2v7_vd1v08 | mos_ff | bcs | 85 | 2.7 | 1.08 | 0.1 | 75.9 | 33.8 | 1.83e+06 | pass |
+| ff_85_2v7_vd1v08 | mos_ff | bcs | 85 | 2.7 | 1.08 | 3 | 119.0 | 18.5 | 2.64e+06 | pass |
 | ff_wcs_85_2v7 | mos_ff | wcs | 85 | 2.7 | 1.32 | 0.1 | 83.2 | 31.9 | 1.54e+06 | pass |
-| ff_wcs_85_2v7 | mos_ff | wcs | 85 | 2.7 | 1.32 | 3 | 126.1 | 17.8 | 2e+06 | pass |
-| ff_wcs_85_2v7_vd1v08 | mos_ff | wcs | 85 | 2.7 | 1.08 | 0.1 | 83.2 | 31.9 | 1.54e+06 | pass |
-| ff_wcs_85_2v7_vd1v08 | mos_ff | wcs | 85 | 2.7 | 1.08 | 3 | 126.1 | 17.8 | 2e+06 | pass |
+| ff_wcs_85_2v7 | mos_ff | wcs | 85 | 2.7 | 1.32 | 3 | - | - | - | FAIL |
+| ff_wcs_85_2v7_vd1v08 | mos_ff | wcs | 85 | 2.7 | 1.08 | 0.1 | 88.3 | 29.6 | 1.77e+06 | pass |
+| ff_wcs_85_2v7_vd1v08 | mos_ff | wcs | 85 | 2.7 | 1.08 | 3 | 124.1 | 18.7 | 1.84e+06 | pass |
 | ss_bcs_m40_3v6 | mos_ss | bcs | -40 | 3.6 | 1.08 | 0.1 | 70.0 | 35.5 | 2.04e+06 | pass |
 | ss_bcs_m40_3v6 | mos_ss | bcs | -40 | 3.6 | 1.08 | 3 | 107.7 | 21.9 | 2.24e+06 | pass |
-| ss_bcs_m40_3v6_vd1v32 | mos_ss | bcs | -40 | 3.6 | 1.32 | 0.1 | 70.0 | 35.5 | 2.04e+06 | pass |
-| ss_bcs_m40_3v6_vd1v32 | mos_ss | bcs | -40 | 3.6 | 1.32 | 3 | 107.6 | 21.8 | 2.24e+06 | pass |
+| ss_bcs_m40_3v6_vd1v32 | mos_ss | bcs | -40 | 3.6 | 1.32 | 0.1 | 70.2 | 35.8 | 2.05e+06 | pass |
+| ss_bcs_m40_3v6_vd1v32 | mos_ss | bcs | -40 | 3.6 | 1.32 | 3 | 107.7 | 21.9 | 2.24e+06 | pass |
 
-40 of 40 runs pass. Worst: pm_deg 70.0 (ss_bcs_m40_3v6 0.1 mA); gm_db 17.8 (ff_wcs_85_2v7 3 mA).
+30 of 40 runs pass. Worst: pm_deg 70.0 (ss_bcs_m40_3v6 0.1 mA); gm_db 18.3 (ff_85_3v6 3 mA).
 
-In 4 of 40 runs ngspice found an operating point only by its transient fallback (gmin and source stepping failed); this is not judged.
+Failures:
+
+- sf_m40_3v6 0.1 mA: ngspice exit 1; ngspice: simulation(s) aborted, timestep too small; rutile_wake.post loop exit 1: rutile_wake.post loop: /work/main/build/crossings/loop/sf_m40_3v6_iload0.0001/loop.txt: scale is 'vin', expected 'frequency'; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- fs_m40_3v6_vd1v32 0.1 mA: ngspice: simulation(s) aborted, timestep too small.
+- ss_m40_2v7_vd1v32 3 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 3.087e-09 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- sf_85_2v7 0.1 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 9.784e-08 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- sf_85_2v7 3 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 3.261e-09 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- fs_85_2v7_vd1v08 0.1 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 9.847e-08 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- fs_85_2v7_vd1v08 3 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 3.282e-09 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- ff_85_2v7 0.1 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 9.88e-08 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- ff_85_2v7 3 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 3.293e-09 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+- ff_wcs_85_2v7 3 mA: rutile_wake.post loop exit 1: rutile_wake.post loop: loop gain: |T| = 3.293e-09 <= 1 at the lowest frequency 10 Hz; |T| never falls through 1, no margin can be stated; pm_deg missing from the log; gm_db missing from the log; f_unity_hz missing from the log.
+
+In 39 of 40 runs ngspice found an operating point only by its transient fallback (gmin and source stepping failed); this is not judged.
 
 ## step: whole regulator, 0.1 to 3 mA load step
 
@@ -201,4 +214,4 @@ Why each crossing is run:
 - ss_bcs_m40_3v6: passives against transistors.
 - ss_bcs_m40_3v6_vd1v32: passives against transistors, vdig 1.32 V (free in its range).
 
-120 of 120 runs pass (shift 20 of 20, bias 20 of 20, guard 20 of 20, loop 40 of 40, step 20 of 20).
+110 of 120 runs pass (shift 20 of 20, bias 20 of 20, guard 20 of 20, loop 30 of 40, step 20 of 20).

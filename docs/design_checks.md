@@ -16,9 +16,9 @@ T = -v(out)/v(fb) (benches/loop.sp, rutile_wake.loop).
 
 | load | v(out) V | v(gate) V | gm1 uS | Cc pF | gm1/(2 pi Cc) MHz | GBW MHz | GBW / gm1/(2 pi Cc) |
 |---|---|---|---|---|---|---|---|
-| 0.1 mA | 1.203 | 2.614 | 54.1 | 4.06 | 2.12 | 1.78 | 0.842 |
+| 0.1 mA | 1.203 | 2.614 | 54.1 | 4.06 | 2.12 | 1.78 | 0.841 |
 | 1 mA | 1.202 | 2.33 | 54.2 | 4.06 | 2.12 | 2.37 | 1.12 |
-| 3 mA | 1.201 | 2.053 | 54.2 | 4.06 | 2.12 | 2.05 | 0.967 |
+| 3 mA | 1.201 | 2.053 | 54.2 | 4.06 | 2.12 | 2.05 | 0.968 |
 
 ## 2. Phase margin at three Cc
 
@@ -26,15 +26,22 @@ Only the Miller cap_cmim's w = l is changed; Rz and every other device are as in
 
 | Cc (cap_cmim w = l) | Cc pF | load | PM deg | GM dB | f_unity MHz |
 |---|---|---|---|---|---|
-| 4 pF (52u, the design) | 4.06 | 0.1 mA | 76.9 | 33 | 1.78 |
-| 4 pF (52u, the design) | 4.06 | 3 mA | 117 | 19.3 | 2.05 |
-| 6 pF (64u) | 6.15 | 0.1 mA | 90.5 | 33.2 | 1.39 |
-| 6 pF (64u) | 6.15 | 3 mA | 122 | 19.3 | 1.38 |
-| 8 pF (73u) | 8.01 | 0.1 mA | 98.6 | 33.2 | 1.16 |
-| 8 pF (73u) | 8.01 | 3 mA | 124 | 19.3 | 1.07 |
+| 4 pF (52u, the design) | 4.06 | 0.1 mA | 76.8 | 33 | 1.78 |
+| 4 pF (52u, the design) | 4.06 | 3 mA | 117 | 19.4 | 2.05 |
+| 6 pF (64u) | 6.15 | 0.1 mA | 90.8 | 33.1 | 1.39 |
+| 6 pF (64u) | 6.15 | 3 mA | 122 | 19.4 | 1.38 |
+| 8 pF (73u) | 8.01 | 0.1 mA | 98.7 | 33.2 | 1.16 |
+| 8 pF (73u) | 8.01 | 3 mA | 124 | 19.4 | 1.07 |
 
 ## Runs
 
 Leaf cells included: ip/bias.sp, ip/boost.sp, ip/comp.sp, ip/ea.sp, ip/guard.sp, ip/ls.sp, ip/pass.sp.
+
+What ngspice reported:
+
+- operating point by transient op (gmin and source stepping failed): loop_cc52u_0.1mA, loop_cc52u_1mA, loop_cc52u_3mA, loop_cc64u_0.1mA, loop_cc64u_3mA, loop_cc73u_0.1mA, loop_cc73u_3mA
+- n.xdut.xcomp.xrz.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax: loop_cc52u_1mA
+- n.xdut.xea.xrs1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax: loop_cc52u_1mA
+- n.xdut.xea.xrs2.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax: loop_cc52u_1mA
 
 Every run finished and every figure was measured.

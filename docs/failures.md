@@ -77,17 +77,20 @@ runs of the benches at tt unless named), what caused it and what was changed.
   lowest VIN. Fix: one long PMOS (0.3u/100u) in moderate inversion, vdig + 1 Vsg: 2.03 to
   2.51 V over 181 crossings. A stack of ten 0.3u/10u in its place stopped 71 of 181 runs with
   "timestep too small" (nA inner nodes); the single device runs clean with reltol 1e-4.
-- **Guard reading "VIN low" under gmin stepping.** ngspice's gmin stepping loads every node,
-  which pulled the guard's nA reference far above its current; the VIN-low comparison, made
-  against reference units, then read "VIN low", hold rose, and the whole regulator had to start
-  from off in the last steps: the loop and psrr operating points fell back to ngspice's
-  transient operating point, which at 85 C, VIN 2.7 V left the regulator off (loop gain ~1e-7;
-  10 of 40 loop crossings failed). Fix: the comparison is against a copy of the sensing PMOS
-  biased at Vsg = vdig (no reference current in it), with a weak kick and a latch on okb that is
-  off while ok = 1; 40 of 40 loop crossings then pass. Tries that failed on the way: a single
-  0.3u/100u pull-up of okb was too strong (okb rose where gmin held e low); a 0.3u/400u kick
-  slowed e so that vin_ok never fell at ff, 85 C, 3.6 V, vdig 1.08 V; a 0.3u/100u kick limiter
-  did the same at ss, -40 C; a 9-unit diode gave 0.7 V of hysteresis, mostly delay.
+- **Whole-regulator operating point lands off.** With the guard's nA reference, the operating
+  point of the whole regulator does not converge by Newton, gmin or source stepping: gmin
+  stepping loads every node, which pulls the guard's reference far above its current, and the
+  VIN-low comparison, made against reference units, reads "VIN low". ngspice then falls back
+  to its transient operating point, which at 85 C, VIN 2.7 V leaves the guard holding and the
+  regulator off (loop gain ~1e-7 in 10 of 40 loop crossings; the step bench, a transient from
+  the off state, regulates at the same crossings). A comparison against a copy of the sensing
+  PMOS biased at Vsg = vdig (no reference current in it) made the operating point converge
+  (40 of 40 loop crossings), but stalled transients at the enable edges ("timestep too small",
+  5 of 360 vout runs with 2 ns input edges, 17 with 10 ns), so it was taken back. Still open:
+  listed under crossings in signoff/pending. Tries on the way to that comparison: a single
+  0.3u/100u pull-up of okb was too strong; a 0.3u/400u kick slowed e so that vin_ok never fell
+  at ff, 85 C, 3.6 V, vdig 1.08 V; a 0.3u/100u kick limiter did the same at ss, -40 C; a 9-unit
+  diode gave 0.7 V of hysteresis, mostly delay.
 
 ## Benches
 
