@@ -5,6 +5,9 @@ rutile-wake wake bench: enable to regulation with the sequencer acting
 * vin_ok comes back from the guard. Load: 100 pF and {rload} (400 Ohm: 3 mA at
 * 1.2 V; 12 kOhm: 0.1 mA); a resistor, so nothing pulls out below 0 (DR-2).
 * wake.txt holds time, en, out and ready; rutile_wake.post measures the settling.
+* vsg_pre_v: VIN less the pass gate when the amplifier is enabled, after the boost's
+* pre-charge (vsg_start_v: the same at the bias's enable, gate at VIN); gate.txt
+* holds the gate and the two enables for the datasheet plot.
 .include ../ip/ldo.sp
 
 Vvin vin 0 {vdd}
@@ -47,9 +50,21 @@ Rload out 0 {rload}
 .control
 set num_threads=1
 tran 2n 5u
+* the boost's pre-charge: VIN less the gate when the amplifier is enabled (en_amp
+* at the shifter's input rises), against the same at the bias's enable
+meas tran t_bias when v(en_bias)=0.6 rise=1
+meas tran t_amp when v(en_amp)=0.6 rise=1
+meas tran vg_bias find v(xdut.gate) at=t_bias
+meas tran vg_amp find v(xdut.gate) at=t_amp
+meas tran vin_amp find v(vin) at=t_amp
+meas tran vo_amp find v(out) at=t_amp
+let vsg_pre_v = vin_amp - vg_amp
+let vsg_start_v = vin_amp - vg_bias
+print vsg_start_v vsg_pre_v vo_amp
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(en) v(out) v(ready)
+wrdata gate.txt v(xdut.gate) v(en_amp) v(boost)
 .endc
 .end

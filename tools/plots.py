@@ -2,7 +2,8 @@
 
 make plots runs the wake and loop benches at tt through `signoff sim` and then this script,
 which reads the files the benches wrote in their run folders and draws
-  docs/wake_tt.png  enable to regulation at 3 mA and 0.1 mA, with en and ready
+  docs/wake_tt.png  enable to regulation at 3 mA and 0.1 mA, with en, ready, en_amp and
+                    the pass gate (the boost's pre-charge before the amplifier is enabled)
   docs/loop_tt.png  loop gain magnitude and phase at 0.1, 1 and 3 mA
 Both PNGs are generated files: they say so in their titles' footers.
 """
@@ -35,10 +36,14 @@ def wake_plot(out):
         ax.plot(t, v["v(out)"], label=f"out, {label}")
     ax.plot(t, v["v(en)"], "k:", lw=1, label="en")
     ax.plot(t, v["v(ready)"], "g--", lw=1, label="ready")
+    gx, g = vectors(path.with_name("gate.txt"), "time", ("real", "real", "real"))
+    ax.plot(gx * 1e6, g["v(xdut.gate)"], "m", lw=1, label="pass gate, 0.1 mA")
+    ax.plot(gx * 1e6, g["v(en_amp)"], "c:", lw=1, label="en_amp")
     ax.axhspan(1.2 * 0.98, 1.2 * 1.02, color="0.85", label="1.2 V +-2%")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
     ax.set_title("Enable to regulation, tt (3.3 V, 27 C)")
+    ax.set_ylim(-0.1, 3.5)
     ax.legend(fontsize=7, loc="center right")
     fig.text(0.01, 0.01, FOOT, fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))

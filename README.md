@@ -35,7 +35,8 @@ with Verilator (`rtl/seq_wrap.sv`, built by `make`).
 ## Results
 
 Every figure below is from one run: `signoff run signoff/ldo.toml` in CI (`.ci/run` on a
-clean clone, 2026-12-25), on the **schematic** (the leaf cells of `ip/` with estimated wire loads;
+clean clone, 2026-12-25; the boost pre-charge row by `signoff sim` of the wake bench, same
+day), on the **schematic** (the leaf cells of `ip/` with estimated wire loads;
 nothing is drawn or extracted yet). Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, vdig
 1.08 V, passives wcs), ff_hot (3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row runs at
 several loads or supplies, the worst of them is given. Its verdict is `SIGNOFF OPEN`: every row
@@ -61,6 +62,7 @@ Rows of the project's own (same run):
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.204 | 1.202 | 1.212 |
+| Boost pre-charge: VIN less the pass gate when the amplifier is enabled | >= 0.4 V | 0.60 | 0.71 | 0.48 |
 | ready after regulation, 3 and 0.1 mA (DR-6) | >= 0 us | 1.02 | 0.86 | 1.14 |
 | Enables follow the sequencer (DR-7) | <= 100 ns | 5.1 | 9.1 | 3.9 |
 | VIN first, vdig absent: highest out / input current (DR-5) | <= 60 mV / 300 nA | 11.5 / 10.4 | 12.3 / 6.0 | 12.6 / 19.4 |
