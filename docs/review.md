@@ -7,7 +7,7 @@ estimated wire loads) at tt, ss_cold and ff_hot; the figures are in README.md.
 
 | finding | what covers it | state |
 |---|---|---|
-| DR-1 boost stop level before the bias runs | `ip/boost.sp` takes both currents from nb (mirrors of the bias), nothing from pb; rows `wake_light_overshoot` (wake at 0.1 mA, out <= 1.236 V) and `t_enable` (3 mA), every corner | met |
+| DR-1 boost stop level before the bias runs | `ip/boost.sp` takes both currents from nb (mirrors of the bias), nothing from pb; rows `wake_light_overshoot` (wake at 0.1 mA, out <= 1.236 V), `boost_precharge` (the gate pre-charged before the amplifier is enabled) and `t_enable` (3 mA), every corner | met |
 | DR-2 ideal sinks through off intervals | every bench with an off or pre-charge interval loads out with a resistor (400 Ohm, 12 kOhm); `step` and `run` add the 2.9 mA step only while in regulation; `iq` subtracts the measured load current | met (benches as written) |
 | DR-3 slew and wake-up at ss_cold | `ip/ea.sp` tail 14 units (19 uA at ss_cold, bias bench unit current 1.38 uA), degeneration by rppd; rows `t_enable` and `undershoot` at ss_cold | met |
 | DR-4 PM at ff_hot, 0.1 mA | `ip/comp.sp` Rz ~15 kOhm rsil with Cc 4.1 pF; rows `pm` and `gm` at 0.1, 1 and 3 mA, every corner | met |
