@@ -35,8 +35,7 @@ with Verilator (`rtl/seq_wrap.sv`, built by `make`).
 ## Results
 
 Every figure below is from one run: `signoff run signoff/ldo.toml` in CI (`.ci/run` on a
-clean clone, 2026-12-25; the boost pre-charge row by `signoff sim` of the wake bench, same
-day), on the **schematic** (the leaf cells of `ip/` with estimated wire loads;
+clean clone, 2026-12-25, at commit 5e33bae), on the **schematic** (the leaf cells of `ip/` with estimated wire loads;
 nothing is drawn or extracted yet). Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, vdig
 1.08 V, passives wcs), ff_hot (3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row runs at
 several loads or supplies, the worst of them is given. Its verdict is `SIGNOFF OPEN`: every row
