@@ -26,8 +26,20 @@ Rload out 0 {1.2/iload}
 
 .control
 set num_threads=1
+* R-1: the transient operating point ramps the supplies over 1 us, so that the guard's
+* and the bias's start-ups act as at power-up; ngspice's default (supplies at full value
+* from t = 0) settled with the guard holding and the regulator off at 85 C, 2.7 V
+optran 0 0 0 10n 20u 1u
 op
-print v(out)
+* the operating point must be the regulating one: out within 3 % of 1.2 V (rows
+* loop_op_out / psrr_op_out) and the pass gate below VIN (vsg_op_v, rows *_op_gate)
+let out_op_v = v(out)
+let vsg_op_v = v(vin) - v(xdut.gate)
+print out_op_v vsg_op_v
+if out_op_v < 1.164 | out_op_v > 1.236 | vsg_op_v < 0.3
+  echo "psrr bench: the operating point is not the regulating one; no figure is measured"
+  quit 1
+end
 ac dec 20 100 10meg
 meas ac g1k find vdb(out) at=1e3
 meas ac g100k find vdb(out) at=1e5

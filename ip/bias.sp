@@ -35,7 +35,6 @@ XM5   nb pb vin vin sg13_hv_pmos w=2u l=2u ng=2    ; 1:2 into nb, two fingers of
 
 * --- output: the unit diode that every NMOS mirror copies ---
 XM1   nb nb vss vss sg13_hv_nmos w=2u l=2u ng=1    ; unit diode (fixed contract): 2 uA at tt
-XCnb  nb vss cparasitic c=50f                      ; estimated wire load of nb to the ea and boost mirrors
 
 * --- enable ---
 XMpoff pb en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; off: pb to vin, M3/M4/M5 off; short L for a strong switch

@@ -8,35 +8,58 @@
 *   en/enb - VIN-level enable from the level shifter; en = 0: tail off, no current
 * gm1 is set by source degeneration (rppd, gm1 ~ 1/(Rs + 1/gm)), so the loop's
 * GBW = gm1/(2*pi*Cc) follows R*C and not the tail current (DR-3, DR-4).
+* The input pair, the degeneration resistors and the PMOS mirror loads are each four
+* equal units a side, separate instances (never m=), so that the drawn cell can place
+* them in two rows crossed around one centre (ABBA over BAAB).
 .subckt ea vin vss fb ref gate nb en enb
 
-* Tail: 14 units of nb (28 uA at tt; 19 uA at ss_cold, where the unit falls to
-* 0.69x) for the slew charge Cc*(dVout + dVsg) + Cgate*dVsg in 0.6 us, >= 18 uA at
-* ss_cold (DR-3: 12 units gave 16.6 uA there); l=2u as the nb diode, 7u fingers
-XMT  tail nb   ts   vss sg13_hv_nmos w=28u l=2u ng=4
-* Enable switch under the tail: 10u/0.45u drops ~20 mV at 28 uA, keeps headroom
+* Tail: 16 units of nb, l=2u as the nb diode, 8u fingers. It sits at Vds ~0.25 V
+* against the diode's Vgs, so it copies a little under 16 units: 14 units gave 17 uA
+* at ss_cold in the regulator (unit 1.38 uA there), under DR-3's 18 uA for the slew
+* charge Cc*(dVout + dVsg) + Cgate*dVsg in 0.6 us; 16 units give the margin
+XMT  tail nb   ts   vss sg13_hv_nmos w=32u l=2u ng=4
+* Enable switch under the tail: 10u/0.45u drops ~20 mV at 30 uA, keeps headroom
 XMEN ts   en   vss  vss sg13_hv_nmos w=10u l=0.45u ng=1
 
-* Input pair as two separate devices (never m=) for a common-centroid layout later.
-* W/L = 40u/2u puts 12 uA in weak-to-moderate inversion: low Vgs for the headroom
-* line Vgs + I*Rs + Vds,sat <= 1.2 V at ss_cold. L = 2u: the output resistance is
-* the NMOS side's (degeneration does not raise gm*ro), so L sets the stage gain
-* (1u gave 41 dB at tt); sqrt(W*L) = 9 um for a small offset
-XM1  d1  fb   s1   vss sg13_hv_nmos w=40u l=2u ng=4
-XM2  gate ref s2   vss sg13_hv_nmos w=40u l=2u ng=4 ; matched to XM1, same size
+* Input pair, 4 units a side of 10u/2u (40u/2u a side): 12 uA a side in weak-to-
+* moderate inversion, low Vgs for the headroom line Vgs + I*Rs + Vds,sat <= 1.2 V at
+* ss_cold. L = 2u: the output resistance is the NMOS side's (degeneration does not
+* raise gm*ro), so L sets the stage gain (1u gave 41 dB at tt); sqrt(W*L) = 9 um a
+* side for a small offset
+XM1a d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1
+XM1b d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1 ; unit of XM1a
+XM1c d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1 ; unit of XM1a
+XM1d d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1 ; unit of XM1a
+XM2a gate ref  s2   vss sg13_hv_nmos w=10u l=2u ng=1 ; matched to XM1a, same unit
+XM2b gate ref  s2   vss sg13_hv_nmos w=10u l=2u ng=1 ; matched unit
+XM2c gate ref  s2   vss sg13_hv_nmos w=10u l=2u ng=1 ; matched unit
+XM2d gate ref  s2   vss sg13_hv_nmos w=10u l=2u ng=1 ; matched unit
 
-* Degeneration, rppd 2u x 76u (38 sq, ~10 kOhm at 260 Ohm/sq): gm1 = 1/(Rs + 1/gm)
-* ~ 53 uS at tt (make design-checks), so GBW = gm1/(2*pi*Cc) ~ 2 MHz with Cc = 4.1 pF;
-* wide for matching; I*Rs ~ 0.12 V of headroom
-XRS1 s1 tail vss rppd w=2u l=76u b=0
-XRS2 s2 tail vss rppd w=2u l=76u b=0 ; matched to XRS1, same size
+* Degeneration, 4 rppd units of 2u x 19u in series a side (38 squares, ~10 kOhm at
+* 260 Ohm/sq): gm1 = 1/(Rs + 1/gm) ~ 53 uS at tt (make design-checks), so GBW =
+* gm1/(2*pi*Cc) ~ 2 MHz with Cc = 4.1 pF; 2u wide for matching; I*Rs ~ 0.12 V of
+* headroom
+XRS1a s1  r1a  vss rppd w=2u l=19u b=0
+XRS1b r1a r1b  vss rppd w=2u l=19u b=0 ; unit of XRS1a
+XRS1c r1b r1c  vss rppd w=2u l=19u b=0 ; unit of XRS1a
+XRS1d r1c tail vss rppd w=2u l=19u b=0 ; unit of XRS1a
+XRS2a s2  r2a  vss rppd w=2u l=19u b=0 ; matched to XRS1a, same unit
+XRS2b r2a r2b  vss rppd w=2u l=19u b=0 ; matched unit
+XRS2c r2b r2c  vss rppd w=2u l=19u b=0 ; matched unit
+XRS2d r2c tail vss rppd w=2u l=19u b=0 ; matched unit
 
-* PMOS mirror load: l=4u for output resistance and 8u wide for matching
-* (W*L = 32 um^2); Vsg ~ 0.95 V puts the balanced gate near the pass device's
-* mid-load level
-XMP1 d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=1
-XMP2 gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=1 ; matched to XMP1, same size
-* Head switch, on (enb = 0) while enabled: 10u/0.45u drops ~10 mV at 28 uA, common
+* PMOS mirror load, 4 units a side of 2u/4u (8u/4u a side): l=4u for output
+* resistance, W*L = 32 um^2 a side for matching; Vsg ~ 0.95 V puts the balanced gate
+* near the pass device's mid-load level
+XMP1a d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1
+XMP1b d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
+XMP1c d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
+XMP1d d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
+XMP2a gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched to XMP1a, same unit
+XMP2b gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched unit
+XMP2c gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched unit
+XMP2d gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched unit
+* Head switch, on (enb = 0) while enabled: 10u/0.45u drops ~10 mV at 30 uA, common
 * to both mirror halves. Off, it cuts every path from VIN through the amplifier, so
 * the disabled amplifier neither sources into nor sinks from the gate
 XMHD hd   enb vin vin sg13_hv_pmos w=10u l=0.45u ng=1
@@ -44,7 +67,4 @@ XMHD hd   enb vin vin sg13_hv_pmos w=10u l=0.45u ng=1
 * (gate at VIN) while enabled. The tail node is left to float when off: tying it
 * to vss would let the ref-side device sink current from the gate
 XMOFF d1  en  vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1
-
-* Estimated wire load of the reference net inside the amplifier
-XCREF ref vss cparasitic c=20f
 .ends ea

@@ -17,7 +17,7 @@ Xls_boost vin vdig vss boost   hold bo  bob  ls
 * bias, error amplifier, compensation, pass device, boost
 Xbias  vin vss eb ebb nb bias
 Xea    vin vss fb vref gate nb ea_en ea_enb ea
-Xcomp  gate out comp
+Xcomp  gate out vss comp
 Xpass  vin gate out eb pass
 Xboost vin vss gate nb bo bob boost
 * Estimated wire loads until the cells are drawn: gate (amplifier, pass, boost and
