@@ -21,12 +21,13 @@ clean:
 	rm -rf build
 
 # Python for the measurements and their tests: a venv with the packages the project
-# imports (numpy; matplotlib for the datasheet plots) and pytest for its tests.
+# imports (numpy; matplotlib for the datasheet plots; klayout for the drawing-rule
+# script) and pytest for its tests.
 VENV := .venv
 venv: $(VENV)/ok
 $(VENV)/ok:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q numpy matplotlib pytest
+	$(VENV)/bin/python -m pip install -q numpy matplotlib pytest klayout
 	touch $@
 
 # The tests of the measurement code and the tools
