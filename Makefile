@@ -48,14 +48,16 @@ plots: all venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml loop --corner tt --at iload=1e-4,1e-3,3e-3
 	$(VENV)/bin/python -m tools.plots
 
-# Crossings run (outside CI): each block's shortest bench (shift, bias, guard; loop at 0.1 and
-# 3 mA and step on the whole regulator) at the crossings that the specification's ranges allow,
-# vdig at both ends, two ngspice runs at a time under build/crossings/; loop and step measured by
-# rutile_wake.post. Writes docs/crossings.md, a table a bench, and exits non-zero if any run
-# fails or cannot run. Needs PDK_ROOT.
+# Crossings run (outside CI): each block's shortest bench at the crossings that the
+# specification's ranges allow, judged by the sign-off command on its own configuration
+# (crossings/crossings.toml, outside signoff/ so that CI does not take it). Writes
+# docs/crossings.md from the run's spec/table.md, then exits with the run's status.
 .PHONY: crossings
-crossings: venv
-	$(VENV)/bin/python tools/crossings.py
+crossings: all venv
+	rc=0; PATH="$(abspath $(VENV))/bin:$$PATH" signoff run crossings/crossings.toml > build/crossings.log 2>&1 || rc=$$?; \
+	tail -n 3 build/crossings.log; \
+	$(VENV)/bin/python -m tools.crossings_doc build/signoff/crossings/spec/table.md build/crossings.log docs/crossings.md || exit 1; \
+	exit $$rc
 
 # The design note's two checks at typical (schematic): GBW against gm1/(2 pi Cc) at 0.1, 1 and
 # 3 mA, and PM, GM and f_unity with Cc = 4, 6 and 8 pF at 0.1 and 3 mA. Decks under

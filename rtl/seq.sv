@@ -13,8 +13,13 @@
 // From an asynchronous en edge to en_bias: 2 to 3 clock periods.
 
 module seq #(
-  parameter int A     = 6,   // en_amp: after the bias has started (architecture section 3)
-  parameter int B     = 8,   // boost released: after the amplifier is on
+  // A, B: the bias starts in 92-121 ns and the boost pre-charges the gate within
+  // about 200 ns of it, so cycle 3 (300 ns after en_bias) finds the gate pre-charged
+  // at every corner (wake bench, VIN less the gate 0.48-0.70 V at en_amp); the boost
+  // goes one cycle later. A = 6, B = 8 (the first choice) gave 1.48-1.76 us to
+  // regulation at 3 mA; 3 and 4 give 1.09-1.36 us, under the 1.5 us stretch row.
+  parameter int A     = 3,   // en_amp: after the bias has started and the gate is pre-charged
+  parameter int B     = 4,   // boost released: one cycle after the amplifier is on
   parameter int READY = 24   // ready: after VOUT is in regulation at every corner
 ) (
   input  logic clk,
