@@ -40,7 +40,7 @@ op
 let out_op_v = v(out)
 let vsg_op_v = v(vin) - v(xdut.gate)
 print out_op_v vsg_op_v
-if out_op_v < 1.164 | out_op_v > 1.236 | vsg_op_v < 0.3
+if out_op_v lt 1.164 or out_op_v gt 1.236 or vsg_op_v lt 0.3
   echo "loop bench: the operating point is not the regulating one; no figure is measured"
   quit 1
 end
