@@ -10,18 +10,17 @@ import os
 import pya
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal5.text": (67, 25),
-    "TopMetal1.text": (126, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 
-# --- helpers -------------------------------------------------------------------------------
+# --- drawing primitives ----------------------------------------------------------------------
 
 def layer(layout, name):
     l, d = LAYERS[name]
@@ -69,14 +68,14 @@ def tie_row(layout, top, kind, x, y, w, l):
     return pcell(layout, top, kind, x, y, w="%gu" % w, l="%gu" % l)
 
 
-# --- comp: Rz (16 rsil bars in series) and Cc (cap_cmim 52u x 52u) -------------------------
+# --- comp: Rz (16 rsil bars in series) and Cc (cap_cmim 48u x 48u) -------------------------
 
 def draw_comp(layout):
     top = layout.create_cell("comp")
-    # Cc: MIM 0..52, its Metal5 bottom plate (MINUS, out) -0.6..52.6, TopMetal1 (PLUS, mid).
-    pcell(layout, top, "cmim", 0, 0, w="52u", l="52u")
+    # Cc: MIM 0..48, its Metal5 bottom plate (MINUS, out) -0.6..48.6, TopMetal1 (PLUS, mid).
+    pcell(layout, top, "cmim", 0, 0, w="48u", l="48u")
     # Rz: 16 bars 0.5u x 70u, 1.2 um apart (EXTBlock 0.34 apart: EXT.b 0.31), y 0..70.
-    x0, pitch, nbar = 55.0, 1.2, 16
+    x0, pitch, nbar = 51.0, 1.2, 16
     bars = [x0 + i * pitch for i in range(nbar)]
     for x in bars:
         pcell(layout, top, "rsil", x, 0, w="0.5u", l="70u")
@@ -93,12 +92,12 @@ def draw_comp(layout):
     label(top, "Metal1", bars[0] + 0.25, -0.9, "gate")
     # mid: the free end of bar 15 (bottom) down to a stack to TopMetal1, and on TopMetal1 into
     # Cc's top plate. The strip runs 1.78 um below the MIM (MIM.e 0.6; TM1.b 1.64 to the plate
-    # beside it) and enters the plate at x 40..48, away from the MIM's corner.
+    # beside it) and enters the plate at x 34..42, away from the MIM's corner.
     xm = bars[-1] + 0.25
     rect(top, "Metal1", bars[-1] + 0.02, -2.8, bars[-1] + 0.48, -0.07)
     via_stack(top, xm, -2.6, 0, 5)
-    rect(top, "TopMetal1", 40.0, -3.42, xm + 0.82, -1.78)
-    rect(top, "TopMetal1", 40.0, -3.42, 48.0, 1.0)
+    rect(top, "TopMetal1", 34.0, -3.42, xm + 0.82, -1.78)
+    rect(top, "TopMetal1", 34.0, -3.42, 42.0, 1.0)
     # out: Cc's bottom plate, labelled on Metal5.
     label(top, "Metal5", 26.0, 10.0, "out")
     # Substrate ties (vss, the bars' substrate terminal) in columns on both sides of the
@@ -130,7 +129,7 @@ def mos(layout, top, kind, x, y, w, l, ng=1, strap="top"):
     else:
         y1, y2, gy = y - 0.68, y - 0.18, y - 0.43
     rect(top, "GatPoly", x + 0.34, y1, x + 0.34 + (ng - 1) * p + l, y2)
-    rect(top, "Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)   # Cnt.e: 0.27 from Activ
+    rect(top, "Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)   # 0.35 from Activ (Cnt.e 0.14)
     rect(top, "Metal1", gx - 0.15, gy - 0.2, gx + 0.15, gy + 0.2)
     return {"s": strips, "g": (gx, gy), "y0": y, "y1": y + wf, "x1": x + ng * p + 0.30}
 
@@ -165,6 +164,7 @@ def draw_bias(layout):
     def p_down(xc, yc, net):                # PMOS terminal: Via1+Via2 in place, Metal3 down, Via2
         yt = track_y(net)
         via_stack(top, xc, yc, 0, 2)
+        rect(top, "Metal1", xc - 0.105, yc - 0.225, xc + 0.105, yc + 0.225)  # M1.d on 0.3u strips
         rect(top, "Metal3", xc - 0.10, yt - 0.145, xc + 0.10, yc)
         rect(top, "Via2", xc - 0.095, yt - 0.095, xc + 0.095, yt + 0.095)
         on_track[net].append(xc)
@@ -265,11 +265,12 @@ def draw_bias(layout):
     rect(top, "pSD", -0.18, YP - 0.4, pmos_x1 + 0.18, YP + 1.4)
     tie_row(layout, top, "ntap1", -0.6, VIN_Y[0], pmos_x1 + 1.2, VIN_Y[1] - VIN_Y[0])
     rect(top, "Metal1", -0.6, VIN_Y[0], pmos_x1 + 0.6, VIN_Y[1])
-    rect(top, "NWell", -0.84, YP - 0.62, pmos_x1 + 0.84, VIN_Y[1] + 0.24)
+    rect(top, "NWell", -1.22, YP - 0.62, pmos_x1 + 1.22, VIN_Y[1] + 0.62)    # NW.e1 0.62
     label(top, "Metal1", 1.0, (VIN_Y[0] + VIN_Y[1]) / 2, "vin")
 
     # thick gate oxide over both rows and their ties (TGO.a 0.27 beyond every Activ)
-    rect(top, "ThickGateOx", -0.9, VSS_Y[0] - 0.3, max(nmos_x1, pmos_x1) + 0.9, VIN_Y[1] + 0.3)
+    rect(top, "ThickGateOx", -1.3, VSS_Y[0] - 0.3, max(nmos_x1, pmos_x1 + 0.4) + 0.9,
+         VIN_Y[1] + 0.7)
 
     # the channel's tracks, each 0.2 beyond its outer vias
     for net, xsv in on_track.items():
@@ -282,10 +283,10 @@ def draw_bias(layout):
 
 # --- main -------------------------------------------------------------------------------
 
-DRAW = {"bias": lambda ly: draw_bias(ly), "comp": lambda ly: draw_comp(ly)}
+DRAW = {"bias": draw_bias, "comp": draw_comp}
 
 
-def write_png(path_gds, path):
+def write_png(path_gds, path, box):
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -295,7 +296,9 @@ def write_png(path_gds, path):
                                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(path, 800, 800, 1, 1, 0, pya.DBox(), False)
+    wpx = 800
+    hpx = max(200, int(wpx * box.height() / box.width()))
+    view.save_image_with_options(path, wpx, hpx, 1, 1, 0, pya.DBox(), False)
 
 
 def main():
@@ -306,16 +309,13 @@ def main():
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         top = DRAW[name](layout)
-        for c in list(layout.each_cell()):
-            if c.cell_index() != top.cell_index() and c.is_top():
-                c.delete()
         path_gds[name] = os.path.join(out_arg, name + ".gds")
         layout.write(path_gds[name])
         b = top.dbbox()
         print("%s: %s, %.2f x %.2f um" % (name, path_gds[name], b.width(), b.height()))
         if png_arg:
             os.makedirs(png_arg, exist_ok=True)
-            write_png(path_gds[name], os.path.join(png_arg, "layout_%s.png" % name))
+            write_png(path_gds[name], os.path.join(png_arg, "layout_%s.png" % name), b)
 
 
 cells_arg = globals().get("cells", "bias,comp")

@@ -90,7 +90,7 @@ def grown(region, d):
 
 def tie_distance(region):
     """(greatest distance in dbu from N+ outside an N-well to a substrate tie, that N+ point)."""
-    wells = region("NWell") + region("PWell_block")         # not PWell (the deck's pwell)
+    wells = region("NWell") + region("PWell_block")         # outside these: the deck's pwell
     activ = region("Activ")
     nplus = activ - region("pSD") - region("nSD_block") - wells   # ThickGateOx changes nothing
     ties = ((activ & region("pSD")) - wells).interacting(region("Cont"))   # contacted P+ ties
@@ -105,7 +105,8 @@ def tie_distance(region):
     while hi - lo > 1:                      # lo: some N+ lies farther; hi: all N+ lies within
         mid = (lo + hi) // 2
         lo, hi = (lo, mid) if (nplus - grown(ties, mid)).is_empty() else (mid, hi)
-    return hi, (nplus - grown(ties, lo)).bbox().center()
+    farthest = next((nplus - grown(ties, lo)).each())     # one of the farthest places
+    return hi, farthest.bbox().center()
 
 
 def run_length(a, b):
@@ -134,7 +135,10 @@ def wide_spaces(metal, exclude, width, run, reach):
 def measure(path):
     """(name, lines) for one layout: its notes and figures as text."""
     name, dbu, region = read_flat(path)
-    um = lambda v: round(v / dbu)      # noqa: E731
+
+    def um(value):
+        return round(value / dbu)
+
     tie, far = tie_distance(region)
     lines = [f"note: {name}: farthest N+ from a substrate tie near ({far.x * dbu:.2f}, "
              f"{far.y * dbu:.2f}) um; LU.b allows {LU_B_UM:g} um"]
