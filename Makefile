@@ -3,9 +3,19 @@
 RTL_SRC   := rtl/seq_wrap.sv rtl/seq.sv
 BUILD_RTL := build/rtl
 
-.PHONY: all clean venv test typical plots
+.PHONY: all clean venv test typical plots layout layout-png
 
-all: $(BUILD_RTL)/seq_wrap.so
+all: $(BUILD_RTL)/seq_wrap.so layout
+
+# The drawn core (ea, bias, comp): one KLayout script, kit PCells, a GDS a cell.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS  := build/layout/ea.gds build/layout/bias.gds build/layout/comp.gds
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS) &: layout/core.py
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd out=build/layout
+layout-png: layout/core.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd out=build/layout -rd png=docs
 
 # The sequencer as a shared library for ngspice's d_cosim, built by ngspice's
 # vlnggen script (Verilator). vlnggen names its output after a source ending in

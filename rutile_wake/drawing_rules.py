@@ -5,8 +5,11 @@
 Each file's single top cell is read flat. For each layout, named by its top cell, it prints
 'note: ...' lines, then these figures as 'name = number':
 
-    CELL_tie_um           LU.b: the greatest distance from any part of an N+ area outside an
-                          N-well to the nearest substrate tie, in um (rule: at most 20)
+    CELL_nplus_um2        the N+ area outside an N-well that LU.b applies to, in um^2
+    CELL_tie_um           LU.b: the greatest distance from any part of that N+ area to the
+                          nearest substrate tie, in um (rule: at most 20); not printed where
+                          the layout has no such N+ area (a resistor and capacitor cell), so a
+                          row on it fails there as unmeasured
     CELL_space_cases      wide-metal cases: places where a line wider than a rule's width faces
                           metal of its own layer over a parallel run above the rule's, closer
                           than the rule's space plus 1 um (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
@@ -14,8 +17,8 @@ Each file's single top cell is read flat. For each layout, named by its top cell
                           (rule: at least 0); printed only when CELL_space_cases > 0
 
 Exits 1 with the reason on stderr, and prints no figure, on a missing or unreadable file, a file
-without exactly one top cell, a layout with no N+ area, N+ with no substrate tie, or any internal
-error; 2 on a wrong command line.
+without exactly one top cell, N+ with no substrate tie, or any internal error; 2 on a wrong
+command line.
 
 Layers and derivations follow the kit's KLayout DRC deck (its common derivations, and sections
 5.16, 5.17, 5.25 and 7.2). The deck's own LU.b keeps only N+ areas that do not touch the tie grown
@@ -89,13 +92,14 @@ def grown(region, d):
 
 
 def tie_distance(region):
-    """(greatest distance in dbu from N+ outside an N-well to a substrate tie, that N+ point)."""
+    """(N+ area outside an N-well, greatest distance in dbu from it to a substrate tie, that N+
+    point); the last two are None where there is no such N+ area."""
     wells = region("NWell") + region("PWell_block")         # outside these: the deck's pwell
     activ = region("Activ")
     nplus = activ - region("pSD") - region("nSD_block") - wells   # ThickGateOx changes nothing
     ties = ((activ & region("pSD")) - wells).interacting(region("Cont"))   # contacted P+ ties
     if nplus.is_empty():
-        raise MeasurementError("no N+ area outside an N-well: LU.b cannot be measured")
+        return 0, None, None
     if ties.is_empty():
         raise MeasurementError("N+ area but no contacted substrate tie: LU.b cannot be measured")
     box = nplus.bbox() + ties.bbox()
@@ -106,7 +110,7 @@ def tie_distance(region):
         mid = (lo + hi) // 2
         lo, hi = (lo, mid) if (nplus - grown(ties, mid)).is_empty() else (mid, hi)
     farthest = next((nplus - grown(ties, lo)).each())     # one of the farthest places
-    return hi, farthest.bbox().center()
+    return nplus.area(), hi, farthest.bbox().center()
 
 
 def run_length(a, b):
@@ -139,9 +143,12 @@ def measure(path):
     def um(value):
         return round(value / dbu)
 
-    tie, far = tie_distance(region)
-    lines = [f"note: {name}: farthest N+ from a substrate tie near ({far.x * dbu:.2f}, "
-             f"{far.y * dbu:.2f}) um; LU.b allows {LU_B_UM:g} um"]
+    area, tie, far = tie_distance(region)
+    if tie is None:
+        lines = [f"note: {name}: no N+ area outside an N-well, so LU.b has nothing to measure"]
+    else:
+        lines = [f"note: {name}: farthest N+ from a substrate tie near ({far.x * dbu:.2f}, "
+                 f"{far.y * dbu:.2f}) um; LU.b allows {LU_B_UM:g} um"]
     cases, margins = 0, []
     for rule, layers, width, run, space in WIDE_RULES:
         exclude = region("IND") if rule == "TM2.bR" else db.Region()
@@ -157,7 +164,9 @@ def measure(path):
     rules = ", ".join(r[0] for r in WIDE_RULES)
     lines.append(f"note: {name}: {cases} wide-metal cases ({rules}) within {SEARCH_UM:g} um "
                  "of the space required")
-    lines.append(f"{name}_tie_um = {tie * dbu:.3f}")
+    lines.append(f"{name}_nplus_um2 = {area * dbu * dbu:.3f}")
+    if tie is not None:
+        lines.append(f"{name}_tie_um = {tie * dbu:.3f}")
     lines.append(f"{name}_space_cases = {cases}")
     if margins:
         lines.append(f"{name}_space_margin_um = {min(margins) * dbu:.3f}")

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
      "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
      "TopMetal2": (134, 0)}
@@ -154,7 +154,8 @@ def test_several_layouts_named_by_their_top_cells(tmp_path):
     run = rules(a, b)
     assert run.returncode == 0, run.stderr
     f = {m[1]: float(m[2]) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
-    assert f == pytest.approx({"ea_tie_um": 2.5, "ea_space_cases": 1, "ea_space_margin_um": 0.03,
+    assert f == pytest.approx({"ea_nplus_um2": 4.0, "ea_tie_um": 2.5, "ea_space_cases": 1,
+                               "ea_space_margin_um": 0.03, "bias_nplus_um2": 60.0,
                                "bias_tie_um": 30.5, "bias_space_cases": 0}, abs=0.005)
 
 
@@ -164,7 +165,6 @@ def test_several_layouts_named_by_their_top_cells(tmp_path):
     (lambda p: p / "missing.gds", "no such file"),
     (lambda p: junk(p / "junk.gds"), "not a readable layout"),
     (lambda p: draw(p / "two.gds", SMALL, second_top=True), "2 top cells"),
-    (lambda p: draw(p / "empty.gds", lines("Metal1", 1.0, 0.2, 5.0)), "no N+ area"),
     (lambda p: draw(p / "notie.gds", fet(0, 0, 5) + [("Activ", (6, 0, 7, 2))]), "no contacted"),
 ])
 def test_unmeasurable_layout_fails(tmp_path, make, reason):
@@ -173,6 +173,17 @@ def test_unmeasurable_layout_fails(tmp_path, make, reason):
     assert run.returncode == 1
     assert reason in run.stderr
     assert not any(map(FIGURE.match, run.stdout.splitlines()))
+
+
+def test_layout_without_nplus_has_no_tie_figure(tmp_path):
+    """A resistor and capacitor cell: LU.b has nothing to measure, so no tie figure is printed
+    (a row on it then fails as unmeasured) while the spacing is still measured."""
+    run = rules(draw(tmp_path / "caps.gds", lines("Metal1", 1.0, 0.2, 5.0), cell="caps"))
+    assert run.returncode == 0, run.stderr
+    f = {m[1]: float(m[2]) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
+    assert set(f) == {"caps_nplus_um2", "caps_space_cases", "caps_space_margin_um"}
+    assert f["caps_nplus_um2"] == 0
+    assert f["caps_space_margin_um"] == pytest.approx(-0.02, abs=0.005)
 
 
 def test_no_argument_is_a_usage_error():

@@ -19,6 +19,22 @@ runs of the benches at tt unless named), what caused it and what was changed.
   degeneration does not raise gm·ro), under the 50 dB that the PSRR(1 kHz) target needs. Fix:
   pair 40u/2u and pass device 200u/0.45u: 58 dB at 3 mA.
 
+- **Tail short of its budget in the regulator (R-3).** 14 tail units gave 17 uA at ss_cold in
+  the regulator at 3 mA, under DR-3's 18 uA: the tail sits at Vds ~0.25 V while the nb diode
+  sits at Vgs, so it copies less than the 0.69x unit current times 14. Fix: 16 units; the iq
+  bench now measures the amplifier's whole VIN current (the tail's, in regulation) through a
+  0 V ammeter in its VIN lead: 19.9 / 28.7 / 39.8 uA at ss_cold / tt / ff_hot (hand run
+  `signoff sim ... iq`, schematic, 3 mA), and row `ea_tail_slow` holds it at ss_cold.
+- **Line transient after a VIN dip (dip bench, schematic).** With VIN returning from 2.4 V to
+  3.3 V in 1 us at 3 mA, out rises 60 to 85 mV (1.27 / 1.28 / 1.26 V at tt / ss_cold / ff_hot):
+  the gate must follow VIN through Cc, and the amplifier supplies Cc dVIN/dt only from an error
+  of Cc dVIN/dt / gm1, about dVIN/dt / (2 pi GBW) ~ 70 mV. Tried: a 1 pF cmim from the mirror's
+  diode node d1 to vss (the mirror then injects a current that follows dVIN/dt): return
+  overshoot 1.254 V at tt (2 pF: 1.239, 4 pF: 1.218), PSRR(100 kHz) 26.8-29.0 dB, PM 69-71 deg;
+  but d1 then starts each wake-up at VIN and the gate falls uncontested until it discharges: the
+  wake at 3 mA overshot to 1.27-1.30 V (1 pF; 1.43 V with 4 pF). Not taken; the row
+  `dip_shallow_vout` stays pending with its figures.
+
 ## Wake-up boost (ip/boost.sp)
 
 - **Slow end of the pre-charge.** A 1/40 replica of the pass device (5u) at 1/4 unit left the
@@ -38,6 +54,21 @@ runs of the benches at tt unless named), what caused it and what was changed.
   2 MHz), PSRR at 100 kHz of 22 dB (stretch row 25 dB) and 90 mV of undershoot at tt. Fix: Cc
   4.1 pF with Rz raised to about 15 kOhm to keep its zero on the light-load output pole: PM at
   ff_hot, 0.1 mA, went 69 deg with the old Rz to 75 deg.
+
+- **Rz that could not be drawn (R-2).** `rsil w=0.5u l=40u b=27` was one bent device, but the
+  kit's rsil PCell draws straight bars only, and the substrate terminal was global node 0 in a
+  cell with no vss port. Fix: 16 bars of 0.5u x 70u in series (2240 squares as before), and
+  `comp gate out vss`.
+- **PSRR at 100 kHz short of the stretch row at ss_cold.** With Cc 4.1 pF it was 24.5 dB at
+  ss_cold, 3 mA. Fix: Cc 3.5 pF (48u cmim): 25.8 / 27.5 / 28.5 dB at ss_cold / tt / ff_hot,
+  PM 72-73 deg at 0.1 mA, undershoot 67-73 mV (hand runs, schematic).
+
+## Sequencer (rtl/seq.sv)
+
+- **Enable to regulation over the 1.5 us stretch row.** With A = 6 and B = 8 the amplifier
+  waited 0.6 us after en_bias although the bias starts in 92-121 ns and the pre-charge takes
+  about 200 ns: 1.60 / 1.76 / 1.48 us at tt / ss_cold / ff_hot. Fix: A = 3, B = 4: 1.11 / 1.24
+  / 1.02 us (wake bench, schematic, with Cc 3.5 pF), the pre-charge still 0.48-0.70 V at en_amp.
 
 ## Level shifter (ip/ls.sp)
 
@@ -62,6 +93,20 @@ runs of the benches at tt unless named), what caused it and what was changed.
   Fix: nr and nc pulled to vss while off.
 - **Too little tail current at ss_cold.** The unit current falls to 0.69x at ss_cold, so a
   12-unit amplifier tail got 16.6 uA, under DR-3's 18 uA. Fix: 14 units in ip/ea.sp (19 uA).
+
+- **Bias layout: n-well enclosure and pads (drawn cell).** The PMOS PCell's own n-well enclosed
+  the ntap by 0.24 um where NW.e1 needs 0.62 um: the drawn well was enlarged, and the
+  thick-gate-oxide layer with it. The via pads on the 0.3 um start-up PMOS strips were under
+  M1.d's 0.09 um^2: lengthened to 0.21 x 0.45 um. Extracted, the start-up takes 187 / 215 /
+  174 ns against 96 / 119 / 91 ns on the schematic (about 20 fF of wire on nc, pb, nr and nb),
+  inside the 500 ns row (`signoff run signoff/bias.toml`).
+
+## Compensation layout (drawn cell)
+
+- **TopMetal1 notch.** The TopMetal1 strip to the MIM's top plate left a 1.55 um notch against
+  the plate, where TM1.b needs 1.64 um: the strip was moved 1.78 um below the MIM.
+- **Blank layout pictures.** The first PNGs of the drawn cells came out blank: the image was
+  taken in monochrome with no layer colours loaded. Fixed in the script.
 
 ## Guard (ip/guard.sp)
 
@@ -92,6 +137,23 @@ runs of the benches at tt unless named), what caused it and what was changed.
   at ff, 85 C, 3.6 V, vdig 1.08 V; a 0.3u/100u kick limiter did the same at ss, -40 C; a 9-unit
   diode gave 0.7 V of hysteresis, mostly delay.
 
+- **Slow VIN-low detection, and a spurious trip after a VIN rise (dip bench, R-6's power
+  order).** With VIN dipping from 3.3 V to 1.5 V for 5 us, the guard did not drop vin_ok during
+  the dip at any corner: e, the sensing node, sits above VIN (held near vdig + Vth by the
+  0.3u/100u sensing PMOS's own channel) and falls only through the 1-unit sink (nA) against
+  tens of fF; the regulator stayed enabled in dropout with the gate at 0.28 V, and when VIN came
+  back out rose to 1.34 / 1.36 / 1.56 V before the guard tripped. After a shallow dip to 2.4 V
+  the guard tripped 1 us after VIN's return: the start-up's hold node n (37 fF to vss, charged
+  by 0.7 nA) lagged the VIN edge, the start-up fired, and its kick through the mirror made the
+  VIN-low sink pull e down. Tried: (1) a second 37 fF from n to VIN, so a 0.9 V edge lifts n by
+  half: no spurious trip after the shallow dip, but the power bench then stopped at ss_cold
+  ("timestep too small" at 443 us of the 1 ms VIN ramp with vdig absent); taken back.
+  (2) Sinks of 2 and 6 units, a 5 fF e and a 7 fF okb skew capacitor: e still fell only from
+  2.26 V to 1.31 V in the 5 us dip (the sensing PMOS's channel charge), no trip inside it.
+  (3) The d1 capacitor above for the overshoot on VIN's return. Rows `dip_deep_vout`,
+  `dip_shallow_vout` and `dip_shallow_recover` stay pending with their figures; a VIN-low
+  detector with a faster falling path (µA only while VIN is low) is the next design step.
+
 ## Benches
 
 - **vout as a DC operating point.** With the enables held on, the operating point of the whole
@@ -99,9 +161,13 @@ runs of the benches at tt unless named), what caused it and what was changed.
   110 of 120 runs, and in 5 of them the fallback failed or left out at 0 V (the guard still
   holding). Fix: vout is a 10 us transient from the off state with the enables raised in the
   sequencer's order (about 70 s for 120 runs at one corner on 8 cores).
-- **Convergence of the loop and psrr operating points.** Same cause; fix: `.options
-  rshunt=1e10` in the decks that start from an operating point with the regulator on (about
-  0.36 nA a node at most).
+- **Convergence of the loop and psrr operating points.** Same cause; first fix: `.options
+  rshunt=1e12` in the decks that start from an operating point with the regulator on. It was not
+  enough (R-1): ngspice's transient fallback, with the supplies at full value from t = 0,
+  settled at ff, 85 C, VIN 2.7 V with the guard holding and the regulator off, and the loop
+  and psrr benches measured a dead regulator. Fix: `optran 0 0 0 10n 20u 1u` before `op`
+  (supplies ramped over 1 us, as at power-up), and each deck quits, with no figure, unless out
+  is within 3 % of 1.2 V and the pass gate at least 0.3 V below VIN.
 - **Two sequencer instances in one deck** (brownout): two d_cosim instances of one library
   crashed, then crossed their outputs (the Verilator glue keeps static state). Fix: two runs of
   one instance through alterparam and reset.
