@@ -52,7 +52,9 @@ echo "hold_low_ok_a = $&hold_low_ok_a"
 * run 2: (b) 1 ms VIN ramp, vdig absent; (c) vdig arrives; (d) VIN down and up
 alterparam tr=1m
 reset
-tran 1u 5.6m 0 2u
+* 1 us maximum step in the 1 ms ramps: with 2 us, 2 of 30 mismatch samples at ss_cold stopped
+* ("timestep too small" at vdig) in the VIN up-ramp
+tran 1u 5.6m 0 1u
 let hm = v(hold) - 0.8*v(vin) + 10*(v(vin) lt 1)
 meas tran m_hmb min hm from=0 to=1.1m
 let hold_low_ok_b = m_hmb gt 0

@@ -29,14 +29,15 @@ Rload out 0 {1.2/iload}
 
 * Convergence aid: 1 TOhm from every node to ground; without it the first
 * operating point (everything off) failed, even by ngspice's transient fallback, in
-* 2 of 360 runs (ss_cold, VIN 3.6 V). It adds at most 3.6 pA a node. The 20 ns
-* maximum step: without it one run of 120 at ss_cold stopped at the amplifier's
-* enable edge (timestep too small at vref).
+* 2 of 360 runs (ss_cold, VIN 3.6 V). It adds at most 3.6 pA a node. The 10 ns
+* maximum step: with none, one run of 120 at ss_cold stopped at the amplifier's enable
+* edge (timestep too small at vref); with 20 ns, one of 360 did so once ea, bias and
+* comp were extracted (ss_cold, 3 mA, VIN 3.6 V, sample 20); 10 ns ran those 30 clean.
 .options rshunt=1e12
 
 .control
 set num_threads=1
-tran 5n 10u 0 20n
+tran 5n 10u 0 10n
 meas tran vout_v avg v(out) from=8u to=10u
 print vout_v
 .endc

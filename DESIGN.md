@@ -4,18 +4,19 @@ rutile-wake is a capless 1.2 V LDO for a duty-cycled sensor domain on IHP SG13G2
 3.6 V, -40 to 85 C, load 100 pF and 0.1 to 3 mA). Its loop is the classic two-stage Miller OTA,
 carried to this kit from a 1.2 V design with 1 um devices, a 1 pF load and a 300 fF Cc (the
 walk-through "Miller CMOS Operational Transconductance Amplifier", sections 1 and 2). This note
-says what changed from that original and why, and repeats its two checks on this kit. Every
-figure here is from a schematic simulation (the leaf cells in `ip/`, with estimated wire loads);
-the run that made it is named beside it.
+says what changed from that original and why, and repeats its two checks on this kit. Figures
+here name the run that made them and say whether it was on the schematic (the leaf cells in
+`ip/`, with estimated wire loads) or on the drawn core extracted (ea, bias and comp from
+`layout/core.py`).
 
 ## The loop
 
 ```
  ref --|M2         M1|-- fb (= out)       stage 1: ip/ea.sp, NMOS-input 5T
         \__Rs   Rs__/                       gm1 = 1/(Rs + 1/gm) with Rs = rppd 10 kOhm
-            tail (12 x nb)
+            tail (16 x nb)
  gate = M2's drain, PMOS mirror load        stage 2: ip/pass.sp, 200u/0.45u hv PMOS
- gate --Rz (rsil ~15 kOhm)-- Cc (cmim 4.1 pF) -- out      ip/comp.sp
+ gate --Rz (16 rsil bars, ~15.7 kOhm)-- Cc (cmim 3.5 pF) -- out      ip/comp.sp
  out: 100 pF and 0.1 to 3 mA (bench)
 ```
 
@@ -37,7 +38,11 @@ the bias runs (DR-1).
 
 **Source degeneration.** gm1 is set by rppd resistors in the input pair's sources,
 gm1 ~ 1/(Rs + 1/gm), so GBW = gm1/(2 pi Cc) follows R and C and not the tail current. The tail can
-then be sized for slewing at ss_cold (DR-3: 12 units, 24 uA at tt) without raising the GBW.
+then be sized for slewing at ss_cold without raising the GBW (DR-3: 16 units, measured in the
+regulator by the iq bench at its own Vds: 19.9 / 28.7 / 39.8 uA at ss_cold / tt / ff_hot, 3 mA,
+schematic; 14 units gave 17 uA at ss_cold, R-3). The pair (10u/2u), the degeneration
+resistors (rppd 2u x 19u) and the PMOS loads (2u/4u) are four equal units a side, so that the
+drawn cell places them in two rows crossed around one centre (R-4).
 
 **The second stage is the pass device.** 200u/0.45u in 20 fingers: at least 5 mA at ss_cold with
 the gate at the amplifier's lowest level, 9 mS at 3 mA for the stage-2 gain that PSRR needs, and
@@ -48,9 +53,12 @@ the pass device is in moderate inversion (about 1.6 mS).
 **Rz and where its zero goes.** The plain Miller stage has a right-half-plane zero at
 gm_pass/(2 pi Cc). An rsil resistor Rz in series with Cc moves it to
 s = 1/(Cc (1/gm_pass - Rz)), into the left half plane once Rz > 1/gm_pass, at about
-1/(2 pi Rz Cc) once Rz >> 1/gm_pass. It is placed on the
-light-load output pole: Rz ~ (1 + CL/Cc)/gm_pass(0.1 mA) ~ 16 kOhm with Cc = 4.1 pF, so at 0.1 mA
-(the stability corner, DR-4) the zero cancels the output pole. The pole that Rz makes with the
+1/(2 pi Rz Cc) once Rz >> 1/gm_pass. It is placed near the
+light-load output pole: Rz ~ (1 + CL/Cc)/gm_pass(0.1 mA), 15.7 kOhm as 16 straight rsil bars
+in series (the kit's rsil PCell has no bends, R-2), with Cc = 3.5 pF, so at 0.1 mA (the
+stability corner, DR-4) the zero (3.0 to 3.3 MHz over the corners, `signoff run
+signoff/comp.toml`, extracted) sits near the output pole. Cc went from 4.1 pF to 3.5 pF for
+PSRR at 100 kHz (24.5 dB at ss_cold before, 25.8 dB after, hand runs, schematic). The pole that Rz makes with the
 gate capacitance, 1/(2 pi Rz Cgate) ~ 25 MHz, stays far above the GBW. The cmim's bottom plate,
 with the larger substrate capacitance, goes to out, which the 100 pF makes a quiet node.
 
@@ -65,8 +73,11 @@ rise while the amplifier is not in control. Both currents are mirrored from nb: 
 runs, nothing pulls. boost = 0: every branch is switched off.
 
 **The sequence.** A SystemVerilog sequencer (`rtl/seq.sv`, 10 MHz) takes en & vin_ok through a
-two-flop synchroniser and raises en_bias and boost at cycle 0, en_amp at cycle 6 and releases the
-boost at cycle 8; ready follows at cycle 24. A fall at any cycle turns everything off on one edge.
+two-flop synchroniser and raises en_bias and boost at cycle 0, en_amp at cycle 3 and releases the
+boost at cycle 4; ready follows at cycle 24. A = 3 is the first cycle by which the bias has
+started (92 to 121 ns, schematic) and the boost has pre-charged the gate at every corner; with
+the first choice, A = 6 and B = 8, enable to regulation took 1.48 to 1.76 us, against the
+1.5 us stretch row. A fall at any cycle turns everything off on one edge.
 Each output reaches the VIN domain through a kit buffer (sg13g2_buf_1) and a level shifter
 (`ip/ls.sp`), and a guard cell (`ip/guard.sp`) holds the shifters off while vdig is absent or VIN
 is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilator.
@@ -100,9 +111,25 @@ the output pole is far out and the Rz zero adds phase. GM is 33 dB at 0.1 mA and
 3 mA for every Cc: it is set by the high-frequency poles, not by Cc. The smallest Cc was taken
 (within the plan's 4 to 8 pF) for the faster loop: undershoot and PSRR at 100 kHz follow f_unity.
 
+## The drawn core
+
+`layout/core.py` (KLayout Python, the kit's SG13_dev PCells one at a time, wires typed in the
+script) draws ea, bias and comp, each its own GDS (`make layout`; pictures docs/layout_*.png).
+In ea the input pair sits in two rows crossed, BAAB over ABBA, with a shorted dummy at each
+row end; the PMOS loads and the degeneration resistors are interleaved the same way; substrate
+tie rows border each NMOS group. In bias, Q2's eight fingers are two halves around Q1 and Md.
+comp is the MIM beside the 16 rsil bars with substrate ties on both sides. Each cell has a
+configuration of kind analog (signoff/ea.toml, bias.toml, comp.toml: zero DRC errors, LVS
+match, one row on the cell with its next stage as load), and signoff/ldo.toml simulates every
+row of the regulator with the three cells extracted. The kit's DRC deck, as the sign-off runs
+it, misses wide-metal spacing where both lines are wide and reads LU.b as "an FET touching the
+tie grown by 20 um" (R-5), so `rutile_wake/drawing_rules.py` measures both rules as the
+specification words them on each drawn GDS.
+
 ## Over the corners
 
 The whole regulator's rows over tt, ss_cold and ff_hot are in README.md, from `signoff run`.
 The loop's worst PM is at ff_hot, 0.1 mA (76 deg), as the plan expected; its worst GM at ff_hot,
-3 mA (18 dB). The crossings the specification's ranges allow (docs/crossings.md, `make
-crossings`) are run outside CI; what fails there is on the pending list.
+3 mA (18 dB). The crossings the specification's ranges allow are a sign-off configuration of their own
+(crossings/crossings.toml, `make crossings`, docs/crossings.md), run outside CI; what fails
+there is on the pending list.
