@@ -20,6 +20,10 @@ Vvin vin 0 {vdd}
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
+* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C):
+* with the 1 kOhm alone, 1 of 360 vout runs stopped at an enable edge ("timestep too
+* small" at vref) once ea, bias and comp were extracted
+XCref vref 0 cap_cmim w=26u l=26u
 Vsb sb 0 pwl(0 0 0.2u 0 0.202u {vdig})
 Vsa sa 0 pwl(0 0 0.8u 0 0.802u {vdig})
 Vsc sc 0 pwl(0 0 0.2u 0 0.202u {vdig} 1.0u {vdig} 1.002u 0)

@@ -9,7 +9,7 @@
    v(ref))| at 10 kHz. Cc is the cap_cmim of ip/comp.sp, its capacitance taken by AC at the same
    corner. GBW is the unity-gain frequency of the loop bench (benches/loop.sp) at 0.1, 1 and 3 mA.
 2. Phase margin, gain margin and unity frequency from the loop bench with Cc = 4, 6 and 8 pF
-   (cap_cmim w = l = 52u, 64u, 73u; Rz as in ip/comp.sp) at 0.1 and 3 mA.
+   (cap_cmim w = l = 48u, 64u, 73u; Rz as in ip/comp.sp) at 0.1 and 3 mA.
 
 Each case is a deck under build/design/<case>/: copies of ip/*.sp and of the bench keep the
 bench's relative include (../ip/ldo.sp); the header holds the kit's tt corner, the kit standard
@@ -49,7 +49,7 @@ TEMP = 27
 PARAMS = {"vdd": 3.3, "vdig": 1.2, "vref": 1.2}
 CORNER_TEXT = "tt: mos_tt, 27 C, VIN 3.3 V, vdig 1.2 V, vref 1.2 V, res_typ, cap_typ"
 
-SWEEP = {"52u": 4, "64u": 6, "73u": 8}  # Miller cap_cmim w = l: nominal Cc (pF)
+SWEEP = {"48u": 3.5, "64u": 6, "73u": 8}  # Miller cap_cmim w = l: nominal Cc (pF)
 LOADS_GBW = (1e-4, 1e-3, 3e-3)  # A, check 1
 LOADS_PM = (1e-4, 3e-3)  # A, check 2
 F_GM1 = 1e4  # Hz, gm1 is read here
