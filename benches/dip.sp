@@ -32,9 +32,7 @@ Vvin vin 0 pwl(0 0 0.5u 0 1.5u 3.3 25u 3.3 26u {vlow} 31u {vlow} 32u 3.3)
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
-* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C):
-* with the 1 kOhm alone, 1 of 360 vout runs stopped at an enable edge ("timestep too
-* small" at vref) once ea, bias and comp were extracted
+* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
 
 * bench logic: 10 MHz clock, reset released at 0.2 us, en high from the start

@@ -8,9 +8,7 @@ Vvin vin 0 {vdd}
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
-* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C):
-* with the 1 kOhm alone, 1 of 360 vout runs stopped at an enable edge ("timestep too
-* small" at vref) once ea, bias and comp were extracted
+* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
 Roff 0 aoff 1k
 Xb_bias en_bias aoff vdig 0 sg13g2_buf_1

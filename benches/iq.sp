@@ -1,6 +1,6 @@
 rutile-wake iq bench: active quiescent current from a transient after enable
 * Everything starts off; the enables rise in the sequencer's order (bias and boost,
-* then the amplifier, then boost off) through the kit buffers, with 2 ns edges.
+* then the amplifier, then boost off) through the kit buffers, with 20 ns edges.
 * Resistive load for {iload} at 1.2 V (nothing pulls out below 0 while off, DR-2).
 * iq_ua = input current less the measured load current, averaged over 2 us once in
 * regulation. itail_ua = the error amplifier's tail current in the regulator, at its
@@ -20,13 +20,14 @@ Vvin vin 0 {vdd}
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
-* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C):
-* with the 1 kOhm alone, 1 of 360 vout runs stopped at an enable edge ("timestep too
-* small" at vref) once ea, bias and comp were extracted
+* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
-Vsb sb 0 pwl(0 0 0.2u 0 0.202u {vdig})
-Vsa sa 0 pwl(0 0 0.8u 0 0.802u {vdig})
-Vsc sc 0 pwl(0 0 0.2u 0 0.202u {vdig} 1.0u {vdig} 1.002u 0)
+* logic inputs with 20 ns edges into the kit buffers, which square them: with 2 ns edges
+* 3 of 360 vout runs stopped at an enable edge ("timestep too small" at vref, ea, bias
+* and comp extracted); 20 ns ran those clean with the same output to 0.1 mV
+Vsb sb 0 pwl(0 0 0.2u 0 0.22u {vdig})
+Vsa sa 0 pwl(0 0 0.8u 0 0.82u {vdig})
+Vsc sc 0 pwl(0 0 0.2u 0 0.22u {vdig} 1.0u {vdig} 1.02u 0)
 Rsb sb ab 1k
 Rsa sa aa 1k
 Rsc sc ac 1k

@@ -9,9 +9,7 @@ Vvin vin 0 {vdd}
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
-* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C):
-* with the 1 kOhm alone, 1 of 360 vout runs stopped at an enable edge ("timestep too
-* small" at vref) once ea, bias and comp were extracted
+* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
 * logic levels through 1 kOhm into the kit buffers
 Von von 0 {vdig}
@@ -44,6 +42,7 @@ op
 let out_op_v = v(out)
 let vsg_op_v = v(vin) - v(xdut.gate)
 print out_op_v vsg_op_v
+print v(out) v(xdut.gate) v(xdut.nb)
 if out_op_v lt 1.164 or out_op_v gt 1.236 or vsg_op_v lt 0.3
   echo "loop bench: the operating point is not the regulating one; no figure is measured"
   quit 1

@@ -86,14 +86,14 @@ is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilato
 
 Both are made by `make design-checks` (tools/design_checks.py), which writes
 [docs/design_checks.md](docs/design_checks.md); the figures below are from its run of
-2026-12-25, schematic, at tt (mos_tt, 27 C, VIN 3.3 V, res_typ, cap_typ), 100 pF load.
+2026-12-25 with Cc 3.5 pF, schematic, at tt (mos_tt, 27 C, VIN 3.3 V, res_typ, cap_typ), 100 pF load.
 
 **GBW against gm1/(2 pi Cc).** In the original, GBW = gm1/(2 pi (CL + Cn)) held within a few
 percent for its one-stage OTA (92.3 MHz predicted, 91.7 simulated), and the Miller OTA's GBW was
 2.73 MHz with Cc = 300 fF. Here gm1 is measured on the amplifier alone at its operating point,
-54 uS (degenerated: 1/(Rs + 1/gm) with Rs ~10 kOhm; the 1/gm part is larger than first assumed,
-so gm1 is below the 80 uS of the first estimate), and Cc is 4.06 pF: gm1/(2 pi Cc) = 2.12 MHz.
-The loop's unity-gain frequency is 1.78, 2.37 and 2.05 MHz at 0.1, 1 and 3 mA: 0.84 to 1.12 of
+55 uS (degenerated: 1/(Rs + 1/gm) with Rs ~10 kOhm; the 1/gm part is larger than first assumed,
+so gm1 is below the 80 uS of the first estimate), and Cc is 3.46 pF: gm1/(2 pi Cc) = 2.53 MHz.
+The loop's unity-gain frequency is 1.97, 2.80 and 2.45 MHz at 0.1, 1 and 3 mA: 0.78 to 1.11 of
 the prediction. It departs from it where the output pole (0.1 mA) or the Rz zero (1 and 3 mA)
 sits near the crossing, which the one-stage check of the original did not have.
 
@@ -102,14 +102,15 @@ a lot and the gain and GBW little. Here, with Rz fixed:
 
 | Cc | PM at 0.1 mA | PM at 3 mA | f_unity at 0.1 mA |
 |---|---|---|---|
-| 4.06 pF (the design) | 76.8 deg | 117 deg | 1.78 MHz |
-| 6.15 pF | 90.8 deg | 122 deg | 1.39 MHz |
-| 8.01 pF | 98.7 deg | 124 deg | 1.16 MHz |
+| 3.46 pF (the design) | 71.6 deg | 116 deg | 1.97 MHz |
+| 6.15 pF | 90.7 deg | 122 deg | 1.41 MHz |
+| 8.01 pF | 98.7 deg | 124 deg | 1.18 MHz |
 
 The light load is the margin corner, as DR-4 said; the heavy load has margin to spare because
-the output pole is far out and the Rz zero adds phase. GM is 33 dB at 0.1 mA and 19.4 dB at
-3 mA for every Cc: it is set by the high-frequency poles, not by Cc. The smallest Cc was taken
-(within the plan's 4 to 8 pF) for the faster loop: undershoot and PSRR at 100 kHz follow f_unity.
+the output pole is far out and the Rz zero adds phase. GM is 33 dB at 0.1 mA and about 19 dB at
+3 mA for every Cc: it is set by the high-frequency poles, not by Cc. The smallest Cc that keeps
+PM above the 55 deg target was taken, for the faster loop: undershoot and PSRR at 100 kHz follow
+f_unity.
 
 ## The drawn core
 

@@ -8,7 +8,7 @@ benches/loop.sp, the kit's corner libraries and standard cells); made by `make d
 
 ## 1. GBW against gm1/(2 pi Cc)
 
-Cc: the design's Miller cap_cmim, w = l = 52u in ip/comp.sp, its capacitance by AC at
+Cc: the design's Miller cap_cmim, w = l = 48u in ip/comp.sp, its capacitance by AC at
 the same corner. gm1: ip/ea.sp alone, nb from ip/bias.sp, fb at the loop's v(out), ref at
 vref, the output held at the loop's v(gate) by a DC source (an AC short);
 gm1 = |i_out / (v(fb) - v(ref))| at 10 kHz. GBW: the unity-gain frequency of
@@ -16,9 +16,9 @@ T = -v(out)/v(fb) (benches/loop.sp, rutile_wake.loop).
 
 | load | v(out) V | v(gate) V | gm1 uS | Cc pF | gm1/(2 pi Cc) MHz | GBW MHz | GBW / gm1/(2 pi Cc) |
 |---|---|---|---|---|---|---|---|
-| 0.1 mA | 1.203 | 2.614 | 54.1 | 4.06 | 2.12 | 1.78 | 0.841 |
-| 1 mA | 1.202 | 2.33 | 54.2 | 4.06 | 2.12 | 2.37 | 1.12 |
-| 3 mA | 1.201 | 2.053 | 54.2 | 4.06 | 2.12 | 2.05 | 0.968 |
+| 0.1 mA | 1.204 | 2.614 | 55 | 3.46 | 2.53 | 1.97 | 0.781 |
+| 1 mA | 1.202 | 2.33 | 55.1 | 3.46 | 2.53 | 2.8 | 1.11 |
+| 3 mA | 1.201 | 2.053 | 55.1 | 3.46 | 2.53 | 2.45 | 0.965 |
 
 ## 2. Phase margin at three Cc
 
@@ -26,12 +26,12 @@ Only the Miller cap_cmim's w = l is changed; Rz and every other device are as in
 
 | Cc (cap_cmim w = l) | Cc pF | load | PM deg | GM dB | f_unity MHz |
 |---|---|---|---|---|---|
-| 4 pF (52u, the design) | 4.06 | 0.1 mA | 76.8 | 33 | 1.78 |
-| 4 pF (52u, the design) | 4.06 | 3 mA | 117 | 19.4 | 2.05 |
-| 6 pF (64u) | 6.15 | 0.1 mA | 90.8 | 33.1 | 1.39 |
-| 6 pF (64u) | 6.15 | 3 mA | 122 | 19.4 | 1.38 |
-| 8 pF (73u) | 8.01 | 0.1 mA | 98.7 | 33.2 | 1.16 |
-| 8 pF (73u) | 8.01 | 3 mA | 124 | 19.4 | 1.07 |
+| 3.5 pF (48u, the design) | 3.46 | 0.1 mA | 71.6 | 33 | 1.97 |
+| 3.5 pF (48u, the design) | 3.46 | 3 mA | 116 | 18.9 | 2.45 |
+| 6 pF (64u) | 6.15 | 0.1 mA | 90.7 | 33.2 | 1.41 |
+| 6 pF (64u) | 6.15 | 3 mA | 122 | 18.8 | 1.42 |
+| 8 pF (73u) | 8.01 | 0.1 mA | 98.7 | 33.2 | 1.18 |
+| 8 pF (73u) | 8.01 | 3 mA | 124 | 18.8 | 1.1 |
 
 ## Runs
 
@@ -39,9 +39,6 @@ Leaf cells included: ip/bias.sp, ip/boost.sp, ip/comp.sp, ip/ea.sp, ip/guard.sp,
 
 What ngspice reported:
 
-- operating point by transient op (gmin and source stepping failed): loop_cc52u_0.1mA, loop_cc52u_1mA, loop_cc52u_3mA, loop_cc64u_0.1mA, loop_cc64u_3mA, loop_cc73u_0.1mA, loop_cc73u_3mA
-- n.xdut.xcomp.xrz.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax: loop_cc52u_1mA
-- n.xdut.xea.xrs1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax: loop_cc52u_1mA
-- n.xdut.xea.xrs2.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax: loop_cc52u_1mA
+- operating point by transient op (gmin and source stepping failed): loop_cc48u_0.1mA, loop_cc48u_1mA, loop_cc48u_3mA, loop_cc64u_0.1mA, loop_cc64u_3mA, loop_cc73u_0.1mA, loop_cc73u_3mA
 
 Every run finished and every figure was measured.
