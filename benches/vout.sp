@@ -1,7 +1,7 @@
 rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample a run
 * Everything starts off; the enables rise in the sequencer's order (bias and boost,
 * then the amplifier, then boost off) through the kit buffers and the shifters, with
-* 20 ns edges (no sequencer: DR-8 keeps this row short). Resistive load for {iload} at
+* 2 ns edges (no sequencer: DR-8 keeps this row short). Resistive load for {iload} at
 * 1.2 V. vout_v is the mean of out over 8 to 10 us, in regulation. A DC operating
 * point with the enables held on (the plan's first form) did not converge in 110 of
 * 120 runs without ngspice's transient fallback, and that fallback left out at 0 V or
@@ -15,12 +15,9 @@ Vref vrs 0 {vref}
 Rref vrs vref 1k
 * the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
-* logic inputs with 20 ns edges into the kit buffers, which square them: with 2 ns edges
-* 3 of 360 vout runs stopped at an enable edge ("timestep too small" at vref, ea, bias
-* and comp extracted); 20 ns ran those clean with the same output to 0.1 mV
-Vsb sb 0 pwl(0 0 0.2u 0 0.22u {vdig})
-Vsa sa 0 pwl(0 0 0.8u 0 0.82u {vdig})
-Vsc sc 0 pwl(0 0 0.2u 0 0.22u {vdig} 1.0u {vdig} 1.02u 0)
+Vsb sb 0 pwl(0 0 0.2u 0 0.202u {vdig})
+Vsa sa 0 pwl(0 0 0.8u 0 0.802u {vdig})
+Vsc sc 0 pwl(0 0 0.2u 0 0.202u {vdig} 1.0u {vdig} 1.002u 0)
 Rsb sb ab 1k
 Rsa sa aa 1k
 Rsc sc ac 1k
@@ -38,7 +35,12 @@ Rload out 0 {1.2/iload}
 * maximum step: with none, one run of 120 at ss_cold stopped at the amplifier's enable
 * edge (timestep too small at vref); with 20 ns, one of 360 did so once ea, bias and
 * comp were extracted (ss_cold, 3 mA, VIN 3.6 V, sample 20); 10 ns ran those 30 clean.
-.options rshunt=1e12
+* gmin 1e-11 S (from 1e-12) across the junctions: with ea, bias and comp extracted, 1 to 3
+* of 360 runs stopped at an enable edge ("timestep too small" at vref) with the default,
+* and 39 of 360 with 20 ns logic edges; with 1e-11 the failing runs ran clean, out the
+* same to 0.7 mV. It adds at most 36 pA a junction at 3.6 V, nothing against the 0.1 mA
+* load.
+.options rshunt=1e12 gmin=1e-11
 
 .control
 set num_threads=1
