@@ -11,9 +11,7 @@ Vref vrs 0 {vref}
 Rref vrs vref 1k
 * the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
-* logic inputs with 20 ns edges into the kit buffers, which square them: with 2 ns edges
-* 3 of 360 vout runs stopped at an enable edge ("timestep too small" at vref, ea, bias
-* and comp extracted); 20 ns ran those clean with the same output to 0.1 mV
+* logic inputs with 20 ns edges into the kit buffers, which square them
 Vsb sb 0 pwl(0 0 0.2u 0 0.22u {vdig})
 Vsa sa 0 pwl(0 0 0.8u 0 0.82u {vdig})
 Vsc sc 0 pwl(0 0 0.2u 0 0.22u {vdig} 1.0u {vdig} 1.02u 0)

@@ -33,7 +33,88 @@ Cells, one `.subckt` a file in `ip/`: `ls` (level shifter), `guard`, `bias`, `ea
 `boost`; `ip/ldo.sp` is the top. `layout/core.py` draws `ea`, `bias` and `comp`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
 with Verilator (`rtl/seq_wrap.sv`, built by `make`).
 
-@@RESULTS@@
+## Results
+
+Every figure below is from one run: `signoff run signoff/ldo.toml` in CI (`.ci/run` on a clean
+clone beside a copy of shared/, empty HOME, 2026-12-25, at commit 54cb360). **ea, bias and comp
+are their extracted layouts** (Magic, capacitance; netlists under build/signoff/ldo/netlists/);
+ls, guard, pass and boost are schematics with estimated wire loads, as are the wires between the
+cells (ip/ldo.sp). The sign-off labels such mixed runs "on the schematic" since not every cell is
+drawn. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, vdig 1.08 V, passives wcs), ff_hot
+(3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row runs at several loads or supplies, the worst
+of them is given. Its verdict is `SIGNOFF OPEN`: every binding row is met, and what stays open is
+on the pending list (`signoff/pending`): the parts of the next step not built yet and the three
+VIN-dip rows below.
+
+| row (specification) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Phase margin, 0.1 to 3 mA, 100 pF (extracted core) | >= 50 deg | 71.5 | 73.1 | 72.5 |
+| Gain margin | >= 10 dB | 19.6 | 21.4 | 18.3 |
+| Enable to within 2%, 3 mA, sequencer acting | <= 3 us | 1.11 | 1.24 | 1.02 |
+| Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 67.9 | 71.4 | 73.4 |
+| Active quiescent current (tt) | <= 60 uA | 32.8 | | |
+| Power-down input current (ff_hot) | <= 300 nA | | | 24.8 |
+| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.196 to 1.209 | 1.195 to 1.208 | 1.197 to 1.225 |
+| PSRR at 1 kHz | >= 45 dB | 67.3 | 61.0 | 50.5 |
+| Whole circuit, sequencer acting: worst settled error | <= 3 % | 0.315 | 0.217 | 1.36 |
+| Bias start-up | <= 500 ns | 185.5 | 212.5 | 172.1 |
+| Stretch: PSRR at 100 kHz | >= 25 dB | 27.4 | 25.8 | 28.1 |
+| Stretch: enable to regulation | <= 1.5 us | 1.11 | 1.24 | 1.02 |
+
+Targets of the design (architecture): PM >= 55 deg on the extracted core at every corner (71.5 deg
+at worst, tt 0.1 mA), enable <= 2.0 us at every corner (1.24 us at worst), and output within ±2 % at
+3 sigma: missed at ff_hot (0.1 mA, VIN 3.6 V: up to 1.225 V, 2.1 %; tt and ss_cold within 0.8 %).
+Both stretch rows are met at every corner.
+
+Rows of the project's own (same run):
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Loop and psrr operating points: out (R-1) | 1.164 to 1.236 V | 1.2 | 1.2 | 1.22 |
+| Pass gate below VIN at those points (R-1) | >= 0.3 V | 0.686 | 0.813 | 0.56 |
+| PM at VIN 2.7 V (ff_hot) and 3.6 V (ss_cold) (R-1) | >= 50 deg | | 73.2 | 72.2 |
+| PSRR at 1 kHz, ff_hot, VIN 2.7 V (R-1) | >= 45 dB | | | 59.2 |
+| Amplifier tail current in the regulator, ss_cold (R-3) | >= 18 uA | | 19.9 | |
+| Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 211.3 | 255.4 | 193.1 |
+| Guard VIN threshold, 30 mismatch samples, every sample | <= 2.7 V | 2.47 | 2.3 | 2.61 |
+| Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.2 | 1.2 | 1.22 |
+| Boost pre-charge: VIN less the gate at the amplifier's enable | >= 0.4 V | 0.595 | 0.71 | 0.482 |
+| ready after regulation, 3 and 0.1 mA (DR-6) | >= 0 us | 1.51 | 1.38 | 1.61 |
+| Enables follow the sequencer (DR-7) | <= 100 ns | 5.09 | 9.14 | 3.91 |
+| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 11.0 | 11.4 | 12.1 |
+| en high before VIN: highest out (DR-6) | <= 1.236 V | 1.2 | 1.2 | 1.2 |
+| vdig lost while on: input current (DR-5) | <= 300 nA | 10.4 | 5.98 | 19.3 |
+| Guard: vin_ok release VIN | <= 2.7 V | 2.28 | 2.13 | 2.41 |
+| VIN dip to 1.5 V: highest out (pending) | <= 1.236 V | 1.32 | 1.34 | 1.57 |
+| VIN dip to 1.5 V: ready falls, rises after regulation | 1; >= 0 us | 1; 1.52 | 1; 1.39 | 1; 1.62 |
+| VIN dip to 2.4 V: highest out (pending) | <= 1.236 V | 1.26 | 1.27 | 1.25 |
+| VIN dip to 2.4 V: error from 3 us after VIN's return (pending) | <= 2 % | 100.1 | 100.2 | 100.1 |
+| LU.b on the drawn ea / bias (project's rule script) | <= 20 um | 11.0 / 2.82 | | |
+| Wide-metal space margin on the drawn ea / comp | >= 0 um | 0.1 / 0.85 | | |
+
+The drawn cells, each signed off on its own (`signoff run signoff/ea.toml`, bias.toml, comp.toml in
+the same CI: zero DRC errors, LVS match, extracted):
+
+| cell | size | row on the cell alone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ea | 39.4 x 57.7 um | DC gain into the pass gate, >= 40 dB | 45.8 | 45.3 | 44.4 |
+| bias | 57.8 x 27.1 um | start-up into its mirrors, <= 500 ns | 187.4 | 214.8 | 173.8 |
+| comp | 71.4 x 75.6 um | zero of Rz and Cc, 1.5 to 4 MHz | 3.01 | 3.03 | 3.28 |
+
+![ea](docs/layout_ea.png)
+![bias](docs/layout_bias.png)
+![comp](docs/layout_comp.png)
+
+The pictures are from `make layout-png` (layout/core.py). The crossings (`make crossings`, outside
+CI, schematic, before the benches' last step and edge changes): 14 of 28 rows met at all 11
+crossings; fs_hot at VIN 2.7 V leaves the guard holding after a VIN step, and a few runs stopped
+on numerics (docs/crossings.md, and the crossings row of signoff/pending).
+
+![Enable to regulation at tt](docs/wake_tt.png)
+![Loop gain at tt](docs/loop_tt.png)
+
+The two plots are from `make plots` of the first build (schematic, Cc 4.1 pF, A = 6, B = 8); not
+rerun since.
 
 ## Set-up and use
 

@@ -168,6 +168,15 @@ runs of the benches at tt unless named), what caused it and what was changed.
   and psrr benches measured a dead regulator. Fix: `optran 0 0 0 10n 20u 1u` before `op`
   (supplies ramped over 1 us, as at power-up), and each deck quits, with no figure, unless out
   is within 3 % of 1.2 V and the pass gate at least 0.3 V below VIN.
+- **vout runs stopping once the core was extracted.** With ea, bias and comp extracted, 1 to 3
+  of the 360 vout runs (30 mismatch samples, 4 conditions, 3 corners) stopped at an enable edge
+  ("timestep too small" at vref), at a different sample each time the bench changed: a 10 ns
+  maximum step and a 1 pF reference capacitor moved the failures, and 20 ns logic edges made
+  it 39 of 360 (.ci/run on a clean clone at 2184f6e). Fix: `.options gmin=1e-11` in the vout deck
+  (36 pA a junction at most): all 360 measured (`signoff sim signoff/ldo.toml vout --samples
+  30`), the two failing samples tried by hand gave the same out within 0.7 mV.
+- **Guard bench mismatch runs stopping.** 2 of 90 guard runs with mismatch stopped in the 1 ms
+  VIN ramp at ss_cold ("timestep too small" at vdig) with a 2 us maximum step: 1 us cured them.
 - **Two sequencer instances in one deck** (brownout): two d_cosim instances of one library
   crashed, then crossed their outputs (the Verilator glue keeps static state). Fix: two runs of
   one instance through alterparam and reset.
