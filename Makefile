@@ -3,9 +3,9 @@
 RTL_SRC   := rtl/seq_wrap.sv rtl/seq.sv
 BUILD_RTL := build/rtl
 
-.PHONY: all clean venv test typical plots layout layout-png
+.PHONY: all clean venv test typical plots layout layout-png model
 
-all: $(BUILD_RTL)/seq_wrap.so layout
+all: $(BUILD_RTL)/seq_wrap.so layout model
 
 # The drawn core (ea, bias, comp): one KLayout script, kit PCells, a GDS a cell.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -16,6 +16,13 @@ $(LAYOUT_GDS) &: layout/core.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd out=build/layout
 layout-png: layout/core.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd out=build/layout -rd png=docs
+
+# The regulator's behavioural model, compiled by OpenVAF into an OSDI library for ngspice
+MODEL_OSDI := build/model/ldo.osdi
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/ldo.va
+	mkdir -p build/model
+	openvaf model/ldo.va -o $@
 
 # The sequencer as a shared library for ngspice's d_cosim, built by ngspice's
 # vlnggen script (Verilator). vlnggen names its output after a source ending in
@@ -31,13 +38,13 @@ clean:
 	rm -rf build
 
 # Python for the measurements and their tests: a venv with the packages the project
-# imports (numpy; matplotlib for the datasheet plots; klayout for the drawing-rule
+# imports (numpy; scipy for the model's fit; matplotlib for the datasheet plots; klayout for the drawing-rule
 # script) and pytest for its tests.
 VENV := .venv
 venv: $(VENV)/ok
 $(VENV)/ok:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q numpy matplotlib pytest klayout
+	$(VENV)/bin/python -m pip install -q numpy scipy matplotlib pytest klayout
 	touch $@
 
 # The tests of the measurement code and the tools

@@ -1,0 +1,108 @@
+// ldo: behavioural model of rutile-wake, the capless 1.2 V LDO, for fast
+// transient runs (the sequencer's bench, long records). Ports as the ldo cell.
+// Continuous time only (OpenVAF): smooth tanh and exp limits and ddt, no
+// events. Parameters are named as in the design note and fitted per corner
+// from block runs on the transistors (rutile_wake/model_fit.py, bench model).
+//
+// Stage 1, the error amplifier (a degenerated 5T on fb and vref), drives the
+// pass gate with a current limited to the tail current:
+//   i1 = islew tanh(gm1 vd / islew) + (vsg - vsg_m) / ro1 - (islew / 2) (1 - tanh(vsg / vdm))
+// with vd = v(fb) - v(vref) through one pole, tau1 (the mirror's and the pair's), vsg the
+// gate's level below vin: a line through the balance vsg_m, and the knee where the gate
+// nears vin and the mirror's output device leaves saturation.
+// Stage 2, the hv PMOS pass device, an EKV interpolation from weak to strong
+// inversion, with channel-length modulation and a triode edge for dropout:
+//   i_pass = ispec ln^2(1 + exp((vsg - vt_p) / (2 n_p Ut))) (1 + lambda vds) tanh(vds / vdx)
+// Miller compensation: Rz in series with Cc from gate to out. cgate lies from
+// vin to gate (the pass device's gate, the amplifier's output and the wire); csub, the
+// compensation's own capacitance from the gate side to the substrate, lies from gate to vss.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ldo(vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok);
+  inout vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok;
+  electrical vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok;
+  electrical gate, cz, xb, vd;  // pass gate, Rz-Cc midpoint, bias state (0 off .. 1 running),
+                               // the amplifier's input after its own pole
+
+  // stage 1: error amplifier
+  parameter real gm1     = 55e-6    from (0:inf);  // transconductance at balance, S
+  parameter real ro1     = 3e6      from (0:inf);  // output resistance at the gate, Ohm
+  parameter real vsg_m   = 1.0      from (0:inf);  // gate level below vin where the pair balances, V
+  parameter real vdm     = 0.2      from (0:inf);  // the mirror output's saturation knee, V
+  parameter real islew   = 25e-6    from (0:inf);  // tail current: the most it drives the gate with, A
+  parameter real tau1    = 4e-9     from (0:inf);  // the transconductance's own pole, 1/(2 pi f1), s
+  // stage 2: pass device
+  parameter real ispec   = 1e-3     from (0:inf);  // specific current, A
+  parameter real vt_p    = 0.6;                    // threshold |Vth|, V
+  parameter real n_p     = 1.4      from (0:inf);  // slope factor
+  parameter real lambda  = 0.05     from [0:inf);  // channel-length modulation, 1/V
+  parameter real vdx     = 0.2      from (0:inf);  // drain voltage of the triode edge, V
+  parameter real cgate   = 0.5e-12  from (0:inf);  // gate node to vin, F
+  // compensation
+  parameter real cc      = 3.5e-12  from (0:inf);  // Miller capacitor, F
+  parameter real rz      = 15e3     from (0:inf);  // nulling resistor, Ohm
+  parameter real csub    = 0.1e-12  from [0:inf);  // the gate side's capacitance to the substrate, F
+  // bias, boost, supply current
+  parameter real tau_b   = 100e-9   from (0:inf);  // bias start-up time constant, s
+  parameter real iq      = 30e-6    from [0:inf);  // input current while enabled, A
+  parameter real ioff    = 25e-9    from [0:inf);  // input current while off, A
+  parameter real iboost  = 50e-6    from [0:inf);  // boost's strong path, A
+  parameter real vsg_pre = 0.6      from (0:inf);  // pre-charge level of the gate below vin, V
+  parameter real vbs     = 0.05     from (0:inf);  // softness of the boost's clamp, V
+  parameter real rpu     = 5e3      from (0:inf);  // gate pull-up while the bias is off, Ohm
+  // guard
+  parameter real vok_th  = 2.4;                    // VIN above which vin_ok rises, V
+  parameter real vok_w   = 0.02     from (0:inf);  // width of that edge, V
+  parameter real vdig_on = 0.6;                    // vdig under which everything is held off, V
+  parameter real rok     = 1e3      from (0:inf);  // vin_ok's output resistance, Ohm
+  parameter real vlog    = 0.05     from (0:inf);  // width of a logic input's threshold, V
+
+  real ok_vin, ok, on_bias, on_amp, on_boost, run, vsg, vds, x, sp, i_pass, i1;
+
+  analog begin
+    // guard: VIN in range and vdig present; each enable at half vdig
+    ok_vin   = 0.5 * (1 + tanh((V(vin, vss) - vok_th) / vok_w));
+    ok       = ok_vin * 0.5 * (1 + tanh((V(vdig, vss) - vdig_on) / vlog));
+    on_bias  = ok * 0.5 * (1 + tanh((V(en_bias, vss) - 0.5 * V(vdig, vss)) / vlog));
+    on_amp   = ok * 0.5 * (1 + tanh((V(en_amp, vss)  - 0.5 * V(vdig, vss)) / vlog));
+    on_boost = ok * 0.5 * (1 + tanh((V(boost, vss)   - 0.5 * V(vdig, vss)) / vlog));
+    I(vin_ok, vss) <+ (V(vin_ok, vss) - ok_vin * V(vdig, vss)) / rok;
+
+    // bias: first-order start-up towards on_bias; every mirror scales with it
+    I(xb, vss) <+ 1e-6 * (V(xb, vss) - on_bias);
+    I(xb, vss) <+ ddt(1e-6 * tau_b * V(xb, vss));
+    run = V(xb, vss);
+    I(vin, vss) <+ ioff + iq * run;
+
+    // stage 1: the input through the transconductance's pole (mirror and pair), then the
+    // amplifier's current into the gate, limited by the tail
+    I(vd, vss) <+ 1e-6 * (V(vd, vss) - V(fb, vref));
+    I(vd, vss) <+ ddt(1e-6 * tau1 * V(vd, vss));
+    vsg = V(vin, gate);
+    i1 = islew * tanh(gm1 * V(vd, vss) / islew) + (vsg - vsg_m) / ro1
+         - 0.5 * islew * (1 - tanh(vsg / vdm));
+    I(gate, vss) <+ -on_amp * run * i1;
+
+    // stage 2: the pass device
+    vds = V(vin, out);
+    x = (vsg - vt_p) / (2 * n_p * $vt);
+    if (x > 40)
+      sp = x;
+    else
+      sp = ln(1 + exp(x));
+    i_pass = ispec * sp * sp * (1 + lambda * vds) * tanh(vds / vdx);
+    I(vin, out) <+ i_pass;
+    I(vin, gate) <+ ddt(cgate * vsg);
+
+    // compensation: Rz then Cc, gate to out
+    I(gate, cz) <+ V(gate, cz) / rz;
+    I(cz, out) <+ ddt(cc * V(cz, out));
+    I(gate, vss) <+ ddt(csub * V(gate, vss));
+
+    // boost: pulls the gate to vin - vsg_pre, mirrored from the running bias
+    I(gate, vss) <+ on_boost * run * iboost * tanh((vsg_pre - vsg) / vbs);
+    // the pass gate's pull-up while the bias is off
+    I(vin, gate) <+ (1 - on_bias) * vsg / rpu;
+  end
+endmodule
