@@ -48,5 +48,11 @@ meas ac g100k find vdb(out) at=1e5
 let psrr_1k_db = -g1k
 let psrr_100k_db = -g100k
 print psrr_1k_db psrr_100k_db
+* the curve, for the datasheet: out against VIN (1 V AC) in dB
+let psrr_db = -vdb(out)
+set numdgt=8
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt psrr_db
 .endc
 .end

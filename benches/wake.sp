@@ -7,7 +7,7 @@ rutile-wake wake bench: enable to regulation with the sequencer acting
 * wake.txt holds time, en, out and ready; rutile_wake.post measures the settling.
 * vsg_pre_v: VIN less the pass gate when the amplifier is enabled, after the boost's
 * pre-charge (vsg_start_v: the same at the bias's enable, gate at VIN); gate.txt
-* holds the gate and the two enables for the datasheet plot.
+* holds the gate, en_bias, en_amp, boost and VIN for the datasheet plot.
 .include ../ip/ldo.sp
 
 Vvin vin 0 {vdd}
@@ -67,6 +67,6 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(en) v(out) v(ready)
-wrdata gate.txt v(xdut.gate) v(en_amp) v(boost)
+wrdata gate.txt v(xdut.gate) v(en_bias) v(en_amp) v(boost) v(vin)
 .endc
 .end

@@ -36,7 +36,7 @@ def wake_plot(out):
         ax.plot(t, v["v(out)"], label=f"out, {label}")
     ax.plot(t, v["v(en)"], "k:", lw=1, label="en")
     ax.plot(t, v["v(ready)"], "g--", lw=1, label="ready")
-    gx, g = vectors(path.with_name("gate.txt"), "time", ("real", "real", "real"))
+    gx, g = vectors(path.with_name("gate.txt"), "time", ("real",) * 5)
     ax.plot(gx * 1e6, g["v(xdut.gate)"], "m", lw=1, label="pass gate, 0.1 mA")
     ax.plot(gx * 1e6, g["v(en_amp)"], "c:", lw=1, label="en_amp")
     ax.axhspan(1.2 * 0.98, 1.2 * 1.02, color="0.85", label="1.2 V +-2%")
