@@ -3,6 +3,9 @@
 // Continuous time only (OpenVAF): smooth tanh and exp limits and ddt, no
 // events. Parameters are named as in the design note and fitted per corner
 // from block runs on the transistors (rutile_wake/model_fit.py, bench model).
+// The defaults are the fit at tt (mos_tt, 27 C, VIN 3.3 V; ea, bias and comp
+// extracted) of the bench model in the signoff run at commit c195350; ioff,
+// the guard's and the logic inputs' values are not fitted.
 //
 // Stage 1, the error amplifier (a degenerated 5T on fb and vref), drives the
 // pass gate with a current limited to the tail current:
@@ -26,31 +29,31 @@ module ldo(vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok);
                                // the amplifier's input after its own pole
 
   // stage 1: error amplifier
-  parameter real gm1     = 55e-6    from (0:inf);  // transconductance at balance, S
-  parameter real ro1     = 3e6      from (0:inf);  // output resistance at the gate, Ohm
-  parameter real vsg_m   = 1.0      from (0:inf);  // gate level below vin where the pair balances, V
-  parameter real vdm     = 0.2      from (0:inf);  // the mirror output's saturation knee, V
-  parameter real islew   = 25e-6    from (0:inf);  // tail current: the most it drives the gate with, A
-  parameter real tau1    = 4e-9     from (0:inf);  // the transconductance's own pole, 1/(2 pi f1), s
+  parameter real gm1     = 55.2e-6  from (0:inf);  // transconductance at balance, S
+  parameter real ro1     = 3.79e6   from (0:inf);  // output resistance at the gate, Ohm
+  parameter real vsg_m   = 1.39     from (0:inf);  // gate level below vin where the pair balances, V
+  parameter real vdm     = 0.193    from (0:inf);  // the mirror output's saturation knee, V
+  parameter real islew   = 27.4e-6  from (0:inf);  // tail current: the most it drives the gate with, A
+  parameter real tau1    = 4.35e-9  from (0:inf);  // the transconductance's own pole, 1/(2 pi f1), s
   // stage 2: pass device
-  parameter real ispec   = 1e-3     from (0:inf);  // specific current, A
-  parameter real vt_p    = 0.6;                    // threshold |Vth|, V
-  parameter real n_p     = 1.4      from (0:inf);  // slope factor
-  parameter real lambda  = 0.05     from [0:inf);  // channel-length modulation, 1/V
-  parameter real vdx     = 0.2      from (0:inf);  // drain voltage of the triode edge, V
-  parameter real cgate   = 0.5e-12  from (0:inf);  // gate node to vin, F
+  parameter real ispec   = 45.6e-6  from (0:inf);  // specific current, A
+  parameter real vt_p    = 0.590;                  // threshold |Vth|, V
+  parameter real n_p     = 1.63     from (0:inf);  // slope factor
+  parameter real lambda  = 0.0364   from [0:inf);  // channel-length modulation, 1/V
+  parameter real vdx     = 0.234    from (0:inf);  // drain voltage of the triode edge, V
+  parameter real cgate   = 0.433e-12 from (0:inf); // gate node to vin, F
   // compensation
-  parameter real cc      = 3.5e-12  from (0:inf);  // Miller capacitor, F
-  parameter real rz      = 15e3     from (0:inf);  // nulling resistor, Ohm
-  parameter real csub    = 0.1e-12  from [0:inf);  // the gate side's capacitance to the substrate, F
+  parameter real cc      = 3.47e-12 from (0:inf);  // Miller capacitor, F
+  parameter real rz      = 15.66e3  from (0:inf);  // nulling resistor, Ohm
+  parameter real csub    = 0.122e-12 from [0:inf); // the gate side's capacitance to the substrate, F
   // bias, boost, supply current
-  parameter real tau_b   = 100e-9   from (0:inf);  // bias start-up time constant, s
-  parameter real iq      = 30e-6    from [0:inf);  // input current while enabled, A
+  parameter real tau_b   = 50.9e-9  from (0:inf);  // bias start-up time constant, s
+  parameter real iq      = 32.6e-6  from [0:inf);  // input current while enabled, A
   parameter real ioff    = 25e-9    from [0:inf);  // input current while off, A
-  parameter real iboost  = 50e-6    from [0:inf);  // boost's strong path, A
-  parameter real vsg_pre = 0.6      from (0:inf);  // pre-charge level of the gate below vin, V
-  parameter real vbs     = 0.05     from (0:inf);  // softness of the boost's clamp, V
-  parameter real rpu     = 5e3      from (0:inf);  // gate pull-up while the bias is off, Ohm
+  parameter real iboost  = 52.0e-6  from [0:inf);  // boost's strong path, A
+  parameter real vsg_pre = 0.606    from (0:inf);  // pre-charge level of the gate below vin, V
+  parameter real vbs     = 0.516    from (0:inf);  // softness of the boost's clamp, V
+  parameter real rpu     = 541      from (0:inf);  // gate pull-up while the bias is off, Ohm
   // guard
   parameter real vok_th  = 2.4;                    // VIN above which vin_ok rises, V
   parameter real vok_w   = 0.02     from (0:inf);  // width of that edge, V

@@ -134,3 +134,41 @@ The loop's worst PM is at ff_hot, 0.1 mA (76 deg), as the plan expected; its wor
 3 mA (18 dB). The crossings the specification's ranges allow are a sign-off configuration of their own
 (crossings/crossings.toml, `make crossings`, docs/crossings.md), run outside CI; what fails
 there is on the pending list.
+
+## The model
+
+`model/ldo.va` is the regulator as a two-stage Miller loop in Verilog-A (OpenVAF, `make model`),
+continuous in time (tanh and exp limits, ddt; no events), with the `ldo` cell's ports. Its
+equations, with the names the fit gives the parameters:
+
+- stage 1, the amplifier: i1 = islew tanh(gm1 vd / islew) + (vsg - vsg_m)/ro1
+  - (islew/2)(1 - tanh(vsg/vdm)) into the gate, vd = fb - vref through one pole tau1 (the
+  mirror's and the pair's), vsg the gate's level below VIN. The line through vsg_m is the 5T's
+  output resistance about its balance; the knee is the mirror's output device leaving
+  saturation as the gate nears VIN. At ff_hot and 0.1 mA (vsg 0.56 V) that knee alone sets out
+  16 mV above vref; a model without it read the output 13 mV low there and its undershoot 15 %
+  short, since the step is measured from the level before it.
+- stage 2, the pass device: i = ispec ln^2(1 + exp((vsg - vt_p)/(2 n_p Ut))) (1 + lambda vds)
+  tanh(vds/vdx), an EKV interpolation from weak to strong inversion; cgate from VIN to the gate
+  (the pass device, the amplifier's output and the wire).
+- compensation: Rz then Cc from gate to out; csub, the drawn network's capacitance from its gate
+  side to the substrate (0.12 pF, extracted).
+- bias: a first-order start, tau_b; the quiescent current iq; the boost pulls the gate to
+  VIN - vsg_pre with at most iboost; the pull-up holds the gate at VIN while the bias is off;
+  vin_ok follows VIN above 2.4 V while vdig is there (not fitted: a statement of the guard).
+
+The bench `model` (rutile_wake/model_bench.py, run by `signoff run` at each corner with the
+corner's netlist, ea, bias and comp extracted) runs five block decks on the transistors
+(model/pass.sp: the pass device alone; amp.sp: bias and amplifier into the pass gate, DC, the
+gate's capacitance and the transconductance's phase; comp.sp: the network alone; boost.sp;
+bias.sp: the start-up), fits each equation (rutile_wake/model_fit.py, numpy and scipy), then runs
+the fitted model (model/step.sp) and the transistors (benches/step.sp itself) through the same
+0.1 to 3 mA step with 1 us edges. The fit's choices, each from a hand run of the bench at the
+three corners: gm1 is the slope at the pair's centre and islew half the distance between its
+limits (a least-squares tanh over the sweep bent the slope by 10 %: the degenerated pair is
+linear up to its limit); the pass device is fitted from 50 uA to 4 mA (fitted from 1 uA, its
+current came out 1 to 2 % off over 0.6 to 0.9 V, and a 1 % error in the dip's first 100 ns is
+about 2 mV of undershoot); Rz and Cc come from the current that reaches out, not the current the
+source gives (that one also feeds csub and read Rz 15.1 instead of 16.0 kOhm at ff_hot). The
+last choice and the knee took the worst error from 14.6 % to 4.6 % (ff_hot); the figures of the
+whole run are in docs/datasheet.md and README.md.
