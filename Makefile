@@ -3,7 +3,7 @@
 RTL_SRC   := rtl/seq_wrap.sv rtl/seq.sv
 BUILD_RTL := build/rtl
 
-.PHONY: all clean venv test typical plots layout layout-png model
+.PHONY: all clean venv test typical datasheet layout layout-png model
 
 all: $(BUILD_RTL)/seq_wrap.so layout model
 
@@ -59,11 +59,12 @@ typical: all venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml wake --corner tt
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml step --corner tt
 
-# Datasheet plots (docs/wake_tt.png, docs/loop_tt.png) from the wake and loop benches at tt
-plots: all venv
-	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml wake --corner tt --at rload=400,12000
-	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/ldo.toml loop --corner tt --at iload=1e-4,1e-3,3e-3
-	$(VENV)/bin/python -m tools.plots
+# The datasheet (docs/datasheet.md and docs/ds_*.png) from the last whole sign-off run
+# (build/signoff/ldo, or RUN=folder); simulates nothing of its own.
+RUN := build/signoff/ldo
+datasheet: venv
+	@test -f $(RUN)/spec/values.csv || { echo "make datasheet: $(RUN)/spec/values.csv is missing; run 'signoff run signoff/ldo.toml' first"; exit 1; }
+	$(VENV)/bin/python -m tools.datasheet $(RUN)
 
 # Crossings run (outside CI): each block's shortest bench at the crossings that the
 # specification's ranges allow, judged by the sign-off command on its own configuration

@@ -1,0 +1,134 @@
+"""tools.datasheet: the parts that compute (grouping, status, folders, figures), not the pictures."""
+
+import numpy as np
+import pytest
+
+from tools import datasheet as ds
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CSV = "row,where,value,unit,netlist\n"
+
+
+def values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(CSV + text)
+    return ds.read_values(path, CORNERS)
+
+
+def test_min_typ_max_both_orders(tmp_path):
+    up = ("pm,tt iload=0.0001,71,deg,schematic\npm,tt iload=0.003,115,deg,schematic\n"
+          "pm,ss_cold iload=0.0001,80,deg,schematic\npm,ff_hot iload=0.003,60,deg,schematic\n")
+    down = "".join(reversed(up.splitlines(keepends=True)))
+    for text in (up, down):
+        lo, typ, hi, where = ds.summary(values(tmp_path, text)["pm"], CORNERS)
+        assert (lo, hi) == ("60", "115")
+        assert "71 (0.1 mA)" in typ and "115 (3 mA)" in typ
+        assert where == "tt, ss_cold, ff_hot; " + "; ".join(
+            ("0.1 mA", "3 mA") if text is up else ("3 mA", "0.1 mA"))
+
+
+def test_typ_is_the_tt_value_not_the_least(tmp_path):
+    rows = values(tmp_path, "t,ff_hot,1.0,us,schematic\nt,tt,2.5,us,schematic\nt,ss_cold,3.0,us,schematic\n")
+    assert ds.summary(rows["t"], CORNERS) == ("1", "2.5", "3", "tt, ss_cold, ff_hot")
+
+
+def test_samples_and_sigma_at_tt(tmp_path):
+    text = "".join(f"b,tt sample {k},{v},ns,configured\n" for k, v in ((1, 200), (2, 150), (3, 180)))
+    text += "b,ss_cold sample 1,260,ns,configured\n"
+    text += ("v,\"tt iload=0.0001 vdd=2.7, 3sigma of 30 samples\",1.19,V,schematic\n"
+             "v,\"tt iload=0.0001 vdd=2.7, 3sigma of 30 samples\",1.21,V,schematic\n"
+             "v,\"tt iload=0.003 vdd=2.7, 3sigma of 30 samples\",1.18,V,schematic\n"
+             "v,\"tt iload=0.003 vdd=2.7, 3sigma of 30 samples\",1.20,V,schematic\n")
+    rows = values(tmp_path, text)
+    assert ds.summary(rows["b"], CORNERS)[:3] == ("150", "150 to 200 (3 samples)", "260")
+    lo, typ, hi, _ = ds.summary(rows["v"], CORNERS)
+    assert (lo, hi) == ("1.18", "1.21")
+    assert typ == "1.18 to 1.21 (mean -+ 3 sigma at 2 conditions)"
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="not a number"):
+        values(tmp_path, "pm,tt,seventy,deg,schematic\n")
+    with pytest.raises(ds.DatasheetError, match="names no corner"):
+        values(tmp_path, "pm,nokit_hot,70,deg,schematic\n")
+    (tmp_path / "bad.csv").write_text("row,value\npm,70\n")
+    with pytest.raises(ds.DatasheetError, match="columns"):
+        ds.read_values(tmp_path / "bad.csv", CORNERS)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="missing"):
+        ds.read_values(tmp_path / "values.csv", CORNERS)
+    with pytest.raises(ds.DatasheetError, match="missing"):
+        ds.read_status(tmp_path / "table.md")
+    assert ds.main([str(tmp_path / "no_run")]) == 1
+    (tmp_path / "run").mkdir()
+    assert ds.main([str(tmp_path / "run")]) == 1
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin | at least 50 | 71.5 | deg | tt | 71.5 | 117 | met on the schematic |
+| Dip overshoot | at most 1.236 | 1.57 | V | ff_hot | 1.32 | 1.57 | missed on the schematic |
+"""
+
+
+def test_status_and_pending(tmp_path):
+    (tmp_path / "table.md").write_text(TABLE)
+    status = ds.read_status(tmp_path / "table.md")
+    assert status["Dip overshoot"]["Status"] == "missed on the schematic"
+    assert status["Phase margin"]["Limit"] == "at least 50"
+    (tmp_path / "pending").write_text(
+        "ldo:spec:dip_deep_vout   unmet after three recorded attempts (guard): out 1.57 V\n"
+        "ldo:spec:vout/schematic  held to the schematic until drawn\n"
+        "seq_tb                   not built yet\n")
+    entries = ds.read_pending(tmp_path / "pending")
+    assert ds.pending_for("dip_deep_vout", entries).startswith("unmet after")
+    assert ds.pending_for("vout", entries) == "held to the schematic until drawn"
+    assert ds.pending_for("dip_deep", entries) is None
+    assert ds.pending_for("seq_tb", entries) is None
+    assert ds.first_words("unmet after three recorded attempts (guard): out") == \
+        "unmet after three recorded attempts"
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "table.md").write_text(TABLE.replace(" Status |", " State |", 1))
+    with pytest.raises(ds.DatasheetError, match="header"):
+        ds.read_status(tmp_path / "table.md")
+    (tmp_path / "table.md").write_text(TABLE + "| cut | line |\n")
+    with pytest.raises(ds.DatasheetError, match="columns"):
+        ds.read_status(tmp_path / "table.md")
+
+
+def test_run_folder_names():
+    assert ds.parse_run_folder("ss_cold_iload_0.0001_vdd_2.7_sample_12", CORNERS) == \
+        ("ss_cold", "iload=0.0001 vdd=2.7", 12)
+    assert ds.parse_run_folder("tt", CORNERS) == ("tt", "", None)
+    assert ds.normal("vdd=2.7 iload=1e-4") == "iload=0.0001 vdd=2.7"
+    with pytest.raises(ds.DatasheetError):
+        ds.parse_run_folder("nokit_iload_0.0001", CORNERS)
+    with pytest.raises(ds.DatasheetError):
+        ds.parse_run_folder("tt_iload", CORNERS)
+
+
+def test_one_figure_of_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vout_v              =  1.203359e+00 from=  8.0e-06 to=  1.0e-05\n"
+                   "vout_v = 1.2033590000e+00\n")
+    assert ds.one_figure(log, "vout_v") == pytest.approx(1.203359)
+    log.write_text("vout_v = 1.2\nvout_v = 1.3\n")
+    with pytest.raises(ds.DatasheetError, match="2 lines"):
+        ds.one_figure(log, "vout_v")
+    log.write_text("note: no figure\n")
+    with pytest.raises(ds.DatasheetError, match="0 lines"):
+        ds.one_figure(log, "vout_v")
+    with pytest.raises(ds.DatasheetError, match="missing"):
+        ds.one_figure(tmp_path / "none.log", "vout_v")
+
+
+def test_step_level_is_the_level_before_the_rise():
+    t = np.linspace(0, 20e-6, 2001)
+    i = np.interp(t, [0, 10e-6, 11e-6, 20e-6], [0, 0, 2.9e-3, 2.9e-3])
+    # 1.0 V until 8 us (outside the 1 us before the edge), 1.2 V up to the edge, then 1.1 V
+    v = np.select([t < 8e-6, t < 10.2e-6], [1.0, 1.2], 1.1)
+    assert ds.step_level(t, v, i) == pytest.approx(1.2, abs=1e-3)

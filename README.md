@@ -110,11 +110,8 @@ CI, schematic, before the benches' last step and edge changes): 14 of 28 rows me
 crossings; fs_hot at VIN 2.7 V leaves the guard holding after a VIN step, and a few runs stopped
 on numerics (docs/crossings.md, and the crossings row of signoff/pending).
 
-![Enable to regulation at tt](docs/wake_tt.png)
-![Loop gain at tt](docs/loop_tt.png)
-
-The two plots are from `make plots` of the first build (schematic, Cc 4.1 pF, A = 6, B = 8); not
-rerun since.
+The datasheet, with every row at each corner and the main curves, is
+[docs/datasheet.md](docs/datasheet.md) (`make datasheet`, from the sign-off run named in it).
 
 ## Set-up and use
 
@@ -126,7 +123,9 @@ Two commands do all the set-up, from a clone, with the tools below on the machin
     make test       # makes a Python venv (.venv) and passes the tests of the measurement code
 
 Other targets: `make layout` (the drawn core's GDS under build/layout/; `make` builds it too),
-`make layout-png` (docs/layout_*.png), `make plots` (the two plots above), `make crossings` (each
+`make model` (the Verilog-A model's OSDI library, build/model/ldo.osdi; `make` builds it too),
+`make layout-png` (docs/layout_*.png), `make datasheet` (docs/datasheet.md and its plots, from the
+outputs of a `signoff run signoff/ldo.toml` already made; it simulates nothing), `make crossings` (each
 block's shortest bench at the crossings the specification's ranges allow, through the sign-off
 command on crossings/crossings.toml; docs/crossings.md), `make design-checks` (the design note's
 two checks, docs/design_checks.md). CI is `.ci/run`.
@@ -138,9 +137,11 @@ two checks, docs/design_checks.md). CI is `.ci/run`.
   specification's locked limits (`signoff/ldo.limits.toml`). Only its last line `SIGNOFF PASS`
   is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list,
   `signoff/pending`, which is what is not met or not built yet.
-- ngspice 45 with its `vlnggen` script and Verilator (d_cosim), KLayout (the drawn core, from the
-  kit's SG13_dev PCells), the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), GNU make, and
-  Python 3 (the venv gets numpy, matplotlib, pytest and the klayout package).
+- ngspice 45 with its `vlnggen` script and Verilator (d_cosim), OpenVAF (the model), Icarus
+  Verilog (the sequencer's reset test), KLayout (the drawn core, from the kit's SG13_dev
+  PCells), OpenROAD-flow-scripts under `$FLOW_HOME` with its yosys and openroad (the sequencer's
+  flow), the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), GNU make and patch, and Python 3
+  (the venv gets numpy, scipy, matplotlib, pytest and the klayout package).
 
 ## Why the project measures two drawing rules itself
 
@@ -161,11 +162,13 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 | `ip/` | the leaf cells and the top, hand-written SPICE, each device with the reason for its size |
 | `layout/` | `core.py`, the KLayout script that draws ea, bias and comp |
 | `crossings/` | the crossings' sign-off configuration (outside CI) |
-| `rtl/` | the wake-up sequencer and its d_cosim wrapper |
-| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, shift, guard), and the drawn cells' own (ea_gain, bias_start, comp_zero) |
-| `rutile_wake/` | measurements: phase and gain margin, undershoot, settling (numpy), run after the benches; the drawing-rule script |
+| `rtl/` | the wake-up sequencer, its d_cosim wrapper and its Icarus reset test |
+| `model/` | the regulator's Verilog-A model (`ldo.va`) and the block decks it is fitted from |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow (`run.sh`, config.mk, the SDC) |
+| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, shift, guard), the drawn cells' own (ea_gain, bias_start, comp_zero), and the sequencer's (seq_tb) |
+| `rutile_wake/` | measurements: phase and gain margin, undershoot, settling (numpy), run after the benches; the drawing-rule script; the model's fit and bench (numpy, scipy); the sequencer's checker and bench; the flow's report |
 | `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the drawn cells' configurations (ea, bias, comp), the pending list |
-| `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: a circuit slip, a layout slip) |
-| `tools/` | design checks, plots, the crossings record |
-| `docs/` | review table, design failures, crossings, design checks, plots |
+| `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: two circuit slips, a layout slip, a logic slip) |
+| `tools/` | design checks, the datasheet, the crossings record |
+| `docs/` | datasheet and its plots, review table, design failures, crossings, design checks, layout pictures |
 | `doc/` | design review cases |

@@ -70,6 +70,37 @@ runs of the benches at tt unless named), what caused it and what was changed.
   about 200 ns: 1.60 / 1.76 / 1.48 us at tt / ss_cold / ff_hot. Fix: A = 3, B = 4: 1.11 / 1.24
   / 1.02 us (wake bench, schematic, with Cc 3.5 pF), the pre-charge still 0.48-0.70 V at en_amp.
 
+- **The flow's power grid on a small core.** A 40 um square core stopped the kit's stock flow at
+  the power grid (PDN-0185): the platform's TopMetal straps need more than 53.6 um of core width.
+  Fix: a 60 um core in a 95 um die (flow/config.mk; 45 cells, about 25 % of the core).
+
+## Model (model/ldo.va, rutile_wake/model_fit.py)
+
+Hand runs of the model bench (`signoff sim ... model`, ea, bias and comp extracted) at the
+three corners; the figure is model_match, |model - transistors| / transistors on undershoot.
+
+- **The pair's limit not reached.** The first amplifier sweep (vd = +-0.3 V, then +-0.8 V)
+  ended before the tail's limit at ss_cold and ff_hot, and the fit refused it. Fix: +-1.2 V.
+- **A tanh fitted over the whole transfer.** The degenerated pair is linear up to its limit and
+  then bends sharply; a least-squares tanh over the sweep missed the residual bound and bent the
+  slope. Fix: gm1 is the slope at the centre, islew half the distance between the limits.
+- **The bias's start read from the input current.** The start-up's kick doubles the current for
+  100 ns, and the 63 % crossing gave tau_b = 4 ns. Fix: the amplifier's tail current, and tau_b
+  from its last entry into 5 % of its final value (t_5% = 3 tau_b): 51 ns at tt.
+- **7 % short at tt, 15 % at ff_hot.** The model dipped less than the transistors. Four causes,
+  each found by comparing the two waveforms and then fixed: the transconductance's own pole
+  (4.3 ns, from the amplifier's AC phase; +1.2 mV of undershoot at tt); the pass device fitted
+  from 1 uA, whose current came out 1 to 2 % off over vsg 0.6 to 0.9 V (fitted from 50 uA to
+  4 mA); at ff_hot the output 13 mV low before the step, because the amplifier's output line
+  missed the knee where the mirror's output device leaves saturation with the gate near VIN
+  (the knee term, vdm); and Rz and Cc read from the source's current, which also feeds the
+  network's 0.12 pF to the substrate (Rz 15.1 instead of 16.0 kOhm at ff_hot; now read from the
+  current that reaches out, and csub added). After them: 1.5 / 0.7 / 4.6 % at tt / ss_cold /
+  ff_hot.
+- **A knee written in the comment and not in the equation.** One edit of ldo.va put vdm in the
+  parameters and the header but left the old line in the equation; the run showed no change at
+  ff_hot, and the internal node (ndut#vd, 3 mV against the 15 mV the fit implied) showed why.
+
 ## Level shifter (ip/ls.sp)
 
 - **Latch that never flips at high VIN and low vdig.** At ss, -40 C, VIN 3.6 V and vdig 1.08 V
