@@ -31,20 +31,28 @@ with estimated wire loads. The design note is [DESIGN.md](DESIGN.md).
 
 Cells, one `.subckt` a file in `ip/`: `ls` (level shifter), `guard`, `bias`, `ea`, `comp`, `pass`,
 `boost`; `ip/ldo.sp` is the top. `layout/core.py` draws `ea`, `bias` and `comp`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
-with Verilator (`rtl/seq_wrap.sv`, built by `make`).
+with Verilator (`rtl/seq_wrap.sv`, built by `make`), and it goes through the kit's stock OpenROAD
+flow (`flow/run.sh`, 95 x 95 um, 45 cells). The regulator has a behavioural model,
+`model/ldo.va` (Verilog-A, OpenVAF), fitted at each corner from block runs on the transistors;
+the sequencer's self-checking bench runs around it (`benches/seq_tb.sp`).
+
+![sequencer, routed](docs/seq_flow.png)
 
 ## Results
 
 Every figure below is from one run: `signoff run signoff/ldo.toml` in CI (`.ci/run` on a clean
-clone beside a copy of shared/, empty HOME, 2026-12-25, at commit 54cb360). **ea, bias and comp
-are their extracted layouts** (Magic, capacitance; netlists under build/signoff/ldo/netlists/);
-ls, guard, pass and boost are schematics with estimated wire loads, as are the wires between the
-cells (ip/ldo.sp). The sign-off labels such mixed runs "on the schematic" since not every cell is
-drawn. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, vdig 1.08 V, passives wcs), ff_hot
-(3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row runs at several loads or supplies, the worst
-of them is given. Its verdict is `SIGNOFF OPEN`: every binding row is met, and what stays open is
-on the pending list (`signoff/pending`): the parts of the next step not built yet and the three
-VIN-dip rows below.
+clone beside a copy of shared/, empty HOME, 2026-12-25, at commit ef4c39f; 7.6 minutes in all).
+**ea, bias and comp are their extracted layouts** (Magic, capacitance; netlists under
+build/signoff/ldo/netlists/); ls, guard, pass and boost are schematics with estimated wire loads,
+as are the wires between the cells (ip/ldo.sp). The sign-off labels such mixed runs "on the
+schematic" since not every cell is drawn. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, vdig
+1.08 V, passives wcs), ff_hot (3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row runs at
+several loads or supplies, the worst of them is given. Its verdict is `SIGNOFF OPEN`: every
+binding row is met, the four planted faults (two circuit slips, one layout slip, one logic slip)
+are caught, and what stays open is on the pending list (`signoff/pending`): the three VIN-dip
+rows below, unmet after three recorded attempts, and the crossings run's misses. No part of the
+specification is left unbuilt. The datasheet, made from the same run, has every row at each
+corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -58,13 +66,23 @@ VIN-dip rows below.
 | PSRR at 1 kHz | >= 45 dB | 67.3 | 61.0 | 50.5 |
 | Whole circuit, sequencer acting: worst settled error | <= 3 % | 0.315 | 0.217 | 1.36 |
 | Bias start-up | <= 500 ns | 185.5 | 212.5 | 172.1 |
+| Model against the transistors, load-step undershoot | <= 15 % | 1.5 | 0.7 | 4.6 |
+| Sequencer's bench around the model: failed checks (5443 checks, 33 cases) | 0 | 0 | | |
+| Sequencer's reset test in Icarus: outputs unknown (of 360 sampled bits) | 0 | 0 | | |
+| Sequencer through the OpenROAD flow: DRC, unrouted and antenna violations | 0 | 0 | | |
+| Sequencer: setup slack, slow Liberty, 5 % derate | >= 0 ns | 4.16 | | |
+| Sequencer: hold slack, fast Liberty, 5 % derate | >= 0 ns | 0.135 | | |
 | Stretch: PSRR at 100 kHz | >= 25 dB | 27.4 | 25.8 | 28.1 |
 | Stretch: enable to regulation | <= 1.5 us | 1.11 | 1.24 | 1.02 |
 
 Targets of the design (architecture): PM >= 55 deg on the extracted core at every corner (71.5 deg
 at worst, tt 0.1 mA), enable <= 2.0 us at every corner (1.24 us at worst), and output within ±2 % at
 3 sigma: missed at ff_hot (0.1 mA, VIN 3.6 V: up to 1.225 V, 2.1 %; tt and ss_cold within 0.8 %).
-Both stretch rows are met at every corner.
+Both stretch rows are met at every corner. The model's targets: within 5 % of the transistors
+on undershoot at every corner (1.5 / 0.7 / 4.6 %: 66.8 against 67.9, 70.9 against 71.4, 70.0
+against 73.4 mV) and at least 20 times faster on the same step (its transient analysis 303 /
+323 / 257 times shorter than the transistors' in this run; both runs also spend about 0.2 s
+reading the kit's models).
 
 Rows of the project's own (same run):
 
@@ -91,6 +109,7 @@ Rows of the project's own (same run):
 | VIN dip to 2.4 V: error from 3 us after VIN's return (pending) | <= 2 % | 100.1 | 100.2 | 100.1 |
 | LU.b on the drawn ea / bias (project's rule script) | <= 20 um | 11.0 / 2.82 | | |
 | Wide-metal space margin on the drawn ea / comp | >= 0 um | 0.1 / 0.85 | | |
+| Model's fitted gate capacitance over Cc (the Miller split) | <= 0.333 | 0.125 | 0.114 | 0.140 |
 
 The drawn cells, each signed off on its own (`signoff run signoff/ea.toml`, bias.toml, comp.toml in
 the same CI: zero DRC errors, LVS match, extracted):
