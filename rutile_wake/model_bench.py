@@ -26,15 +26,14 @@ missing file, unread figure or failed fit exits 1 with the reason on stderr.
 
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from rutile_wake import MeasurementError, model_fit, transient
 from rutile_wake.readers import read_table
+from rutile_wake.spice import BenchError, ngspice, write_spiceinit
 
 BLOCKS = ("pass", "amp", "comp", "boost", "bias")
 OSDI = Path("build/model/ldo.osdi")
@@ -48,10 +47,6 @@ TRIODE_VSG = 1.2                # model/pass.sp: vsg of the drain sweep
 _ECHO = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-class BenchError(RuntimeError):
-    """A run that failed or left nothing to read."""
-
-
 def _env(name):
     value = os.environ.get(name)
     if not value:
@@ -61,29 +56,8 @@ def _env(name):
 
 def write_setup(run, header, netlist, pdk_root, osdi):
     """kit.inc and .spiceinit in folder run."""
-    run.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(run, pdk_root, osdi)
     (run / "kit.inc").write_text(f".include {header}\n.include {netlist}\n")
-    kit_osdi = sorted((Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not kit_osdi:
-        raise BenchError(f"no OSDI models under {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {p}" for p in kit_osdi] + [f"osdi {osdi.resolve()}"]
-    (run / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def ngspice(run, deck):
-    """Run deck (a file in folder run) in batch; return (log text, wall seconds)."""
-    log = run / (Path(deck).stem + ".log")
-    t0 = time.perf_counter()
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run, stdout=out,
-                            stderr=subprocess.STDOUT).returncode
-    seconds = time.perf_counter() - t0
-    text = log.read_text(errors="replace")
-    errors = [ln for ln in text.splitlines() if re.match(r"\s*(error|fatal)", ln, re.I)]
-    if rc != 0 or errors:
-        raise BenchError(f"{log}: ngspice exit {rc}" + (f", {errors[0].strip()}" if errors else ""))
-    return text, seconds
 
 
 def echoed(text, name, where):
@@ -191,7 +165,7 @@ def transient_time(text, where):
 def undershoot_mv(path):
     table = read_table(path, "time", ("real", "real"))
     figures, _ = transient.undershoot(table.x, *table.vectors)
-    return figures["undershoot_mv"], table
+    return figures["undershoot_mv"]
 
 
 def run(root, run_dir, header, netlist, pdk_root, vdd, temp):
@@ -207,14 +181,14 @@ def run(root, run_dir, header, netlist, pdk_root, vdd, temp):
 
     text, wall_model = ngspice(run_dir, "step.sp")
     t_model = transient_time(text, "step.log")
-    us_model, _ = undershoot_mv(run_dir / "step.txt")
+    us_model = undershoot_mv(run_dir / "step.txt")
     tr = run_dir / "tr"
     tr.mkdir(exist_ok=True)
     (tr / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
     (tr / "step.sp").write_text(transistor_step_deck(root))
     text, wall_tr = ngspice(tr, "step.sp")
     t_tr = transient_time(text, "tr/step.log")
-    us_tr, _ = undershoot_mv(tr / "step.txt")
+    us_tr = undershoot_mv(tr / "step.txt")
     if us_tr <= 0:
         raise BenchError(f"transistor step: undershoot {us_tr:.3g} mV, nothing to compare with")
 

@@ -26,6 +26,7 @@ import sys
 from pathlib import Path
 
 from rutile_wake import MeasurementError, seq_check
+from rutile_wake.spice import BenchError, ngspice, write_spiceinit
 
 DECK = Path("benches/seq_tb.sp")
 WRAPPER = Path("build/rtl/seq_wrap.so")
@@ -34,38 +35,16 @@ RTL = (Path("rtl/seq.sv"), Path("rtl/seq_reset_tb.sv"))
 _COUNT = re.compile(r"^(unknown_outputs|samples) = (\d+)$")
 
 
-class BenchError(RuntimeError):
-    """A run that failed or left nothing to read."""
-
-
 def write_run(root, run, pdk_root):
     """.spiceinit and seq_tb.sp in folder run."""
     for path in (DECK, WRAPPER, OSDI) + RTL:
         if not (root / path).is_file():
             raise BenchError(f"{path} is missing" + (" (build it with make)" if "build" in
                                                      path.parts else ""))
-    kit_osdi = sorted((Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not kit_osdi:
-        raise BenchError(f"no OSDI models under {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi")
-    run.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {p}" for p in kit_osdi] + [f"osdi {(root / OSDI).resolve()}"]
-    (run / ".spiceinit").write_text("\n".join(lines) + "\n")
+    write_spiceinit(run, pdk_root, root / OSDI)
     deck = (root / DECK).read_text()
     deck = deck.replace("$PDK_ROOT", str(pdk_root)).replace("$ROOT", str(root.resolve()))
     (run / "seq_tb.sp").write_text(deck)
-
-
-def run_ngspice(run):
-    """ngspice -b seq_tb.sp in folder run; refuses a non-zero exit or an error line."""
-    log = run / "seq_tb.log"
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", "seq_tb.sp"], cwd=run, stdout=out,
-                            stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    errors = [ln for ln in text.splitlines() if re.match(r"\s*(error|fatal)", ln, re.I)]
-    if rc != 0 or errors:
-        raise BenchError(f"{log}: ngspice exit {rc}" + (f", {errors[0].strip()}" if errors else ""))
 
 
 def reset_test(root, run):
@@ -102,7 +81,7 @@ def reset_test(root, run):
 def run_bench(root, run, pdk_root):
     """The whole bench in folder run; returns (figures, notes)."""
     write_run(root, run, pdk_root)
-    run_ngspice(run)
+    ngspice(run, "seq_tb.sp")
     result = seq_check.check(seq_check.read_trace(run / "seq_tb.txt"))
     unknown, samples, reset_notes = reset_test(root, run)
     ended = {}
