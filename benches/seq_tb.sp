@@ -21,22 +21,37 @@ seq_tb: the wake-up sequencer (Verilator, d_cosim) around the regulator's model,
 *   rst_n       en up te(560); rst_n low tq(570) .. tq(572) (cycle 7), tq(603) .. tq(604)
 *               (after ready), and a 60 ns pulse that spans no clock edge, 10 ns after
 *               edge 635 (after ready); en down te(668)
+*   trips       vin_ok pulses that span no clock edge (a short guard trip: VIN dips to 2.0 V
+*               with 5 ns edges, vin_ok below vdig/2 for about 3, 5 or 15 ns); each must
+*               clear every output at once and restart the sequence from cycle 0 with the
+*               boost. en up te(680); pulses at te(681) (in the synchroniser, 15 ns),
+*               te(685) + 40 ns (cycle 1, before en_amp, clock low, 5 ns), te(691)
+*               (cycle 3: en_amp on, boost on; 15 ns), te(704) (cycle 10, between the
+*               boost's release and ready; 3 ns), te(737) (cycle 30, after ready; 5 ns);
+*               en down te(770); a pulse with en low at te(775) (5 ns)
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vdig=1.2 vdd=3.3 vlow=2.0 tr=2n tvin=20n
+.param vdig=1.2 vdd=3.3 vlow=2.0 tr=2n tvin=20n tdip=5n
 .func te(k) {k*100n+80n}
 .func tq(k) {k*100n+90n}
 .temp 27
 
 vvdig vdig 0 {vdig}
 
-* VIN: 20 ns edges down to 2.0 V, below the guard's 2.4 V, so that vin_ok falls
+* VIN: 20 ns edges down to 2.0 V, below the guard's 2.4 V, so that vin_ok falls; then
+* dips with 5 ns edges (vin_ok low from 3.5 ns into the fall to 1.5 ns into the rise)
 vvin vin 0 pwl(0 {vdd}
 + {te(483)} {vdd} {te(483)+tvin} {vlow} {te(486)} {vlow} {te(486)+tvin} {vdd}
-+ {te(516)} {vdd} {te(516)+tvin} {vlow} {te(518)} {vlow} {te(518)+tvin} {vdd})
++ {te(516)} {vdd} {te(516)+tvin} {vlow} {te(518)} {vlow} {te(518)+tvin} {vdd}
++ {te(681)} {vdd} {te(681)+tdip} {vlow} {te(681)+17n} {vlow} {te(681)+17n+tdip} {vdd}
++ {te(685)+40n} {vdd} {te(685)+40n+tdip} {vlow} {te(685)+47n} {vlow} {te(685)+47n+tdip} {vdd}
++ {te(691)} {vdd} {te(691)+tdip} {vlow} {te(691)+17n} {vlow} {te(691)+17n+tdip} {vdd}
++ {te(704)} {vdd} {te(704)+tdip} {vlow} {te(704)+2*tdip} {vdd}
++ {te(737)} {vdd} {te(737)+tdip} {vlow} {te(737)+7n} {vlow} {te(737)+7n+tdip} {vdd}
++ {te(775)} {vdd} {te(775)+tdip} {vlow} {te(775)+7n} {vlow} {te(775)+7n+tdip} {vdd})
 
 * the reference through 1 kOhm and its 1 pF, as in the regulator's benches
 vref vrs 0 1.2
@@ -77,7 +92,8 @@ ven en 0 pwl(0 0
 + {te(410)} 0 {te(410)+tr} {vdig} {te(434)} {vdig} {te(434)+tr} 0
 + {te(438)} 0 {te(438)+tr} {vdig} {te(463)} {vdig} {te(463)+tr} 0
 + {te(470)} 0 {te(470)+tr} {vdig} {te(550)} {vdig} {te(550)+tr} 0
-+ {te(560)} 0 {te(560)+tr} {vdig} {te(668)} {vdig} {te(668)+tr} 0)
++ {te(560)} 0 {te(560)+tr} {vdig} {te(668)} {vdig} {te(668)+tr} 0
++ {te(680)} 0 {te(680)+tr} {vdig} {te(770)} {vdig} {te(770)+tr} 0)
 
 * into the digital domain: thresholds around vdig/2; vin_ok is the model's own output
 aadc [vin_ok en rst_n clk] [d_vin_ok d_en d_rst_n d_clk] adc_vdig
@@ -112,7 +128,7 @@ rload out 0 400
 set num_threads=1
 option method=gear reltol=1e-4
 save clk rst_n en vin_ok en_bias en_amp boost ready vdig vin out vref
-tran 0.5n 67.6u 0 2n
+tran 0.5n 77.9u 0 2n
 set numdgt=15
 set wr_singlescale
 set wr_vecnames

@@ -20,20 +20,29 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# en and vin_ok are asynchronous (the bench's enable; the guard's VIN flag): their only
-# loads are the AND ahead of the first synchroniser flop s1. Their delay is bounded, not
-# timed against the clock's tree, and has no hold check.
-set async_in [get_ports {en vin_ok}]
-set_input_delay 0.0 -clock clk $async_in
-set_max_delay 5.0 -ignore_clock_latency -from $async_in
-set_false_path -hold -from $async_in
+# en is asynchronous (the bench's enable): its only load is the D pin of the first
+# synchroniser flop s1. Its delay is bounded, not timed against the clock's tree, and has
+# no hold check.
+set_input_delay 0.0 -clock clk [get_ports en]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
 
-# rst_n is an asynchronous reset of every flop, asserted and released with no relation to
-# clk: bounded like the enables, so that its release reaches every flop within 5 ns; no
-# removal check.
-set_input_delay 0.0 -clock clk [get_ports rst_n]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and vin_ok (the guard's VIN flag) each clear every flop at once, through one AND
+# (clr_n in seq.sv) into the flops' asynchronous clear, and both are asserted and released
+# with no relation to clk: vin_ok's pulses may be shorter than a period. Recovery and
+# removal against clk are not the timing that matters here. At a release every flop but s1
+# has D equal to its cleared value until two edges later (s2 reads s1, still 0; the counter
+# and the outputs follow s2), so a release inside a flop's recovery/removal window leaves
+# it at 0 whichever way it resolves; s1, whose D (en) may be 1 at the release, is the
+# synchroniser's first stage, and s2 is there to wait out its metastability. What matters
+# is that the clear reaches every flop soon, on assert (the outputs fall within the 20 ns
+# the bench allows) and on release (well inside the two periods before s2 can rise): each
+# path from the two ports, through the AND to every clear pin, is bounded to 5 ns (this
+# max delay takes the place of the recovery check), and has no removal check.
+set clear_in [get_ports {rst_n vin_ok}]
+set_input_delay 0.0 -clock clk $clear_in
+set_max_delay 5.0 -ignore_clock_latency -from $clear_in
+set_false_path -hold -from $clear_in
 
 # Outputs (en_bias en_amp boost ready, all flops) go through buffers to the VIN-domain
 # shifters, which take up to 20 ns: the outside keeps 2 ns of the period, and asks no hold.

@@ -4,13 +4,15 @@ The reference is the sequence as architecture.md (section 3) states it, written 
 
   - The enable is en & vin_ok, taken through two flops: the level sampled at clock edge j reaches
     the sequence at edge j + 2, so that sync[k] = (en & vin_ok at edge k - 2), and it is 0 if
-    rst_n was low at any time from edge k - 2 up to edge k (a reset clears both flops).
+    rst_n or vin_ok was low at any time from edge k - 2 up to edge k (either clears both flops
+    at once, however short it is: a vin_ok pulse that spans no clock edge counts, R-10).
   - Cycle n is the n-th consecutive edge with sync = 1 (cycle 0 is the first). After the edge of
     cycle n: en_bias = 1; boost = 1 while n < B; en_amp = 1 from n = A; ready = 1 from n = READY.
   - After an edge with sync = 0 every output is 0, and the next sync = 1 is cycle 0 again. So an
-    enable fall or a vin_ok fall clears every output on one clock edge of the synchronised
-    enable, and a new rise restarts from cycle 0.
-  - rst_n low: every output is 0 at once, between clock edges too.
+    enable fall clears every output on one clock edge of the synchronised enable, and a new rise
+    restarts from cycle 0.
+  - rst_n low or vin_ok low (a clear): every output is 0 at once, between clock edges too, and
+    the sequence restarts from cycle 0, with the boost, two or three edges after the clear ends.
 
 From an asynchronous en edge to en_bias this gives 2 to 3 clock periods, and no other latency
 passes. The design's values are A = 3 and B = 4 (DESIGN.md) and READY = 24 (the specification).
@@ -23,20 +25,23 @@ v(en_amp) v(boost) v(ready) v(vdig) v(vin) v(out) v(vref)) and counts these chec
             en_bias; boost only with en_bias; boost off while en_bias is on only with en_amp on;
             ready only with en_bias and en_amp on and boost off. A level between 20 % and 80 %
             of vdig is neither 0 nor 1 and fails.
-  reset     each rst_n fall clear of the next clock edge: every output below 20 % of vdig
-            20 ns after it (4 a fall).
+  clear     each rst_n or vin_ok fall clear of the next clock edge: every output below 20 % of
+            vdig 20 ns after it (4 a fall).
   coverage  the trace holds a run of the sequence ended by an enable fall at each cycle
-            0 .. READY; runs ended by vin_ok before and after ready; runs ended by rst_n before
+            0 .. READY; runs ended by a vin_ok low that spans a clock edge before and after
+            ready; runs ended by a vin_ok pulse between two clock edges at a cycle before A,
+            from A to B - 1, from B to READY - 1, and from READY on; runs ended by rst_n before
             and after ready; an rst_n pulse between two clock edges (one check each; left out
             with cover=False, for a trace that holds only some cases).
   regulate  in the first run that reaches ready: out within 2 % of vref at every edge from
             ready on (one check).
 
 A case is a run of the sequence (consecutive edges with sync = 1), ended by an enable fall, by
-vin_ok, by rst_n or by the end of the trace. An input (en, vin_ok, rst_n) that crosses vdig/2
-within 5 ns of a clock edge, or stands between 20 % and 80 % of vdig at one, is a bench that
-cannot be judged, and raises MeasurementError, as do a trace with fewer than three clock edges
-and a table not in the layout above.
+vin_ok ("vin_ok": low at a clock edge; "vin_ok pulse": low only between two edges), by rst_n or
+by the end of the trace. An input (en, vin_ok, rst_n) that crosses vdig/2 within 5 ns of a
+clock edge, or stands between 20 % and 80 % of vdig at one, is a bench that cannot be judged,
+and raises MeasurementError, as do a trace with fewer than three clock edges and a table not in
+the layout above.
 """
 
 from dataclasses import dataclass, field
@@ -126,6 +131,12 @@ def _low_in(intervals, t0, t1):
     return any(a <= t1 and b >= t0 for a, b in intervals)
 
 
+def _spans_no_edge(interval, edges):
+    """Whether the interval [start, end] holds no clock edge."""
+    a, b = interval
+    return not np.any((edges >= a) & (edges <= b))
+
+
 def _level(v, vdd):
     """1, 0, or None for a level between LOW and HIGH of vdd."""
     if v >= HIGH * vdd:
@@ -165,6 +176,8 @@ def check(trace, a=A, b=B, ready=READY, cover=True):
                 raise MeasurementError(f"{name} is neither 0 nor 1 at the clock edge at {e * 1e6:.4f} us")
 
     resets = _low_intervals(t, trace.rst_n, half)
+    trips = _low_intervals(t, trace.vin_ok, half)
+    clears = resets + trips                 # each clears every flop at once
     en_k = np.interp(edges, t, trace.en) > half
     ok_k = np.interp(edges, t, trace.vin_ok) > half
     enable = en_k & ok_k
@@ -174,14 +187,17 @@ def check(trace, a=A, b=B, ready=READY, cover=True):
     run_len = np.zeros(len(edges), dtype=int)
     first = None
     for k in range(len(edges)):
-        sync = k >= 2 and enable[k - 2] and not _low_in(resets, edges[k - 2], edges[k])
+        sync = k >= 2 and enable[k - 2] and not _low_in(clears, edges[k - 2], edges[k])
         run_len[k] = run_len[k - 1] + 1 if sync and k > 0 else int(sync)
         if sync and first is None:
             first = k
         if first is not None and not sync:
+            hit = [iv for iv in trips if _low_in([iv], edges[k - 2], edges[k])]
             if _low_in(resets, edges[k - 2], edges[k]):
                 cause = "rst_n"
-            elif not ok_k[k - 2]:
+            elif hit and all(_spans_no_edge(iv, edges) for iv in hit):
+                cause = "vin_ok pulse"
+            elif hit:
                 cause = "vin_ok"
             else:
                 cause = "en"
@@ -194,7 +210,7 @@ def check(trace, a=A, b=B, ready=READY, cover=True):
     # each edge that has a next one: outputs against the reference, then their order
     for k in range(len(edges) - 1):
         read_at = edges[k + 1] - READ_BEFORE
-        if _low_in(resets, edges[k], read_at):
+        if _low_in(clears, edges[k], read_at):
             want = expected(0)
         elif k < 2:
             continue                       # no reset yet and no history: nothing is known
@@ -214,21 +230,22 @@ def check(trace, a=A, b=B, ready=READY, cover=True):
         r.check(known and (not rdy or (bias and amp and not boost)),
                 f"{where}: ready without en_bias and en_amp on and boost off")
 
-    # rst_n acts at once: each fall clear of the next clock edge
+    # rst_n and vin_ok act at once: each fall clear of the next clock edge
     between = 0
-    for fall, rise in resets:
-        if fall == t[0]:
-            continue                      # low from the start: power-up, judged at the edges
-        later = edges[edges > fall]
-        if later.size and later[0] < fall + RESET_DELAY + MARGIN:
-            continue
-        if later.size == 0 or rise < later[0]:
-            between += 1
-        at = fall + RESET_DELAY
-        for name in OUTPUTS:
-            level = np.interp(at, t, trace.outputs[name])
-            r.check(level <= LOW * vdd, f"rst_n fall at {fall * 1e6:.3f} us: {name} is "
-                    f"{level:.3g} V {RESET_DELAY * 1e9:.0f} ns later")
+    for source, intervals in (("rst_n", resets), ("vin_ok", trips)):
+        for fall, rise in intervals:
+            if fall == t[0]:
+                continue                  # low from the start: power-up, judged at the edges
+            later = edges[edges > fall]
+            if later.size and later[0] < fall + RESET_DELAY + MARGIN:
+                continue
+            if source == "rst_n" and (later.size == 0 or rise < later[0]):
+                between += 1
+            at = fall + RESET_DELAY
+            for name in OUTPUTS:
+                level = np.interp(at, t, trace.outputs[name])
+                r.check(level <= LOW * vdd, f"{source} fall at {fall * 1e6:.3f} us: {name} is "
+                        f"{level:.3g} V {RESET_DELAY * 1e9:.0f} ns later")
 
     # coverage: the cases that the bench must hold
     if cover:
@@ -241,6 +258,12 @@ def check(trace, a=A, b=B, ready=READY, cover=True):
                     f"no run ended by {cause} before ready")
             r.check(any(x == cause and last >= ready for last, x in ended),
                     f"no run ended by {cause} after ready")
+        for lo, hi, what in ((0, a, "before en_amp"), (a, b, "from en_amp to the boost's release"),
+                             (b, ready, "from the boost's release to ready"),
+                             (ready, None, "from ready on")):
+            r.check(any(x == "vin_ok pulse" and last >= lo and (hi is None or last < hi)
+                        for last, x in ended),
+                    f"no run ended by a vin_ok pulse between two clock edges {what}")
         r.check(between > 0, "no rst_n pulse between two clock edges")
 
     # the model regulates once ready, in the first run that reaches it

@@ -129,14 +129,105 @@ def test_output_at_mid_level_fails():
     assert r.failures >= 1 and "mid-level" in r.notes[0]
 
 
-def test_vin_ok_fall_clears_like_an_enable_fall():
-    # vin_ok low from 2080 to 2380 ns (edges 21 .. 23 see it low): cycle 15 is the last, at edge
-    # 22, so the right outputs are all off after edge 23 and cycle 0 is again at edge 26
-    tr = trace()
-    tr.vin_ok = VDD - wave(tr.t, [2080 * NS, 2380 * NS])
-    r = check(tr, cover=False)
-    assert r.runs[0] == (7, 15, "vin_ok") and r.runs[1][0] == 26
-    assert r.failures > 0   # the outputs of the trace ignore vin_ok
+# vin_ok low (the guard's trip) clears every flop at once, however short it is, and the sequence
+# restarts from cycle 0 with the boost two or three edges after vin_ok returns. Each case: vin_ok
+# low from LOW_NS[0] to LOW_NS[1], the right outputs worked out by hand, and the runs.
+#   pulse_a    1080 .. 1100 ns, between edge 10 (cycle 3: en_amp on, boost still on) and edge
+#              11: all off at 1082 ns; edges 11 and 12 see the cleared synchroniser; cycle 0
+#              again at edge 13, en_amp 16, boost off 17, ready 37; off after 43 (en)
+#   pulse_ready 3570 .. 3590 ns, between edge 35 (cycle 28, ready on) and 36: all off at 3572
+#              ns, ready with them; cycle 0 at 38, en_amp 41, boost off 42 (cycle 4, the last);
+#              off after 43
+#   long       2080 .. 2380 ns, across edges 21 .. 23: all off at 2082 ns (edge 20, cycle 13,
+#              is the last, before ready); edges 21 .. 25 see a clear within their two edges;
+#              cycle 0 at 26, en_amp 29, boost off 30; off after 43 at cycle 16, before ready
+REST = {"en_bias": [after(49), after(58), after(63), 9062 * NS, after(93)],
+        "en_amp": [after(52), after(58), after(66), 9062 * NS, after(96)],
+        "boost": [after(49), after(53), after(63), after(67), after(93), after(97)],
+        "ready": [after(87), 9062 * NS]}
+LATER_RUNS = [(49, 8, "en"), (63, 27, "rst_n"), (93, 7, "end")]
+TRIPS = {
+    "pulse_a": ((1080, 1100), {
+        "en_bias": [after(7), 1082 * NS, after(13), after(43)],
+        "en_amp": [after(10), 1082 * NS, after(16), after(43)],
+        "boost": [after(7), 1082 * NS, after(13), after(17)],
+        "ready": [after(37), after(43)]},
+        [(7, 3, "vin_ok pulse"), (13, 29, "en")]),
+    "pulse_ready": ((3570, 3590), {
+        "en_bias": [after(7), 3572 * NS, after(38), after(43)],
+        "en_amp": [after(10), 3572 * NS, after(41), after(43)],
+        "boost": [after(7), after(11), after(38), after(42)],
+        "ready": [after(31), 3572 * NS]},
+        [(7, 28, "vin_ok pulse"), (38, 4, "en")]),
+    "long": ((2080, 2380), {
+        "en_bias": [after(7), 2082 * NS, after(26), after(43)],
+        "en_amp": [after(10), 2082 * NS, after(29), after(43)],
+        "boost": [after(7), after(11), after(26), after(30)],
+        "ready": []},
+        [(7, 13, "vin_ok"), (26, 16, "en")]),
+}
+
+
+def tripped(case, outputs=None):
+    """The trace of a TRIPS case, with its right outputs unless others are given."""
+    (low, high), right, _ = TRIPS[case]
+    right = {name: right[name] + REST[name] for name in right}
+    tr = trace({**right, **(outputs or {})})
+    tr.vin_ok = VDD - wave(tr.t, [low * NS, high * NS])
+    return tr
+
+
+@pytest.mark.parametrize("case", sorted(TRIPS))
+def test_vin_ok_trip_restarts_from_cycle_0_with_the_boost(case):
+    r = check(tripped(case), cover=False)
+    assert (r.failures, r.checks, r.cases) == (0, CHECKS + 4, 5), r.notes
+    assert r.runs == TRIPS[case][2] + LATER_RUNS
+
+
+def test_short_trip_missed_by_the_sequencer_is_caught():
+    # the outputs of a sequencer that only samples vin_ok at the clock (R-10): the pulse in
+    # cycle 3 is not seen. Wrong: edge 10 (3 outputs on), 11 and 12 (en_bias, en_amp), 13 .. 15
+    # (en_amp on, boost off: 2 each), 16 (boost off), ready at edges 31 .. 36 (6), and the 3
+    # outputs still on 20 ns after the fall
+    r = check(tripped("pulse_a", RIGHT), cover=False)
+    assert r.failures == 23
+    assert sum("vin_ok fall" in n for n in r.notes) == 0 and "edge 10" in r.notes[0]
+
+
+def test_trip_cleared_only_at_the_next_edge_is_caught():
+    # a clear of the synchroniser alone: the outputs fall after edge 11, not at once: wrong at
+    # edge 10 (3) and 20 ns after the fall (3)
+    late = {name: sorted(after(11) if m == 1082 * NS else m for m in
+                         TRIPS["pulse_a"][1][name] + REST[name])
+            for name in ("en_bias", "en_amp", "boost")}
+    r = check(tripped("pulse_a", late), cover=False)
+    assert r.failures == 6
+    assert sum("vin_ok fall at 1.081 us" in n for n in r.notes) == 3
+
+
+def test_restart_without_the_boost_is_caught():
+    # cycle 0 again at edge 13 but the boost stays off: wrong at edges 13 .. 16, and boost off
+    # before en_amp on at 13 .. 15
+    boost = [after(7), 1082 * NS] + REST["boost"]
+    r = check(tripped("pulse_a", {"boost": boost}), cover=False)
+    assert r.failures == 7
+    assert sum("boost off before en_amp on" in n for n in r.notes) == 3
+
+
+def test_ready_that_stays_up_through_a_trip_is_caught():
+    # ready on from edge 31 to 43: wrong at edges 35 .. 42 (8), out of order at 35 .. 41 (7:
+    # without en_bias, then with boost on or en_amp off), and on 20 ns after the fall (1)
+    r = check(tripped("pulse_ready", {"ready": [after(31), after(43)] + REST["ready"]}),
+              cover=False)
+    assert r.failures == 16
+    assert "edge 35" in r.notes[0] and "ready = 1, expected 0" in r.notes[0]
+
+
+def test_vin_ok_pulse_at_a_clock_edge_raises():
+    tr = tripped("pulse_a")
+    tr.vin_ok = VDD - wave(tr.t, [1080 * NS, 1148 * NS])    # returns 3 ns before edge 11
+    with pytest.raises(MeasurementError, match="vin_ok crosses vdig/2"):
+        check(tr, cover=False)
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
@@ -160,9 +251,16 @@ def test_regulation_within_two_percent_passes():
 
 def test_coverage_counts_each_case_missing():
     # ended by en at cycles 35 and 8, by rst_n at 27: missing are 24 enable-fall cycles, vin_ok
-    # before and after ready, and rst_n before ready
+    # before and after ready, rst_n before ready, and a vin_ok pulse in each of the 4 spans
     r = check(trace())
-    assert (r.failures, r.checks) == (27, CHECKS + 30)
+    assert (r.failures, r.checks) == (31, CHECKS + 34)
+
+
+def test_coverage_counts_a_vin_ok_pulse_in_its_span():
+    # pulse_a ends a run at cycle 3 (from A to B - 1): one pulse span fewer missing
+    r = check(tripped("pulse_a"))
+    assert (r.failures, r.checks) == (30, CHECKS + 4 + 34)
+    assert not any("from en_amp to the boost's release" in n for n in r.notes)
 
 
 def test_no_clock_edges_raises():
