@@ -6,8 +6,10 @@ rutile-wake run bench: the whole regulator with the sequencer acting
 * back at 11 us (1 us edges); disable at 15 us; enable again at 19 us. Load: 100 pF,
 * 12 kOhm and a 0 to 2.9 mA step that flows only while out is in regulation (DR-2).
 * vout_err_pct: worst settled error against 1.2 V, each the mean over 0.2 us at the
-* end of a phase. follow_ns: the longest time any VIN-domain enable disagrees with
-* its sequencer output over the run (edge delays only, DR-7).
+* end of a phase. follow_ns: for each VIN-domain enable, the time that it disagrees
+* with its sequencer output as a logic level, summed over the whole run (the delays of
+* all its edges through enable, disable and enable again: 3 edges of en_bias and
+* en_amp, 4 of boost); the largest of the three sums (DR-7).
 .include ../ip/ldo.sp
 
 Vvin vin 0 {vdd}

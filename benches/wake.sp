@@ -3,11 +3,15 @@ rutile-wake wake bench: enable to regulation with the sequencer acting
 * clock, reset and en reach it through 1 kOhm with 2 ns edges and adc bridges; its
 * outputs leave through dac bridges (2 ns edges) and a kit buffer each (DR-7);
 * vin_ok comes back from the guard. Load: 100 pF and {rload} (400 Ohm: 3 mA at
-* 1.2 V; 12 kOhm: 0.1 mA); a resistor, so nothing pulls out below 0 (DR-2).
+* 1.2 V, the default; 12 kOhm: 0.1 mA); a resistor, so nothing pulls out below 0 (DR-2).
 * wake.txt holds time, en, out and ready; rutile_wake.post measures the settling.
 * vsg_pre_v: VIN less the pass gate when the amplifier is enabled, after the boost's
 * pre-charge (vsg_start_v: the same at the bias's enable, gate at VIN); gate.txt
 * holds the gate, en_bias, en_amp, boost and VIN for the datasheet plot.
+* vth_pass_v: the pass device's edge of conduction at this corner, the Vsg at which a
+* replica of it carries 10 uA with its drain at 1.2 V (Vds = VIN - 1.2 V, as in
+* regulation); precharge_margin_v = vsg_pre_v - vth_pass_v, >= 0 once the pre-charge
+* has brought the pass device to conduction before the amplifier takes the gate.
 .include ../ip/ldo.sp
 
 Vvin vin 0 {vdd}
@@ -44,6 +48,21 @@ XCL out 0 cap_cmim w=258u l=258u
 .param rload=400
 Rload out 0 {rload}
 
+* Instrument, not part of the regulator: a replica of the pass device (ip/pass.sp,
+* 200u/0.45u in 20 fingers) from the bench's VIN, its drain held at 1.2 V by a source
+* that reads its current, its Vsg ramped from 0 to 1.5 V over the 5 us run (0.3 mV/ns,
+* slow enough that the gate-drain capacitance moves the drain current by tens of nA).
+* The edge of conduction is taken at 10 uA: a tenth of the lightest load (0.1 mA);
+* thousands of times the off leakage (about 2 nA at ff_hot) and under the 44 uA of a
+* constant-current threshold (0.1 uA x W/L), so it marks the start of conduction, in weak
+* inversion; and about half the pass current at the boost's stop level (10 units: about
+* 20 uA at tt, 14 uA at ss_cold), so that a pre-charge that has reached its level passes
+* with some mV to spare (15 mV at ss_cold, the least, wake bench with ea, bias and comp
+* extracted) and one that stops short fails.
+Vrsg vin rg pwl(0 0 5u 1.5)
+Vrd  rd 0 1.2
+XMrep rd rg vin vin sg13_hv_pmos w=200u l=0.45u ng=20
+
 * Convergence aid: 1 TOhm from every node to ground (at most 3.6 pA a node) for the
 * first operating point. 10 GOhm (0.36 nA a node) was tried first: it upset the
 * guard's nA reference at 85 C, VIN 2.7 V, and the regulator stayed off.
@@ -62,7 +81,12 @@ meas tran vin_amp find v(vin) at=t_amp
 meas tran vo_amp find v(out) at=t_amp
 let vsg_pre_v = vin_amp - vg_amp
 let vsg_start_v = vin_amp - vg_bias
-print vsg_start_v vsg_pre_v vo_amp
+* the replica's Vsg where its drain current first reaches 10 uA
+let vsg_rep = v(vin) - v(rg)
+meas tran t_vth when i(vrd)=10u rise=1
+meas tran vth_pass_v find vsg_rep at=t_vth
+let precharge_margin_v = vsg_pre_v - vth_pass_v
+print vsg_start_v vsg_pre_v vo_amp vth_pass_v precharge_margin_v
 set numdgt=15
 set wr_singlescale
 set wr_vecnames

@@ -14,18 +14,19 @@
 .subckt ea vin vss fb ref gate nb en enb
 
 * Tail: 16 units of nb, l=2u as the nb diode, 8u fingers. It sits at Vds ~0.25 V
-* against the diode's Vgs, so it copies a little under 16 units: 14 units gave 17 uA
-* at ss_cold in the regulator (unit 1.38 uA there), under DR-3's 18 uA for the slew
-* charge Cc*(dVout + dVsg) + Cgate*dVsg in 0.6 us; 16 units give the margin
+* against the diode's Vgs, so it copies a little under 16 units: 19.9 / 28.7 / 39.8 uA
+* at ss_cold / tt / ff_hot in the regulator at 3 mA (iq bench, schematic), over DR-3's
+* 18 uA at ss_cold for the slew charge Cc*(dVout + dVsg) + Cgate*dVsg in 0.6 us; the
+* earlier 14 units gave 17 uA at ss_cold (unit 1.38 uA there)
 XMT  tail nb   ts   vss sg13_hv_nmos w=32u l=2u ng=4
 * Enable switch under the tail: 10u/0.45u drops ~20 mV at 30 uA, keeps headroom
 XMEN ts   en   vss  vss sg13_hv_nmos w=10u l=0.45u ng=1
 
-* Input pair, 4 units a side of 10u/2u (40u/2u a side): 12 uA a side in weak-to-
-* moderate inversion, low Vgs for the headroom line Vgs + I*Rs + Vds,sat <= 1.2 V at
-* ss_cold. L = 2u: the output resistance is the NMOS side's (degeneration does not
-* raise gm*ro), so L sets the stage gain (1u gave 41 dB at tt); sqrt(W*L) = 9 um a
-* side for a small offset
+* Input pair, 4 units a side of 10u/2u (40u/2u a side): about 14 uA a side at tt in
+* the regulator (half the tail), in weak-to-moderate inversion, low Vgs for the
+* headroom line Vgs + I*Rs + Vds,sat <= 1.2 V at ss_cold. L = 2u: the output
+* resistance is the NMOS side's (degeneration does not raise gm*ro), so L sets the
+* stage gain (1u gave 41 dB at tt); sqrt(W*L) = 9 um a side for a small offset
 XM1a d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1
 XM1b d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1 ; unit of XM1a
 XM1c d1   fb   s1   vss sg13_hv_nmos w=10u l=2u ng=1 ; unit of XM1a
@@ -36,9 +37,9 @@ XM2c gate ref  s2   vss sg13_hv_nmos w=10u l=2u ng=1 ; matched unit
 XM2d gate ref  s2   vss sg13_hv_nmos w=10u l=2u ng=1 ; matched unit
 
 * Degeneration, 4 rppd units of 2u x 19u in series a side (38 squares, ~10 kOhm at
-* 260 Ohm/sq): gm1 = 1/(Rs + 1/gm) ~ 53 uS at tt (make design-checks), so GBW =
-* gm1/(2*pi*Cc) ~ 2 MHz with Cc = 4.1 pF; 2u wide for matching; I*Rs ~ 0.12 V of
-* headroom
+* 260 Ohm/sq): gm1 = 1/(Rs + 1/gm) ~ 55 uS at tt (make design-checks), so GBW =
+* gm1/(2*pi*Cc) ~ 2.5 MHz with Cc = 3.5 pF (ip/comp.sp); 2u wide for matching;
+* I*Rs ~ 0.14 V of headroom at 14 uA
 XRS1a s1  r1a  vss rppd w=2u l=19u b=0
 XRS1b r1a r1b  vss rppd w=2u l=19u b=0 ; unit of XRS1a
 XRS1c r1b r1c  vss rppd w=2u l=19u b=0 ; unit of XRS1a
@@ -49,8 +50,11 @@ XRS2c r2b r2c  vss rppd w=2u l=19u b=0 ; matched unit
 XRS2d r2c tail vss rppd w=2u l=19u b=0 ; matched unit
 
 * PMOS mirror load, 4 units a side of 2u/4u (8u/4u a side): l=4u for output
-* resistance, W*L = 32 um^2 a side for matching; Vsg ~ 0.95 V puts the balanced gate
-* near the pass device's mid-load level
+* resistance, W*L = 32 um^2 a side for matching. Its Vsg is 1.31 / 1.38 / 1.48 V at
+* ss_cold / tt / ff_hot (10 / 14 / 20 uA a side; vout bench, extracted), more than the
+* pass device's Vsg at 0.1 mA (0.56 to 0.81 V): there the output side leaves saturation,
+* which sets out up to 16 mV above ref at ff_hot (DESIGN.md, "Systematic offset at light
+* load")
 XMP1a d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1
 XMP1b d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
 XMP1c d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a

@@ -109,6 +109,27 @@ def gate_contact(cell, g1, g2, edge, s, c, pad=0.5, vertical=True):
     return (c, edge + s * 0.41) if vertical else (edge + s * 0.41, c)
 
 
+def crossed_rows(cell, kind, x0, pitch, ys, rows, w, l, dummy_y, unit):
+    """Two rows of one-finger MOS units crossed around one centre (rows such as "DBAABD" over
+    "DABBAD"), facing each other across the channel between them: places each PCell (w x l um)
+    at x0 + pitch * column, row r's Activ from ys[r], and draws each dummy's (D) source and
+    drain strips on Metal1 over dummy_y[r] (y1, y2), to its tie row. Then unit(r, c, t, x,
+    edge, s, xl, xr) draws the gate contact and wiring of every unit, dummies included: x the
+    PCell's origin, edge the active edge on the channel side and s its direction (+1 up, -1
+    down), xl and xr the left and right source/drain strips."""
+    for r, pattern in enumerate(rows):
+        y0 = ys[r]
+        edge, s = (y0 + w, 1) if r == 0 else (y0, -1)
+        for c, t in enumerate(pattern):
+            x = x0 + pitch * c
+            pcell(cell, kind, x, y0, w="%gu" % w, l="%gu" % l, ng="1")
+            xl, xr = x + 0.15, x + l + 0.53
+            if t == "D":                     # shorted dummy: S and D to the tie row
+                for xd in (xl, xr):
+                    vwire(cell, 1, xd, dummy_y[r][0], dummy_y[r][1], 0.16)
+            unit(r, c, t, x, edge, s, xl, xr)
+
+
 # --- ea: the error amplifier (ip/ea.sp) ------------------------------------------------
 
 def draw_ea(ly):
@@ -160,36 +181,30 @@ def draw_ea(ly):
     rect(top, "Metal1", 0.3, 0.2, 0.75, 38.8)               # vss strap joining the tie rows
     label(top, 1, 6.0, 0.5, "vss")
     span = {}
-    for r, pattern in enumerate(rows):
-        y0 = PY[r]
-        edge, s = (y0 + 10.0, 1) if r == 0 else (y0, -1)
-        for c, t in enumerate(pattern):
-            x0 = PX + PP * c
-            pcell(top, "nmosHV", x0, y0, w="10u", l="2u", ng="1")
-            xl, xr = x0 + 0.15, x0 + 2.53
-            if t == "D":                     # shorted dummy: S, D and G to the tie row
-                for x in (xl, xr):
-                    vwire(top, 1, x, 13.5 if r == 0 else 37.0,
-                          15.0 if r == 0 else 38.5, 0.16)
-                gate_contact(top, x0 + 0.34, x0 + 2.34, edge, s,
-                             x0 + (0.84 if c == 0 else 1.84))
-                continue
-            src, drn, g = nets[t]
-            xs_, xd = (xl, xr) if c <= 2 else (xr, xl)
-            for x, n in ((xs_, src), (xd, drn)):
-                via(top, x, y0 + track[n], 1, 2)
-                a, b = span.get((r, n), (x, x))
-                span[(r, n)] = (min(a, x), max(b, x))
-            # cuts on the left of the gate in row 0, on the right in row 1, so that a
-            # stub across the channel passes the other row's cut
-            px, py = gate_contact(top, x0 + 0.34, x0 + 2.34, edge, s,
-                                  x0 + (0.84 if r == 0 else 1.84))
-            ty = yfb if g == "fb" else yref
-            if abs(ty - py) > 0.01:           # stub across the channel to the other track
-                vwire(top, 1, px, min(py, ty) - 0.16, max(py, ty) + 0.16)
-            via(top, px, ty, 1, 2)
-            a, b = span.get(g, (px, px))
-            span[g] = (min(a, px), max(b, px))
+
+    def pair_unit(r, c, t, x0, edge, s, xl, xr):
+        if t == "D":                         # dummy: gate pad only (strapped after the rows)
+            gate_contact(top, x0 + 0.34, x0 + 2.34, edge, s, x0 + (0.84 if c == 0 else 1.84))
+            return
+        src, drn, g = nets[t]
+        xs_, xd = (xl, xr) if c <= 2 else (xr, xl)
+        for x, n in ((xs_, src), (xd, drn)):
+            via(top, x, PY[r] + track[n], 1, 2)
+            a, b = span.get((r, n), (x, x))
+            span[(r, n)] = (min(a, x), max(b, x))
+        # cuts on the left of the gate in row 0, on the right in row 1, so that a
+        # stub across the channel passes the other row's cut
+        px, py = gate_contact(top, x0 + 0.34, x0 + 2.34, edge, s,
+                              x0 + (0.84 if r == 0 else 1.84))
+        ty = yfb if g == "fb" else yref
+        if abs(ty - py) > 0.01:               # stub across the channel to the other track
+            vwire(top, 1, px, min(py, ty) - 0.16, max(py, ty) + 0.16)
+        via(top, px, ty, 1, 2)
+        a, b = span.get(g, (px, px))
+        span[g] = (min(a, px), max(b, px))
+
+    crossed_rows(top, "nmosHV", PX, PP, PY, rows, 10, 2, ((13.5, 15.0), (37.0, 38.5)),
+                 pair_unit)
     for c in (0, 5):                         # dummies' gates: strap to the outer strip
         x0 = PX + PP * c
         if c == 0:
@@ -260,28 +275,22 @@ def draw_ea(ly):
     label(top, 1, 3.0, 44.0, "vin")
     bar = (47.75, 48.75)
     mspan = {}
-    for r, pattern in enumerate(rows):
-        y0 = MY[r]
-        edge, s = (y0 + 2.0, 1) if r == 0 else (y0, -1)
-        for c, t in enumerate(pattern):
-            x0 = MX + MP * c
-            pcell(top, "pmosHV", x0, y0, w="2u", l="4u", ng="1")
-            xl, xr = x0 + 0.15, x0 + 4.53
-            gate_contact(top, x0 + 0.34, x0 + 4.34, edge, s, x0 + 2.34)
-            if t == "D":                     # shorted dummy: S, D and G to the n-well tie
-                for x in (xl, xr):
-                    vwire(top, 1, x, 44.2 if r == 0 else 51.0,
-                          45.5 if r == 0 else 55.3, 0.16)
-                continue
-            xs_, xd = (xl, xr) if c <= 2 else (xr, xl)
-            via(top, xs_, y0 + mtrack[r]["hd"], 1, 2)
-            mspan.setdefault((r, "hd"), []).append(xs_)
-            if t == "A":                     # drain into the d1 bar
-                vwire(top, 1, xd, edge if r == 0 else bar[1] - 0.1,
-                      bar[0] + 0.1 if r == 0 else edge, 0.16)
-            else:
-                via(top, xd, y0 + mtrack[r]["gate"], 1, 2)
-                mspan.setdefault((r, "gate"), []).append(xd)
+
+    def load_unit(r, c, t, x0, edge, s, xl, xr):
+        gate_contact(top, x0 + 0.34, x0 + 4.34, edge, s, x0 + 2.34)
+        if t == "D":                         # dummy: gate pad only (strapped after the rows)
+            return
+        xs_, xd = (xl, xr) if c <= 2 else (xr, xl)
+        via(top, xs_, MY[r] + mtrack[r]["hd"], 1, 2)
+        mspan.setdefault((r, "hd"), []).append(xs_)
+        if t == "A":                         # drain into the d1 bar
+            vwire(top, 1, xd, edge if r == 0 else bar[1] - 0.1,
+                  bar[0] + 0.1 if r == 0 else edge, 0.16)
+        else:
+            via(top, xd, MY[r] + mtrack[r]["gate"], 1, 2)
+            mspan.setdefault((r, "gate"), []).append(xd)
+
+    crossed_rows(top, "pmosHV", MX, MP, MY, rows, 2, 4, ((44.2, 45.5), (51.0, 55.3)), load_unit)
     rect(top, "Metal1", MX + MP, bar[0], MX + MP * 4 + 4.68, bar[1])          # d1 bar
     rect(top, "Metal1", MX + 0.07, MY[0] + 2.0, MX + 2.6, MY[1])               # dummy, col 0
     rect(top, "Metal1", MX + MP * 5 + 2.08, MY[0] + 2.0, MX + MP * 5 + 4.61, MY[1])

@@ -132,3 +132,50 @@ def test_step_level_is_the_level_before_the_rise():
     # 1.0 V until 8 us (outside the 1 us before the edge), 1.2 V up to the edge, then 1.1 V
     v = np.select([t < 8e-6, t < 10.2e-6], [1.0, 1.2], 1.1)
     assert ds.step_level(t, v, i) == pytest.approx(1.2, abs=1e-3)
+
+
+def wake_folders(run, cases):
+    """Wake run folders as the sign-off leaves them, each with a wake.txt and a gate.txt of
+    a small made-up wake-up (en at 1 us, out rising to 1.2 V, gate falling to VIN - 1 V)."""
+    t = np.linspace(0, 5e-6, 60)
+    en = np.where(t > 1e-6, 1.2, 0.0)
+    out = 1.2 * np.clip((t - 1.3e-6) / 0.5e-6, 0, 1)
+    step = lambda at: np.where(t > at, 1.2, 0.0)
+    for name in cases:
+        d = run / "spec" / "wake" / name
+        d.mkdir(parents=True)
+        wake = np.column_stack([t, en, out, step(3.6e-6)])
+        np.savetxt(d / "wake.txt", wake, header="time v(en) v(out) v(ready)", comments="")
+        gate = np.column_stack([t, 3.3 - np.clip((t - 1.2e-6) / 0.3e-6, 0, 1),
+                                step(1.2e-6), step(1.5e-6), step(1.2e-6) - step(1.6e-6),
+                                np.full_like(t, 3.3)])
+        np.savetxt(d / "gate.txt", gate, comments="",
+                   header="time v(xdut.gate) v(en_bias) v(en_amp) v(boost) v(vin)")
+
+
+def test_wake_plot_reads_the_default_run_and_keeps_titles_inside(tmp_path, monkeypatch):
+    # 400 Ohm is the wake bench's default load: its runs are the corner's folder alone
+    wake_folders(tmp_path, [c + s for c in CORNERS for s in ("", "_rload_12000")])
+    seen = []
+    close = ds.plt.close
+
+    def look_then_close(fig):                # the figure as saved, laid out and drawn
+        renderer = fig.canvas.get_renderer()
+        for ax in fig.axes:
+            box = ax.title.get_window_extent(renderer)
+            seen.append((ax.get_title(), box.x0, box.x1, fig.bbox.x1))
+        close(fig)
+
+    monkeypatch.setattr(ds.plt, "close", look_then_close)
+    ds.wake_plot(tmp_path, CORNERS, tmp_path / "ds_wake.png", "a test")
+    assert (tmp_path / "ds_wake.png").is_file()
+    assert len(seen) == 6
+    for title, x0, x1, right in seen:
+        assert title and 0 <= x0 and x1 <= right, f"title '{title}' leaves the figure"
+
+
+def test_wake_plot_missing_run_fails(tmp_path):
+    # the runs of a former form (400 Ohm as a condition) are not the default run
+    wake_folders(tmp_path, [c + s for c in CORNERS for s in ("_rload_400", "_rload_12000")])
+    with pytest.raises(ds.DatasheetError, match="missing"):
+        ds.wake_plot(tmp_path, CORNERS, tmp_path / "ds_wake.png", "a test")

@@ -398,14 +398,19 @@ def loop_plot(run, corners, out, foot):
     finish(fig, out, foot)
 
 
+# The wake bench's runs: its default load (400 Ohm, the locked t_enable row's case, run with no
+# condition) and the 12 kOhm rows' case; each the suffix of its run folders after the corner.
+WAKE_CASES = (("400", "", "3 mA (400 Ohm)"), ("12000", "_rload_12000", "0.1 mA (12 kOhm)"))
+
+
 def wake_plot(run, corners, out, foot):
     fig, axes = plt.subplots(3, 2, figsize=(7, 5.6), dpi=100, sharex=True,
                              gridspec_kw={"height_ratios": (3, 2, 2)})
     logic = ("v(en)", "v(en_bias)", "v(en_amp)", "v(boost)", "v(ready)")
-    for k, (rload, label) in enumerate((("400", "3 mA (400 Ohm)"), ("12000", "0.1 mA (12 kOhm)"))):
+    for k, (rload, suffix, label) in enumerate(WAKE_CASES):
         top, mid, bot = axes[0][k], axes[1][k], axes[2][k]
         for c in corners:
-            d = folder(run, "wake", f"{c}_rload_{rload}")
+            d = folder(run, "wake", c + suffix)
             t, w = columns(d / "wake.txt", "time", ["v(en)", "v(out)", "v(ready)"])
             top.plot(t * 1e6, w["v(out)"], color=COLOURS.get(c), lw=1.5 if c == "tt" else 0.9, label=c)
             if c != "tt":
@@ -426,7 +431,7 @@ def wake_plot(run, corners, out, foot):
             top.axhline(1.236, color="k", ls="--", lw=0.8, label="1.236 V (limit)")
         top.set_title(f"{label}: out, each corner", fontsize=9)
         mid.set_title("tt: pass gate and VIN", fontsize=8)
-        bot.set_title("tt: logic, each 0 to vdig (enables at the kit buffer outputs)", fontsize=8)
+        bot.set_title("tt: logic, 0 to vdig (enables at buffer outputs)", fontsize=8)
         bot.set_yticks(range(len(logic)))
         bot.set_yticklabels([n[2:-1] for n in logic], fontsize=7)
         bot.set_xlabel("time (us)")

@@ -189,5 +189,4 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 | `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the drawn cells' configurations (ea, bias, comp), the pending list |
 | `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: two circuit slips, a layout slip, a logic slip) |
 | `tools/` | design checks, the datasheet, the crossings record |
-| `docs/` | datasheet and its plots, review table, design failures, crossings, design checks, layout pictures |
-| `doc/` | design review cases |
+| `docs/` | datasheet and its plots, review table, design review cases, design failures, crossings, design checks, layout pictures |

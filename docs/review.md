@@ -1,6 +1,6 @@
 # Review table
 
-The design review of the plan (DR-1 to DR-8), the cases raised later (doc/design_review.rst)
+The design review of the plan (DR-1 to DR-8), the cases raised later (docs/design_review.md)
 and the review of the first build (R-1 to R-6), each with the test or run that covers it and
 its state. "Met" means met in the last whole `signoff run signoff/ldo.toml` (ea, bias and comp
 extracted from their layouts, the other cells schematic, at tt, ss_cold and ff_hot); the
