@@ -2,12 +2,17 @@
 *
 * Run 1 (tr = 1u): (a) VIN 0 -> {vdd} in 1 us with vdig = 0; hold must follow VIN.
 * Run 2 (tr = 1m): (b) VIN 0 -> {vdd} in 1 ms with vdig = 0; hold must follow VIN;
-*   (c) vdig rises at 1.1 ms (1 us edge; 100 Ohm and 1 pF of rail): hold falls, vin_ok rises;
+*   (c) vdig rises at 1.1 ms (1 us edge): hold falls, vin_ok rises;
 *   (d) VIN ramps down to 1.5 V (1.5 -> 3.5 ms) and back to {vdd} (3.5 -> 5.5 ms) with vdig
 *   present: vin_ok falls and rises near the threshold.
+* The guard alone, with the regulator disabled (en = 0, nb = 0): its always-on part, whose
+* slow VIN comparison sets the release threshold (vin_up_v). Its fast comparison runs only
+* with the bias, and is measured in the running regulator by the vinlow bench.
 * Loads: hold drives the hold inputs of three level shifters (3 x 20 fF); vin_ok drives one
 * kit standard-cell input (sg13g2_buf_1 on its own copy of vdig, so that idig_guard_na is the
-* guard's alone).
+* guard's alone). vdig is a source with a 1 us edge: with 100 Ohm and 1 pF of rail in
+* front of it (0.1 ns), 1 to 10 of 30 mismatch runs stopped ("timestep too small" at vdig)
+* as the VIN comparison switched; with the source alone none of 90 did.
 *
 * Prints:
 *   hold_low_ok_a, hold_low_ok_b  1 if hold >= 0.8 VIN wherever VIN >= 1 V while vdig = 0
@@ -21,11 +26,9 @@
 .param tr=1m
 
 vin   vin 0 pwl(0 0 {tr} {vdd} 1.5m {vdd} 3.5m 1.5 5.5m {vdd})
-vdg   vdgs 0 pwl(0 0 1.1m 0 1.101m {vdig})
-rdg   vdgs vdig 100
-cdig  vdig 0 1p
+vdg   vdig 0 pwl(0 0 1.1m 0 1.101m {vdig})
 
-xdut  vin vdig 0 hold vin_ok guard
+xdut  vin vdig 0 hold vin_ok 0 0 guard
 
 chold1 hold 0 20f
 chold2 hold 0 20f
@@ -34,8 +37,11 @@ vdgl  vdigl 0 pwl(0 0 1.1m 0 1.101m {vdig})
 xload okload vin_ok vdigl 0 sg13g2_buf_1
 
 * reltol 1e-4: with the default, run 2 stopped on 'timestep too small' at node vdig in 2 of 180
-* crossing runs (fs, -40 C, wcs, 3.6 V); with 1e-4 none did.
-.options method=gear reltol=1e-4
+* crossing runs (fs, -40 C, wcs, 3.6 V); with 1e-4 none did. chgtol 1e-16 C (default 1e-14):
+* the guard's nodes move by nA into tens of fF, charges under the default's floor, so the step
+* control took steps that the VIN comparison's switching could not follow: 1 to 3 of 30
+* mismatch runs a corner stopped ("timestep too small" at h or vdig); with 1e-16, none of 90.
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
@@ -52,9 +58,9 @@ echo "hold_low_ok_a = $&hold_low_ok_a"
 * run 2: (b) 1 ms VIN ramp, vdig absent; (c) vdig arrives; (d) VIN down and up
 alterparam tr=1m
 reset
-* 1 us maximum step in the 1 ms ramps: with 2 us, 2 of 30 mismatch samples at ss_cold stopped
-* ("timestep too small" at vdig) in the VIN up-ramp
-tran 1u 5.6m 0 1u
+* 0.5 us maximum step in the 1 ms ramps: with 2 us, 2 of 30 mismatch samples at ss_cold stopped
+* ("timestep too small" at vdig) in the VIN up-ramp; 1 us served the guard before its fast part
+tran 1u 5.6m 0 0.5u
 let hm = v(hold) - 0.8*v(vin) + 10*(v(vin) lt 1)
 meas tran m_hmb min hm from=0 to=1.1m
 let hold_low_ok_b = m_hmb gt 0

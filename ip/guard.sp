@@ -32,11 +32,11 @@
 * vdig is the sequencer's supply; without it hold is 1 anyway.
 * Static VIN current: 14 nA at tt, 20 nA at ff_hot, vdig on (10 / 15 nA vdig off).
 
-.subckt guard vin vdig vss hold vin_ok
+.subckt guard vin vdig vss hold vin_ok en nb
 
 * --- nA reference ---
-XM3  h h vss vss sg13_hv_nmos w=0.3u l=10u ng=1        ; weak-inversion diode of the pair, 1 unit
-XM4  pb h x vss sg13_hv_nmos w=1.2u l=10u ng=4         ; 4 units of M3: x = nVT ln 4 above vss in weak inversion
+XM3  h h vss vss sg13_hv_nmos w=0.6u l=20u ng=1        ; weak-inversion diode of the pair, 1 unit
+XM4  pb h x vss sg13_hv_nmos w=2.4u l=20u ng=4         ; 4 units of M3: x = nVT ln 4 above vss in weak inversion
 XM2a g g m2a vss sg13_hv_nmos w=0.3u l=10u ng=1        ; self-cascode top (4 in series, 0.3u/40u): saturated, carries 1 I
 XM2b m2a g m2b vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode top, 2 of 4
 XM2c m2b g m2c vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode top, 3 of 4
@@ -45,16 +45,17 @@ XM1a x g m1a vss sg13_hv_nmos w=0.3u l=10u ng=1        ; self-cascode bottom (4 
 XM1b m1a g m1b vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode bottom, 2 of 4
 XM1c m1b g m1c vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode bottom, 3 of 4
 XM1d m1c g vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; self-cascode bottom, 4 of 4
-XM5  pb pb vin vin sg13_hv_pmos w=0.6u l=10u ng=2      ; mirror diode, 2 fingers of 0.3u/10u; long L for VIN rejection
-XM6  h pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3       ; 3 fingers: loop gain 1.5 into the pair
-XM7  g pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3       ; 3 fingers into the self-cascode
+XM5  pb pb vin vin sg13_hv_pmos w=1.2u l=20u ng=2      ; mirror diode, 2 fingers of 0.3u/10u; long L for VIN rejection
+XM6  h pb vin vin sg13_hv_pmos w=1.8u l=20u ng=3       ; 3 fingers: loop gain 1.5 into the pair
+XM7  g pb vin vin sg13_hv_pmos w=1.8u l=20u ng=3       ; 3 fingers into the self-cascode
+XCh  h vss cap_cmim w=8u l=8u                          ; 100 fF on h: the sinks' gate node stays put while e and e2 switch (their drain charge kicked h and stalled the transient)
 
 * --- start-up of the reference ---
 XMn  n pb vin vin sg13_hv_pmos w=0.3u l=10u ng=1       ; copy of the reference (0.7 nA) lifts n to VIN once running
 XCn  n vss cap_cmim w=5u l=5u                          ; 37 fF: holds n near vss while VIN rises, against Mn's well junction
 XMnl n vss vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; off device: leakage (pA) lowers n if the reference ever stops
-XMpu xs n vin vin sg13_hv_pmos w=0.3u l=1u ng=1        ; on while n is low: raises xs
-XMd  xs h vss vss sg13_hv_nmos w=0.3u l=10u ng=1       ; copy of M3: holds xs at vss once running
+XMpu xs n vin vin sg13_hv_pmos w=0.3u l=100u ng=1      ; on while n is low: raises xs; 0.3u/100u: tens of nA at power-up (Vsg = VIN), a few nA while n lags a VIN step by < 1 V, under Md's hold
+XMd  xs h vss vss sg13_hv_nmos w=1.2u l=10u ng=4        ; 4 units of M3: holds xs at vss once running, against Mpu while n lags a VIN step (with 0.3u/1u and 1 unit, every in-range VIN rise re-fired the start-up)
 XMs  pb xs vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; injector: pulls pb down, so the mirror kicks h and g, until n rises
 
 * --- vdig absent ---
@@ -63,30 +64,54 @@ XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA
 XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
 
 * --- VIN low ---
-XMc  e vdig vin vin sg13_hv_pmos w=0.3u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; 0.3u/100u: Vsg 0.94-1.17 V at 4 units; one device (a series stack's inner nodes stalled the transient)
-XMk1 e h vss vss sg13_hv_nmos w=0.3u l=10u ng=1        ; sink, 1 unit of the reference: falling threshold
-XMk2 e2 h vss vss sg13_hv_nmos w=0.9u l=10u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
-XMsw e okb e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; switches Mk2 in while okb = 1 (hysteresis)
+XMc  e vdig vin vin sg13_hv_pmos w=0.6u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; 0.3u/100u: Vsg 0.94-1.17 V at 4 units; one device (a series stack's inner nodes stalled the transient)
+XMk1 e h vss vss sg13_hv_nmos w=0.6u l=20u ng=1        ; sink, 1 unit of the reference: falling threshold
+XMk2 e2 h vss vss sg13_hv_nmos w=1.8u l=20u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
+XMsw e okx e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; steers Mk2 into e while ok = 0 (hysteresis); gate okx = not ok, a full logic level, so that the loop e, okb, ok, okx has the gain of two inverters and snaps (with okb on its gate the loop's gain at VIN ~1.8 V, 85 C, was under 1: okb dwelt at mid-rail and the transient stopped)
+XMsd vin ok e2 vss sg13_hv_nmos w=0.3u l=1u ng=1       ; ... and into VIN while ok = 1, so Mk2 stays saturated: a switched-off Mk2 fell into triode and its gate charge kicked h (timestep too small at h)
+XCe2 e2 vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: e2 and ok, the fast nodes of the hysteresis loop, get a capacitance that the
+XCok ok vss cap_cmim w=2.6u l=2.6u                     ; transient can follow (with junctions alone, 1 to 3 of 30 runs stopped as ok switched)
 XCe  e vss cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: e stays low on a fast VIN edge
 XMpo okb pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3     ; nA pull-up of okb (e moves slowly through mid-rail near the threshold, so no CMOS gate on e)
 XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e rises
 XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows VIN (not ok) while VIN rises
-XCk  ok vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: ok stays low while VIN is too low for the gates
+
+* --- fast VIN-low comparison, biased from the bias while the regulator is enabled ---
+XMcf ef vdig vin vin sg13_hv_pmos w=10u l=1u ng=1      ; compares VIN with vdig at one bias unit
+XMkf ef nb vss vss sg13_hv_nmos w=2u l=2u ng=1         ; sink, one unit of nb (2 uA at tt): ef falls at 100 V/us; none while disabled
+XFp  efb ef vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; efb = not ef
+XFn  efb ef vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; efb = not ef
+XMte e efb vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; trip: discharges e, so the slow comparison needs its rising threshold again
+XF2p ef2 efb vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1  ; ef2 = not efb: a buffered copy of ef for the okb set device
+XF2n ef2 efb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1  ; (ef itself drove it first, and the transient stalled as okb switched)
+XMto okb ef2 vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; trip: sets okb
 
 * --- logic, VIN domain (inputs at the rails: no static current) ---
 XIp1 ok okb vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; ok = not okb; minimum hv devices
 XIn1 ok okb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; ok = not okb
+XIp3 okx ok vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; okx = not ok, for the hysteresis switch
+XIn3 okx ok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; okx = not ok
 XIp2 ab a vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1     ; ab = not a
 XIn2 ab a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1     ; ab = not a
-XNp1 hold ab vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; hold = not (ab and ok) = a or okb; 1u for 3 x 20 fF of shifter inputs
-XNp2 hold ok vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; second pull-up of the NAND
+XGp1 g1p ok vin vin sg13_hv_pmos w=1u l=0.45u ng=1     ; g1 = not (ok or en)
+XGp2 g1 en g1p vin sg13_hv_pmos w=1u l=0.45u ng=1      ; NOR, series pull-up
+XGn1 g1 ok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; NOR pull-down
+XGn2 g1 en vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; NOR pull-down
+XHp1 okep g1 vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; oke = not (g1 or efb) = (ok or en) and ef
+XHp2 oke efb okep vin sg13_hv_pmos w=1u l=0.45u ng=1   ; NOR, series pull-up
+XHn1 oke g1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; NOR pull-down
+XHn2 oke efb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1  ; NOR pull-down
+XCk  oke vss cap_cmim w=2.6u l=2.6u                    ; 10 fF: oke stays low while VIN is too low for the gates
+XNp1 hold ab vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; hold = not (ab and oke); 1u for 3 x 20 fF of shifter inputs
+XNp2 hold oke vin vin sg13_hv_pmos w=1u l=0.45u ng=1   ; second pull-up of the NAND
 XNn1 hold ab nn vss sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND pull-down, upper
-XNn2 nn ok vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; NAND pull-down, lower
+XNn2 nn oke vss vss sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND pull-down, lower
 
-* --- vin_ok, vdig domain: two inverters on vdig, input ok at VIN level (0 when VIN is absent) ---
-XDp1 okd ok vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; hv: the gate sees VIN; off when ok = VIN > vdig
-XDn1 okd ok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; first inverter on vdig
+* --- vin_ok, vdig domain: two inverters on vdig, input oke at VIN level (0 when VIN is absent) ---
+XDp1 okd oke vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; hv: the gate sees VIN; off when oke = VIN > vdig
+XDn1 okd oke vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; first inverter on vdig
 XDp2 vin_ok okd vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; output inverter, drives one standard-cell input (5 fF)
 XDn2 vin_ok okd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; output inverter
+XDn3 vin_ok a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; vdig absent (a high): vin_ok tied to vss, not left floating between two unpowered devices (a floating vin_ok stalled the transient)
 
 .ends guard

@@ -9,7 +9,7 @@
 *   vin_ok - vdig-level, to the sequencer: VIN is in its working range
 .subckt ldo vin vss vdig vref fb out en_bias en_amp boost vin_ok
 * guard: holds every shifter off while vdig is absent or VIN is low (DR-5, DR-6)
-Xguard vin vdig vss hold vin_ok guard
+Xguard vin vdig vss hold vin_ok eb nb guard
 * level shifters, vdig -> VIN (y follows a; hold forces y = 0)
 Xls_bias  vin vdig vss en_bias hold eb  ebb  ls
 Xls_amp   vin vdig vss en_amp  hold ea_en ea_enb ls

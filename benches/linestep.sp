@@ -1,0 +1,142 @@
+rutile-wake linestep bench: VIN steps inside the working range while the regulator runs
+* en is high from the start, vdig present, sequencer acting (clock, reset, bridges and
+* kit buffers as in the dip bench). VIN rises 0 -> {vfrom} in 1 us (0.5 to 1.5 us); the
+* regulator wakes; at {tstep} VIN steps to {vto} in 1 us and stays there. Four runs
+* (alterparam and reset), at the load {rload} (400 Ohm: 3 mA; 12 kOhm: 0.1 mA), 100 pF:
+*   run 1: 2.7 -> 3.6 V at 25 us after power-up (the guard's nA nodes still moving)
+*   run 2: 3.6 -> 2.7 V at 25 us
+*   run 3: 2.7 -> 3.6 V at 1 ms, every slow node of the supervision at its final value
+*   run 4: 3.6 -> 2.7 V at 1 ms
+* Prints, worst over the four runs, from 3 us before the step to 10 us after it:
+*   out_max_v    highest out
+*   out_min_v    lowest out
+*   ok_min       least vin_ok, as a fraction of vdig (1: vin_ok never fell)
+*   ready_min    least ready, as a fraction of vdig (1: ready stayed high)
+*   and, for each run k = 1..4, out_max_k_v, out_min_k_v, ok_min_k, ready_min_k.
+.include ../ip/ldo.sp
+
+.param vfrom=2.7 vto=3.6 tstep=25u rload=400
+
+Vvin vin 0 pwl(0 0 0.5u 0 1.5u {vfrom} {tstep} {vfrom} {tstep+1u} {vto})
+Vvdig vdig 0 {vdig}
+Vref vrs 0 {vref}
+Rref vrs vref 1k
+* the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
+XCref vref 0 cap_cmim w=26u l=26u
+
+* bench logic: 10 MHz clock, reset released at 0.2 us, en high from the start
+Vosc cosc 0 1
+aosc cosc d_clk oscm
+.model oscm d_osc(cntl_array=[0 2] freq_array=[1e7 1e7] duty_cycle=0.5
++ init_phase=180 rise_delay=1n fall_delay=1n)
+Vrst rsts 0 pwl(0 0 0.2u 0 0.202u {vdig})
+Ven  ens  0 {vdig}
+Rrst rsts rst_n 1k
+Ren  ens  en 1k
+Crst rst_n 0 5f
+Cen  en 0 5f
+Cok  vin_ok 0 5f
+aadc [vin_ok en rst_n] [d_ok d_en d_rst] adcb
+.model adcb adc_bridge(in_low={0.35*vdig} in_high={0.65*vdig})
+aseq [d_ok d_en d_rst d_clk] [d_ready d_boost d_amp d_bias] seqm
+.model seqm d_cosim(simulation="$ROOT/build/rtl/seq_wrap.so" delay=50n)
+adac [d_bias d_amp d_boost d_ready] [s_bias s_amp s_boost ready] dacb
+.model dacb dac_bridge(out_low=0 out_high={vdig} t_rise=10n t_fall=10n)
+Cready ready 0 5f
+Xb_bias en_bias s_bias  vdig 0 sg13g2_buf_1
+Xb_amp  en_amp  s_amp   vdig 0 sg13g2_buf_1
+Xb_bst  boost   s_boost vdig 0 sg13g2_buf_1
+
+Xdut vin 0 vdig vref out out en_bias en_amp boost vin_ok ldo
+XCL out 0 cap_cmim w=258u l=258u
+Rload out 0 {rload}
+
+* chgtol 1e-16 C as in the guard bench (nA nodes of the guard)
+.options chgtol=1e-16
+
+.control
+set num_threads=1
+* run 1
+tran 10n 35u 0 40n
+meas tran o1 max v(out) from=22u to=35u
+meas tran u1 min v(out) from=22u to=35u
+meas tran vd max v(vdig)
+let okr = v(vin_ok)/vd
+let rdr = v(ready)/vd
+meas tran k1 min okr from=22u to=35u
+meas tran r1 min rdr from=22u to=35u
+set so1 = "$&o1"
+set su1 = "$&u1"
+set sk1 = "$&k1"
+set sr1 = "$&r1"
+* run 2
+alterparam vfrom=3.6
+alterparam vto=2.7
+reset
+tran 10n 35u 0 40n
+meas tran o2 max v(out) from=22u to=35u
+meas tran u2 min v(out) from=22u to=35u
+meas tran vd max v(vdig)
+let okr = v(vin_ok)/vd
+let rdr = v(ready)/vd
+meas tran k2 min okr from=22u to=35u
+meas tran r2 min rdr from=22u to=35u
+set so2 = "$&o2"
+set su2 = "$&u2"
+set sk2 = "$&k2"
+set sr2 = "$&r2"
+* run 3
+alterparam vfrom=2.7
+alterparam vto=3.6
+alterparam tstep=1m
+reset
+tran 10n 1.01m 0 40n
+meas tran o3 max v(out) from=0.997m to=1.01m
+meas tran u3 min v(out) from=0.997m to=1.01m
+meas tran vd max v(vdig)
+let okr = v(vin_ok)/vd
+let rdr = v(ready)/vd
+meas tran k3 min okr from=0.997m to=1.01m
+meas tran r3 min rdr from=0.997m to=1.01m
+set so3 = "$&o3"
+set su3 = "$&u3"
+set sk3 = "$&k3"
+set sr3 = "$&r3"
+* run 4
+alterparam vfrom=3.6
+alterparam vto=2.7
+reset
+tran 10n 1.01m 0 40n
+meas tran o4 max v(out) from=0.997m to=1.01m
+meas tran u4 min v(out) from=0.997m to=1.01m
+meas tran vd max v(vdig)
+let okr = v(vin_ok)/vd
+let rdr = v(ready)/vd
+meas tran k4 min okr from=0.997m to=1.01m
+meas tran r4 min rdr from=0.997m to=1.01m
+let out_max_v = max(max($so1, $so2), max($so3, o4))
+let out_min_v = min(min($su1, $su2), min($su3, u4))
+let ok_min = min(min($sk1, $sk2), min($sk3, k4))
+let ready_min = min(min($sr1, $sr2), min($sr3, r4))
+echo "out_max_v = $&out_max_v"
+echo "out_min_v = $&out_min_v"
+echo "ok_min = $&ok_min"
+echo "ready_min = $&ready_min"
+echo "out_max_1_v = $so1"
+echo "out_min_1_v = $su1"
+echo "ok_min_1 = $sk1"
+echo "ready_min_1 = $sr1"
+echo "out_max_2_v = $so2"
+echo "out_min_2_v = $su2"
+echo "ok_min_2 = $sk2"
+echo "ready_min_2 = $sr2"
+echo "out_max_3_v = $so3"
+echo "out_min_3_v = $su3"
+echo "ok_min_3 = $sk3"
+echo "ready_min_3 = $sr3"
+echo "out_max_4_v = $&o4"
+echo "out_min_4_v = $&u4"
+echo "ok_min_4 = $&k4"
+echo "ready_min_4 = $&r4"
+.endc
+.end

@@ -72,15 +72,85 @@ settles at Vpre, with the pass device near 10 units (20 uA), the edge of conduct
 rise while the amplifier is not in control. Both currents are mirrored from nb: before the bias
 runs, nothing pulls. boost = 0: every branch is switched off.
 
-**The sequence.** A SystemVerilog sequencer (`rtl/seq.sv`, 10 MHz) takes en & vin_ok through a
+**The sequence.** A SystemVerilog sequencer (`rtl/seq.sv`, 10 MHz) takes en through a
 two-flop synchroniser and raises en_bias and boost at cycle 0, en_amp at cycle 3 and releases the
-boost at cycle 4; ready follows at cycle 24. A = 3 is the first cycle by which the bias has
-started (92 to 121 ns, schematic) and the boost has pre-charged the gate at every corner; with
-the first choice, A = 6 and B = 8, enable to regulation took 1.48 to 1.76 us, against the
-1.5 us stretch row. A fall at any cycle turns everything off on one edge.
+boost at cycle 4; ready follows at cycle 24. A = 3 leaves margin over the bias's start-up (172 to
+216 ns extracted, up to 260 ns over mismatch samples) because the boost rides on the bias's first
+current: in wake runs at 3 mA the gate was within 20 mV of its pre-charge level 20 to 25 ns after
+en_bias, and 0.49 to 0.71 V below VIN at en_amp (tt, ss_cold, ff_hot). With the first choice,
+A = 6 and B = 8, enable to regulation took 1.48 to 1.76 us, against the 1.5 us stretch row. A fall
+of en at any cycle turns everything off on one edge. vin_ok low clears every flop at once
+(asynchronous assert) and is released through the synchroniser, so that a guard trip of any
+length, even one shorter than a clock period, restarts the sequence from cycle 0 with the boost
+and drops ready (R-10; the `seq_tb` bench holds short vin_ok pulses at cycles 1, 3, 10 and 30).
 Each output reaches the VIN domain through a kit buffer (sg13g2_buf_1) and a level shifter
-(`ip/ls.sp`), and a guard cell (`ip/guard.sp`) holds the shifters off while vdig is absent or VIN
-is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilator.
+(`ip/ls.sp`), and a guard cell (`ip/guard.sp`, below) holds the shifters off while vdig is absent
+or VIN is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilator.
+
+## Supply supervision
+
+The guard (`ip/guard.sp`, ports `vin vdig vss hold vin_ok en nb`) must hold the shifters off while
+vdig is absent or VIN is below its working range, draw nA while the regulator is off, release
+vin_ok inside the range (mean + 3 sigma at or below 2.6 V, row 2.7 V), trip above dropout at any
+VIN slope from 1 V/ms to 1 V/us, and never trip on a VIN rise inside the range. The first guard
+asked one circuit of about 2 nA to do all of that; its nodes moved tens of mV per us against tens
+of fF, so a 1 V/us dip to 1.5 V passed without a trip (R-11), a 0.9 V/us rise inside the range
+re-fired its start-up and tripped it (R-7), and its release spread with sigma 80 to 85 mV (R-8).
+It is now two parts, each spending current only where it is needed:
+
+- **Always on, nA.** The nA reference (self-cascode, about 2 nA a unit at tt), the vdig-absent
+  hold (an NMOS on vdig against a nA pull-up, with a 20 fF skew capacitor to VIN), and the slow
+  VIN comparison: a 0.6u/100u PMOS with its gate on vdig against 4 reference units while VIN is
+  low and 1 unit once it is in range, so the release sits at vdig + Vsg(4 units). Its devices that
+  set ratios (the reference pair, its mirror, the sinks) are 0.6u/20u instead of 0.3u/10u (four
+  times the area, half the sigma), and the sensing PMOS is twice as wide, in less strong inversion,
+  so that a given error in the sink current moves the threshold less: sigma 35 mV at tt (30
+  samples), mean + 3 sigma 2.20 / 2.31 / 2.40 V at ss_cold / tt / ff_hot, nominal 2.02 to 2.36 V
+  over the crossings (guard bench, schematic, hand runs of 2026-12-25; the CI run's figures are in
+  README.md). The start-up no longer fires on a VIN rise: its pull-up is 0.3u/100u (tens of nA
+  at power-up, a few nA while its hold node lags a VIN step by under 1 V) against a hold-down of
+  4 reference units. The hysteresis switch takes a full logic level (two inverters after the
+  comparison) and steers its 3 units either into the sensing node or into VIN, so that the sink
+  stays saturated and the loop snaps instead of dwelling at mid-rail.
+- **Fast, biased from the bias while the regulator is enabled.** A 10u/1u PMOS with its gate on
+  vdig against one nb unit (2 uA at tt; nothing while the bias is off) trips at vdig +
+  Vsg(Mcf at one unit): 1.89 / 1.92 / 1.95 V at ss_cold / tt / ff_hot on a 1 V/ms ramp, 27 to 28 mV
+  (about 28 ns) lower at 1 V/us (vinlow bench, whole regulator). Both comparisons are PMOS with
+  their gates on vdig, so they track each other over process, temperature and vdig: the fast trip
+  lies 0.22 to 0.34 V under the slow release. Its trip also discharges the slow comparison's node
+  and sets its not-ok state, so once the bias is off the guard stays tripped until VIN is back
+  above the release: a trip cannot restart the regulator at the same VIN.
+
+The logic makes oke = (ok or en) and ef, where en is the bias's VIN-level enable: while the
+regulator is enabled only the fast comparison can trip, and the slow one, whose nA nodes may lag
+a VIN edge, is masked; while it is off the slow one alone decides. hold = a or not oke; vin_ok is
+oke on vdig, tied low while vdig is absent. The trip lies above dropout: out is within 1.2 mV of
+its level when vin_ok falls at 1 V/ms (dropout, where out leaves 3 % at 3 mA, is at VIN 1.51 to
+1.73 V over seven MOS/temperature corners, hand runs with the guard held off). The budget: the
+guard draws 18 / 26 / 34 nA at ss_cold / tt / ff_hot with vdig present (50 nA allowed at ff_hot);
+the whole regulator off 39 nA at ff_hot (ioff bench; target 60 nA, row 300 nA); enabled, the fast
+comparison adds one nb unit, 2 uA, to Iq (35.0 uA at tt).
+
+**Overshoot after dropout (R-11).** With VIN at 1.5 V the amplifier drives the gate to its floor;
+when VIN returns the pass device is fully on and out overshoots, so something must act before or
+as VIN returns. Three remedies were weighed. A sink on out above 1.236 V would have to take the
+pass device's whole current with its gate at the floor and VIN at 3.3 V, tens of mA. A limit on
+the pass device's Vsg in dropout would have to act inside the amplifier's output (a drawn cell)
+and still leaves the gate to slew up by 1 to 2 V through Cc as VIN returns at 1 V/us. A guard
+that trips inside the dip turns everything off while VIN is low (the gate pulled to VIN by the
+pass cell's pull-up) and lets the sequencer restart from cycle 0 with the boost when VIN is
+back: the wake-up then is an ordinary one. That needs only the fast comparison above, one bias
+unit while enabled, and it is the one taken: after the 5 us dip to 1.5 V out peaks at 1.200 to
+1.202 V (dip bench, was 1.32 to 1.57 V), ready falls and rises again 1.4 to 1.6 us after out is
+back in regulation.
+
+**Line transients.** Inside the range the guard holds (linestep bench: vin_ok and ready never
+fall on 2.7 <-> 3.6 V steps in 1 us, 25 us and 1 ms after power-up, at 0.1 and 3 mA), but out
+moves by about Cc dVIN/dt / gm1: the gate must follow VIN while Cc ties it to out, and the
+5T gives the 3.2 uA that Cc needs at 0.9 V/us only with an input error of 3.2 uA / 55 uS,
+about 58 mV (+51 to +72 mV on the rise, -48 to -76 mV on the fall over the corners). The same
+transient makes the shallow dip's overshoot. Its cures are in the amplifier and the
+compensation, drawn cells; the attempts are in docs/failures.md and the rows stay pending.
 
 ## The original's two checks, on this kit
 
@@ -172,3 +242,46 @@ about 2 mV of undershoot); Rz and Cc come from the current that reaches out, not
 source gives (that one also feeds csub and read Rz 15.1 instead of 16.0 kOhm at ff_hot). The
 last choice and the knee took the worst error from 14.6 % to 4.6 % (ff_hot); the figures of the
 whole run are in docs/datasheet.md and README.md.
+
+## Systematic offset at light load
+
+At ff_hot and 0.1 mA out sits 16.3 mV above vref (1.2163 V at VIN 3.6 V, 1.2160 V at 2.7 V),
+against 1.7 to 2.1 mV at 3 mA; at 0.1 mA tt gives 3.9 to 4.1 mV and ss_cold 2.4 to 2.6 mV (vout
+bench, nominal, no mismatch, ea, bias and comp extracted: `signoff sim signoff/ldo.toml vout
+--samples 0 --at iload=1e-4,3e-3 --at vdd=2.7,3.6`; with `--schematic` ff_hot gives the same
+1.2163 V). The cause is the 5T's two halves running at unequal Vds. The pass gate sits where the
+pass device needs it, while the mirror's diode side holds d1 one load Vsg below VIN (node
+levels from copies of the extracted vout deck that print them, ff_hot, VIN 3.6 V):
+
+| ff_hot, VIN 3.6 V | 0.1 mA | 3 mA |
+|---|---|---|
+| pass gate (d1) | 3.040 V (2.101 V) | 2.444 V (2.111 V) |
+| pass device's Vsg | 0.560 V | 1.156 V |
+| load Vsd, diode side XMP1 / output side XMP2 | 1.480 / 0.542 V | 1.470 / 1.137 V |
+| pair Vds, M1 (drain d1) / M2 (drain gate) | 1.64 / 2.59 V | 1.66 / 2.00 V |
+| M1's current over M2's (their Rs drops) | 1.041 | 1.001 |
+| out - vref = (Vgs1 - Vgs2) + (drop1 - drop2) | 9.1 + 7.2 = 16.3 mV | 1.7 mV |
+
+At 0.1 mA the output-side load has 0.54 V across it against its diode's 1.48 V (the 8u/4u load
+at 20 uA a side): it has left saturation and copies about 4 % less than the diode side carries,
+and M1 must carry that much more than M2, so fb (out) rises by about dI/gm1 above ref. Four hand
+runs split it, each a copy of the vout deck at ff_hot, 0.1 mA, 3.6 V with one ideal DC source
+added (an experiment, not a design): 0.94 V between the amplifier's output and the pass gate,
+so that the amplifier's output sits at d1's level, gives -0.05 mV (0.46 V: +2.5 mV); the 0.94 V
+under the four XMP2 drains alone gives +3.7 mV, under the four M2 drains alone +12.5 mV. The load
+leaving saturation thus makes about 12.6 mV and the pair's Vds difference about 3.8 mV. tt and
+ss_cold are milder: the pass device needs more Vsg there (0.68 to 0.69 V and 0.81 V), and the
+load, at 14 and 10 uA a side, less (1.38 and 1.31 V). ff_hot has both the pass device's lowest
+threshold and the largest tail current (40 uA).
+
+No cheap cure leaves ea as drawn. The offset follows the gap between the load's Vsg (1.3 to
+1.5 V) and the pass device's light-load Vsg (0.56 to 0.81 V). The pass cell cannot close it: a
+pass device that needed 1 V at 0.1 mA would not give 5 mA at ss_cold, 2.7 V. A bleed on out would
+need milliamperes. A level shift between the amplifier and the pass gate, which is what the
+ideal source above stands for, is a new stage in the loop, with a pole, a current and the boost
+and pull-up on its far side. The cure is in ea: loads with less Vsg at the tail current (wider
+at the same L, whose overdrive falls as 1/sqrt(W) in strong inversion), or a cascoded output
+side. That is a change of the drawn cell (layout, LVS, the rows again), not made here. The offset
+stays within the ±3 % row (1.197 to 1.225 V, mean ± 3 sigma, at ff_hot in the CI run of README.md).
+It misses only the 5 mV systematic line of the accuracy budget and the ±2 % design target, both
+at ff_hot, 0.1 mA.
