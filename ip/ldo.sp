@@ -14,9 +14,11 @@ Xguard vin vdig vss hold vin_ok eb nb guard
 Xls_bias  vin vdig vss en_bias hold eb  ebb  ls
 Xls_amp   vin vdig vss en_amp  hold ea_en ea_enb ls
 Xls_boost vin vdig vss boost   hold bo  bob  ls
-* bias, error amplifier, compensation, pass device, boost
+* bias, error amplifier and its line feed-forward, compensation, pass device, boost
 Xbias  vin vss eb ebb nb bias
 Xea    vin vss fb vref gate nb ea_en ea_enb ea
+* line feed-forward: the current Cc needs while the gate follows a VIN ramp
+Xlff   vin vss gate vref nb ea_en ea_enb linefwd
 Xcomp  gate out vss comp
 Xpass  vin gate out eb pass
 Xboost vin vss gate nb bo bob boost

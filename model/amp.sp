@@ -1,5 +1,5 @@
 rutile-wake model block run: the error amplifier into the pass gate's load
-* The bias and the amplifier as in the regulator (VIN = {vdd}, ref = {vref}, both enabled),
+* The bias, the amplifier and its line feed-forward as in the regulator (VIN = {vdd}, ref = {vref}, both enabled),
 * the amplifier's output on the pass gate: the pass cell (its own source at VIN, drain
 * held at 1.2 V) and the gate's estimated wire load of ip/ldo.sp. The gate is held by a
 * source at vsg below VIN; fb = ref + vd.
@@ -23,6 +23,7 @@ Vsg   vinp gate dc {vsg_ac} ac 1
 Vout  out 0 1.2
 Xbias vin 0 en enb nb bias
 Xea   vin 0 fb ref gate nb en enb ea
+Xlff  vin 0 gate ref nb en enb linefwd
 Xpass vinp gate out en pass
 Xcw_gate gate 0 cparasitic c=50f
 
