@@ -129,7 +129,7 @@ its level when vin_ok falls at 1 V/ms (dropout, where out leaves 3 % at 3 mA, is
 1.73 V over seven MOS/temperature corners, hand runs with the guard held off). The budget: the
 guard draws 18 / 26 / 34 nA at ss_cold / tt / ff_hot with vdig present (50 nA allowed at ff_hot);
 the whole regulator off 39 nA at ff_hot (ioff bench; target 60 nA, row 300 nA); enabled, the fast
-comparison adds one nb unit, 2 uA, to Iq (35.0 uA at tt).
+comparison adds one nb unit, 2 uA, to Iq (35.0 uA at tt, before the line feed-forward below).
 
 **Overshoot after dropout (R-11).** With VIN at 1.5 V the amplifier drives the gate to its floor;
 when VIN returns the pass device is fully on and out overshoots, so something must act before or
@@ -145,12 +145,23 @@ unit while enabled, and it is the one taken: after the 5 us dip to 1.5 V out pea
 back in regulation.
 
 **Line transients.** Inside the range the guard holds (linestep bench: vin_ok and ready never
-fall on 2.7 <-> 3.6 V steps in 1 us, 25 us and 1 ms after power-up, at 0.1 and 3 mA), but out
-moves by about Cc dVIN/dt / gm1: the gate must follow VIN while Cc ties it to out, and the
-5T gives the 3.2 uA that Cc needs at 0.9 V/us only with an input error of 3.2 uA / 55 uS,
-about 58 mV (+51 to +72 mV on the rise, -48 to -76 mV on the fall over the corners). The same
-transient makes the shallow dip's overshoot. Its cures are in the amplifier and the
-compensation, drawn cells; the attempts are in docs/failures.md and the rows stay pending.
+fall on 2.7 <-> 3.6 V steps in 1 us, 25 us and 1 ms after power-up, at 0.1 and 3 mA). Out, at
+first, did not: the pass gate must rise with VIN while Cc ties it to out, and the 5T gives the
+Cc dVIN/dt that Cc then needs (3.2 uA at 0.9 V/us) only from an input error of that over gm1,
+about 58 mV (+51 to +76 mV on the rise, -48 to -76 mV on the fall over the corners; the same
+transient made the shallow dip's overshoot). A line feed-forward (`ip/linefwd.sp`, a cell beside
+the drawn amplifier, on the amplifier's own ports) supplies it instead: a 3.6 pF cmim (Cc plus the
+pass device's Cgd and the wire) from VIN into the source of a common-gate NMOS whose drain is the
+pass gate, so that Cf dVIN/dt reaches the gate as that much less sink, with no input error. Its
+bias (XMSF, 12u/4u from nb: 4.4 / 6.4 / 9.0 uA at ss_cold / tt / ff_hot) stays above the 3.2 uA
+that a 0.9 V/us ramp draws, and the DC it takes from the gate is returned by a replica branch at
+the same Vds through a PMOS mirror, outside the 5T's mirror (through it, the extra current pushed
+the output-side load further out of saturation: +42 mV at ff_hot, 0.1 mA). Costs: 12.8 uA of Iq
+at tt (47.8 uA, row 60 uA), PSRR at 1 kHz 1.5 dB lower at ff_hot, 0.1 mA, out's sigma 1.5 -> 2.4
+mV at ss_cold, and the cmim's 2400 um2. On the schematic it keeps out within 1.193 to 1.222 V
+through the line steps, with PM and the wake-up unchanged (hand runs of the linestep, wake, loop,
+step, iq, psrr, vout, dip, run, power, brownout and bias benches at tt, ss_cold and ff_hot,
+recorded in docs/failures.md); the CI run's figures are in README.md.
 
 ## The original's two checks, on this kit
 

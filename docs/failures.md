@@ -34,6 +34,18 @@ runs of the benches at tt unless named), what caused it and what was changed.
   but d1 then starts each wake-up at VIN and the gate falls uncontested until it discharges: the
   wake at 3 mA overshot to 1.27-1.30 V (1 pF; 1.43 V with 4 pF). Not taken; the row
   `dip_shallow_vout` stays pending with its figures.
+- **Line transient on in-range VIN steps (linestep bench).** VIN 2.7 <-> 3.6 V in 1 us moved out
+  by 50 to 76 mV (1.251-1.276 / 1.126-1.161 V over the corners, schematic), the same cause as
+  above. Fix: a line feed-forward cell beside the amplifier (`ip/linefwd.sp`): a 3.6 pF cmim from
+  VIN into the source of a common-gate NMOS (gate at ref, 4.4 to 9 uA from nb) whose drain is the
+  pass gate, its DC returned by a replica branch through a PMOS mirror: out within 1.193 to
+  1.222 V, PM and the wake-up unchanged, Iq +12.8 uA at tt, `dip_shallow_vout` met (hand runs,
+  schematic, three corners). Slips on the way: the DC returned through the 5T's own mirror put
+  out at +42 mV (ff_hot, 0.1 mA); a return copy at 2 V against the branch's 0.4 V copied 7 % more
+  (out 7 to 12 mV low), hence a replica at the same Vds; the sinks on the amplifier's tail switch
+  let its output device pull the gate 20 to 45 mV under the boost's level while it was off; a
+  floating replica node lost the regulator's operating point in 2 of 360 vout runs (now tied to
+  vss while disabled); 6u/2u sinks took out's sigma at ss_cold from 1.5 to 3.4 mV (12u/4u: 2.4).
 
 ## Wake-up boost (ip/boost.sp)
 
@@ -184,6 +196,48 @@ three corners; the figure is model_match, |model - transistors| / transistors on
   (3) The d1 capacitor above for the overshoot on VIN's return. Rows `dip_deep_vout`,
   `dip_shallow_vout` and `dip_shallow_recover` stay pending with their figures; a VIN-low
   detector with a faster falling path (µA only while VIN is low) is the next design step.
+  Fix (the two-part guard, DESIGN.md "Supply supervision"): a fast VIN-low comparison biased
+  from one nb unit while the regulator runs trips in about 30 ns at 1 V/us and latches the slow
+  comparison off; the start-up's pull-up is 0.3u/100u against a 4-unit hold-down, so an in-range
+  VIN rise no longer re-fires it (R-7). Deep dip: out at most 1.200 to 1.202 V; shallow dip: no
+  trip, back within 2 % (dip bench, hand runs). The shallow dip's overshoot stays (line transient).
+- **Release threshold spread (R-8).** Sigma 80 to 85 mV over 30 samples at tt: the reference's
+  ratio devices were 0.3u/10u (its unit current spread 4.7 to 20 nA over the samples) and the
+  sensing PMOS (0.3u/100u at 9 nA) sits in strong inversion, where its Vsg moves 0.19 V per
+  e-fold of current. Fix: the ratio devices (pair, mirror, sinks) 0.6u/20u, same W/L: sigma
+  45 mV; the sensing PMOS 0.6u/100u: sigma 35 mV, mean + 3 sigma 2.20 / 2.31 / 2.40 V at
+  ss_cold / tt / ff_hot (guard bench, 30 samples each).
+- **The vdig-absent state forced through the sensing node.** Pulling e low while vdig is absent
+  (so the VIN comparison would not switch then) drew 544 nA: the sensing PMOS has Vsg = VIN with
+  its gate on a missing vdig. Taken back; vin_ok is instead tied low by an NMOS on a.
+- **Transients of the new guard stopping ("timestep too small" at vdig or h).** 1 to 10 of 30
+  mismatch runs a corner stopped where the slow comparison switched. Causes found one by one,
+  each cured, each checked on 90 runs (30 at each of tt, ss_cold, ff_hot): the okb set device
+  driven by ef itself (now a buffered copy); vin_ok floating between two unpowered devices
+  while vdig is absent (now tied low by a); the hysteresis sink switched off into triode, whose
+  gate charge kicked h (now steered into VIN, so it stays saturated; 100 fF on h); e2 and ok
+  with junction capacitance only (10 fF each); the hysteresis switch on okb, whose loop gain at
+  VIN ~1.8 V and 85 C was under 1, so okb dwelt at mid-rail for tens of us (now on okx, a full
+  logic level two inverters later: the loop snaps); the bench's 100 Ohm and 1 pF of vdig rail
+  (0.1 ns) in a millisecond run (now a source with a 1 us edge); the default charge tolerance,
+  10 fC, above the charges that nA nodes move (now 1e-16 C in the decks that hold the guard).
+  Last state: 0 of 90 stopped.
+- **Fast comparison sized for more dropout margin.** Tried 5u/1u in place of 10u/1u: the trip
+  rose by 45 mV (1.93 V at ss_cold) and the gap to the slow release fell to 0.17 V there; the
+  trip at 10u/1u already comes with out within 1.2 mV of its level. Back to 10u/1u (0.22 V gap).
+- **vinlow bench: out's collapse read as the level before the trip.** hold switches the
+  regulator off a few ns ahead of vin_ok (two inverters on vdig), and the lowest out up to the
+  trip read 1.150 V at ss_cold. Fix: the lowest out until 1 us (1 mV of VIN) before the trip,
+  1.199 V. At 1 V/us out dips by the line transient before the trip, so that figure is printed
+  and not held.
+- **vinlow bench stopping at the trip.** At the trip the whole regulator turns off within ns
+  out of 1 us steps; the ss_cold run stopped there ("timestep too small" at vref). Fix: trtol 1
+  (default 7) in that deck: the three corners ran, about 1.6 times slower.
+- **Release late on a 1 V/us VIN return.** After a trip and a fast VIN return the slow comparison
+  releases 1 to 2 us after VIN passes its threshold (vin_ok rises near 3.3 V in the vinlow
+  bench's fast run): e's 20 fF skew capacitor, there so that vin_ok cannot rise on a fast VIN
+  edge before the reference runs, charges through the sensing PMOS's tens of nA. Kept: a late
+  release only delays the restart; the release threshold is a slow-ramp figure.
 
 ## Benches
 
