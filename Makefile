@@ -66,13 +66,14 @@ datasheet: venv
 	@test -f $(RUN)/spec/values.csv || { echo "make datasheet: $(RUN)/spec/values.csv is missing; run 'signoff run signoff/ldo.toml' first"; exit 1; }
 	$(VENV)/bin/python -m tools.datasheet $(RUN)
 
-# Crossings run (outside CI): each block's shortest bench at the crossings that the
-# specification's ranges allow, judged by the sign-off command on its own configuration
-# (crossings/crossings.toml, outside signoff/ so that CI does not take it). Writes
-# docs/crossings.md from the run's spec/table.md, then exits with the run's status.
+# Crossings run: each block's shortest bench at the crossings that the specification's
+# ranges allow, judged by the sign-off command on its own configuration
+# (signoff/crossings.toml, which CI's loop over signoff/*.toml also runs whole). The same
+# run as CI's; writes docs/crossings.md from its spec/table.md
+# (build/signoff/crossings/spec/table.md), then exits with the run's status.
 .PHONY: crossings
 crossings: all venv
-	rc=0; PATH="$(abspath $(VENV))/bin:$$PATH" signoff run crossings/crossings.toml > build/crossings.log 2>&1 || rc=$$?; \
+	rc=0; PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/crossings.toml > build/crossings.log 2>&1 || rc=$$?; \
 	tail -n 3 build/crossings.log; \
 	$(VENV)/bin/python -m tools.crossings_doc build/signoff/crossings/spec/table.md build/crossings.log docs/crossings.md || exit 1; \
 	exit $$rc

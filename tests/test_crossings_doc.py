@@ -1,6 +1,10 @@
 """tools.crossings_doc: the record of the crossings run is written only from a whole run."""
 
+from pathlib import Path
+
 from tools import crossings_doc
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_writes_header_and_table(tmp_path):
@@ -13,6 +17,15 @@ def test_writes_header_and_table(tmp_path):
     text = out.read_text()
     assert "`SIGNOFF FAIL crossings: 1 failed`" in text
     assert text.endswith("| pm | 70 |\n")
+
+
+def test_header_names_the_configuration_in_signoff():
+    # the crossings are a configuration in signoff/, which CI's loop runs
+    assert crossings_doc.CONFIG == "signoff/crossings.toml"
+    assert (ROOT / crossings_doc.CONFIG).is_file()
+    header = crossings_doc.HEADER.format(config=crossings_doc.CONFIG, date="d", verdict="v")
+    assert "`signoff run signoff/crossings.toml`" in header
+    assert "crossings/crossings.toml" not in header.replace("signoff/crossings.toml", "")
 
 
 def test_missing_table_fails(tmp_path):
