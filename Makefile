@@ -7,15 +7,19 @@ BUILD_RTL := build/rtl
 
 all: $(BUILD_RTL)/seq_wrap.so layout model
 
-# The drawn core (ea, bias, comp): one KLayout script, kit PCells, a GDS a cell.
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_GDS  := build/layout/ea.gds build/layout/bias.gds build/layout/comp.gds
+# The drawn cells: one KLayout script a cell (layout/CELL.py, kit PCells) sharing the kit's
+# facts (layout/kit.py); a GDS a cell under build/layout/, and its picture docs/layout_CELL.png.
+KLAYOUT_ENV  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS := ea bias comp
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS) &: layout/core.py
+$(LAYOUT_GDS): build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
-	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd out=build/layout
-layout-png: layout/core.py
-	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd out=build/layout -rd png=docs
+	$(KLAYOUT_ENV) klayout -zz -r layout/$*.py -rd out=build/layout
+layout-png:
+	for c in $(LAYOUT_CELLS); do \
+	  $(KLAYOUT_ENV) klayout -zz -r layout/$$c.py -rd out=build/layout -rd png=docs || exit 1; \
+	done
 
 # The regulator's behavioural model, compiled by OpenVAF into an OSDI library for ngspice
 MODEL_OSDI := build/model/ldo.osdi

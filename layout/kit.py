@@ -1,0 +1,136 @@
+# The kit's facts shared by the drawn cells (layout/ea.py, bias.py, comp.py, ls.py): IHP
+# SG13G2 layers, the SG13_dev PCell call, a tie row, the via pads, the gate contact that the
+# MOS PCells leave out, the port label, and the writing of each cell's GDS and picture.
+# Coordinates are in um. A cell script imports this module and ends with kit.write(...).
+import os
+
+import pya
+
+LIB = "SG13_dev"
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
+    "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "Metal5.text": (67, 25),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+VIA = {1: "Via1", 2: "Via2"}          # via n joins Metal n and Metal n+1
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def new_layout():
+    """A new layout on the sg13g2 technology, 1 nm grid (keep it while its cells are used)."""
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    return ly
+
+
+def pcell(cell, name, x, y, rot=0, **params):
+    """Place one SG13_dev PCell (parameters as strings) with its origin at (x, y)."""
+    ly = cell.layout()
+    dev = ly.create_cell(name, LIB, {k: str(v) for k, v in params.items()})
+    if dev is None:
+        raise RuntimeError("no PCell %s in %s (KLAYOUT_PATH?)" % (name, LIB))
+    cell.insert(pya.DCellInstArray(dev.cell_index(),
+                                   pya.DTrans(rot, False, pya.DVector(x, y))))
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    li = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(li).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, x, y, lo, hi):
+    """Via stack at (x, y) from Metal lo to Metal hi (at most 3): 0.19 um cuts, 0.29 um end
+    pads, 0.40 um pads in between (Mn.d, 0.144 um^2)."""
+    for m in range(lo, hi + 1):
+        h = 0.145 if m in (lo, hi) else 0.2
+        rect(cell, "Metal%d" % m, x - h, y - h, x + h, y + h)
+    for m in range(lo, hi):
+        rect(cell, VIA[m], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via_stack(top, x, y, lo, hi):
+    """Vias centred on (x, y) from metal index lo to hi (0 = Metal1 ... 5 = TopMetal1), each
+    with the smallest pad that meets the enclosure and area rules."""
+    for i in range(lo, hi):
+        if VIAS[i] == "TopVia1":
+            rect(top, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            rect(top, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)        # TV1.c 0.1
+            rect(top, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)    # TM1.a 1.64
+        else:
+            rect(top, VIAS[i], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            for m in (METALS[i], METALS[i + 1]):
+                if m == "Metal1":
+                    rect(top, m, x - 0.105, y - 0.145, x + 0.105, y + 0.145)  # V1.c 0.01, V1.c1 0.05
+                else:
+                    rect(top, m, x - 0.10, y - 0.36, x + 0.10, y + 0.36)      # Mn.d 0.144 um^2
+
+
+def hwire(cell, m, x1, x2, y, w=0.3):
+    rect(cell, "Metal%d" % m, x1, y - w / 2, x2, y + w / 2)
+
+
+def vwire(cell, m, x, y1, y2, w=0.3):
+    rect(cell, "Metal%d" % m, x - w / 2, y1, x + w / 2, y2)
+
+
+def label(cell, m, x, y, text):
+    """Port label as text on Metal m (1..5) in the top cell."""
+    li = cell.layout().layer(*LAYERS["Metal%d.text" % m])
+    cell.shapes(li).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+def tie_row(cell, kind, x, y, w, l=1.0):
+    """A substrate (ptap1) or n-well (ntap1) tie, Activ from (x, y), w along x and l along y
+    (1 um by default: NBL.a for ntap1)."""
+    pcell(cell, kind, x, y, w="%gu" % w, l="%gu" % l)
+
+
+def gate_contact(cell, g1, g2, edge, s, c, pad=0.5, vertical=True):
+    """Gate contact beside a MOS PCell, which draws none: a GatPoly strap across the gate
+    (g1..g2) from inside the PCell's poly end (active edge + 0.18) to past the cut, one
+    Cont 0.30 um from the active (Cnt.e 0.14), and a Metal1 pad of pad x 0.32 um (M1.d).
+    s = +1 or -1 leaves the edge upwards or downwards (rightwards or leftwards if not
+    vertical). Returns the pad's centre, where a Via1 fits."""
+    def box(layer, a1, a2, b1, b2):          # a across the gate, b away from the edge
+        b1, b2 = edge + s * b1, edge + s * b2
+        if vertical:
+            rect(cell, layer, a1, b1, a2, b2)
+        else:
+            rect(cell, layer, b1, a1, b2, a2)
+    box("GatPoly", g1, g2, 0.15, 0.53)
+    box("Cont", c - 0.08, c + 0.08, 0.30, 0.46)
+    box("Metal1", c - pad / 2, c + pad / 2, 0.25, 0.57)
+    return (c, edge + s * 0.41) if vertical else (edge + s * 0.41, c)
+
+
+# --- output --------------------------------------------------------------------------------
+
+def write_png(path_gds, path, box):
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(path_gds, "sg13g2")
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    wpx = 800
+    hpx = max(200, int(wpx * box.height() / box.width()))
+    view.save_image_with_options(path, wpx, hpx, 1, 1, 0, pya.DBox(), False)
+
+
+def write(top, out="build/layout", png=""):
+    """Write the cell as OUT/NAME.gds and, if png names a folder, PNG/layout_NAME.png."""
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, top.name + ".gds")
+    top.layout().write(path)
+    box = top.dbbox()
+    print("%s: %s, %.2f x %.2f um" % (top.name, path, box.width(), box.height()))
+    if png:
+        os.makedirs(png, exist_ok=True)
+        write_png(path, os.path.join(png, "layout_%s.png" % top.name), box)

@@ -7,7 +7,7 @@ walk-through "Miller CMOS Operational Transconductance Amplifier", sections 1 an
 says what changed from that original and why, and repeats its two checks on this kit. Figures
 here name the run that made them and say whether it was on the schematic (the leaf cells in
 `ip/`, with estimated wire loads) or on the drawn core extracted (ea, bias and comp from
-`layout/core.py`).
+`layout/ea.py`, `bias.py` and `comp.py`).
 
 ## The loop
 
@@ -195,8 +195,10 @@ f_unity.
 
 ## The drawn core
 
-`layout/core.py` (KLayout Python, the kit's SG13_dev PCells one at a time, wires typed in the
-script) draws ea, bias and comp, each its own GDS (`make layout`; pictures docs/layout_*.png).
+One KLayout Python script a cell, `layout/ea.py`, `bias.py` and `comp.py` (the kit's SG13_dev
+PCells one at a time, wires typed in the script, the kit's layers, vias, ties and labels shared
+in `layout/kit.py`), draws ea, bias and comp, each its own GDS (`make layout`; pictures
+docs/layout_*.png).
 In ea the input pair sits in two rows crossed, BAAB over ABBA, with a shorted dummy at each
 row end; the PMOS loads and the degeneration resistors are interleaved the same way; substrate
 tie rows border each NMOS group. In bias, Q2's eight fingers are two halves around Q1 and Md.

@@ -7,7 +7,7 @@ regulation within 3 us of its enable. Its loop is a two-stage Miller OTA whose s
 hv PMOS pass device; a wake-up boost pre-charges the pass gate while the bias starts, and a
 SystemVerilog sequencer (10 MHz, 1.2 V domain) orders bias, amplifier and boost. Every analog
 device is sg13_hv; resistors and capacitors are the kit's. The error amplifier, the bias and the
-compensation are drawn (`layout/core.py`) and simulated from their extracted layouts in every row
+compensation are drawn (`layout/ea.py`, `bias.py`, `comp.py`) and simulated from their extracted layouts in every row
 of the regulator; the level shifters, guard, pass device and boost are hand-written schematics
 with estimated wire loads. The design note is [DESIGN.md](DESIGN.md).
 
@@ -30,7 +30,7 @@ with estimated wire loads. The design note is [DESIGN.md](DESIGN.md).
 ```
 
 Cells, one `.subckt` a file in `ip/`: `ls` (level shifter), `guard`, `bias`, `ea`, `comp`, `pass`,
-`boost`; `ip/ldo.sp` is the top. `layout/core.py` draws `ea`, `bias` and `comp`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
+`boost`; `ip/ldo.sp` is the top. `layout/ea.py`, `bias.py` and `comp.py` draw `ea`, `bias` and `comp`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
 with Verilator (`rtl/seq_wrap.sv`, built by `make`), and it goes through the kit's stock OpenROAD
 flow (`flow/run.sh`, 95 x 95 um, 45 cells). The regulator has a behavioural model,
 `model/ldo.va` (Verilog-A, OpenVAF), fitted at each corner from block runs on the transistors;
@@ -124,7 +124,7 @@ the same CI: zero DRC errors, LVS match, extracted):
 ![bias](docs/layout_bias.png)
 ![comp](docs/layout_comp.png)
 
-The pictures are from `make layout-png` (layout/core.py). The crossings (`make crossings`, outside
+The pictures are from `make layout-png` (layout/ea.py, bias.py, comp.py). The crossings (`make crossings`, outside
 CI, schematic, before the benches' last step and edge changes): 14 of 28 rows met at all 11
 crossings; fs_hot at VIN 2.7 V leaves the guard holding after a VIN step, and a few runs stopped
 on numerics (docs/crossings.md, and the crossings row of signoff/pending).
@@ -179,7 +179,7 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 | folder | what |
 |---|---|
 | `ip/` | the leaf cells and the top, hand-written SPICE, each device with the reason for its size |
-| `layout/` | `core.py`, the KLayout script that draws ea, bias and comp |
+| `layout/` | one KLayout script a drawn cell (`ea.py`, `bias.py`, `comp.py`) and `kit.py`, the kit's facts they share (layers, the PCell call, ties, vias, labels, writing) |
 | `crossings/` | the crossings' sign-off configuration (outside CI) |
 | `rtl/` | the wake-up sequencer, its d_cosim wrapper and its Icarus reset test |
 | `model/` | the regulator's Verilog-A model (`ldo.va`) and the block decks it is fitted from |

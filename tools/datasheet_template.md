@@ -137,7 +137,7 @@ them in that run (reading the kit's models, a fixed cost of about 0.2 s, is left
 
 ## Layout
 
-The drawn core, from `make layout-png` (layout/core.py, the kit's SG13_dev PCells): the error
+The drawn core, from `make layout-png` (layout/ea.py, bias.py and comp.py, the kit's SG13_dev PCells): the error
 amplifier (common-centroid input pair, mirror and degeneration resistors interleaved, dummies and
 substrate ties), the bias, and the compensation (rsil bars in series and the cmim).
 
