@@ -13,25 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))   # layout/kit.py
 
 import kit  # noqa: E402
-from kit import label, pcell, rect, tie_row, via_stack  # noqa: E402
-
-
-def mos(top, kind, x, y, w, l, ng=1, strap="top"):
-    """An nmosHV or pmosHV PCell with Activ from (x, y) and a GatPoly strap over its gate ends
-    on one side (top or bottom), one Cont on it above gate 0 and a Metal1 pad (0.12 um^2, M1.d).
-    Returns the x of each source/drain strip, the gate contact's centre and the Activ's y."""
-    pcell(top, kind, x, y, w="%gu" % w, l="%gu" % l, ng=str(ng))
-    wf, p = w / ng, l + 0.38                          # finger width, finger pitch of the PCell
-    strips = [x + 0.15 + i * p for i in range(ng + 1)]
-    gx = x + 0.34 + l / 2
-    if strap == "top":
-        y1, y2, gy = y + wf + 0.18, y + wf + 0.68, y + wf + 0.43
-    else:
-        y1, y2, gy = y - 0.68, y - 0.18, y - 0.43
-    rect(top, "GatPoly", x + 0.34, y1, x + 0.34 + (ng - 1) * p + l, y2)
-    rect(top, "Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)   # 0.35 from Activ (Cnt.e 0.14)
-    rect(top, "Metal1", gx - 0.15, gy - 0.2, gx + 0.15, gy + 0.2)
-    return {"s": strips, "g": (gx, gy), "y0": y, "y1": y + wf, "x1": x + ng * p + 0.30}
+from kit import label, mos, pcell, rect, tie_row, via_stack  # noqa: E402
 
 
 # Channel between the NMOS and PMOS rows: one Metal2 track a net, 0.26 wide at 0.5 pitch.

@@ -107,6 +107,26 @@ def gate_contact(cell, g1, g2, edge, s, c, pad=0.5, vertical=True):
     return (c, edge + s * 0.41) if vertical else (edge + s * 0.41, c)
 
 
+def mos(top, kind, x, y, w, l, ng=1, strap="top", cut=0, pad=0.3):
+    """An nmosHV or pmosHV PCell with Activ from (x, y) and a GatPoly strap over its gate ends
+    on one side (top or bottom), one Cont on it above gate `cut` and a Metal1 pad of pad x 0.4
+    um (0.3: 0.12 um^2, M1.d; 0.26 keeps 0.18 um (M1.b) to a strip extended past it at
+    l = 0.4 um). Returns the x of each source/drain strip, the gate contact's centre, the
+    Activ's y and its right end."""
+    pcell(top, kind, x, y, w="%gu" % w, l="%gu" % l, ng=str(ng))
+    wf, p = w / ng, l + 0.38                          # finger width, finger pitch of the PCell
+    strips = [x + 0.15 + i * p for i in range(ng + 1)]
+    gx = x + 0.34 + cut * p + l / 2
+    if strap == "top":
+        y1, y2, gy = y + wf + 0.18, y + wf + 0.68, y + wf + 0.43
+    else:
+        y1, y2, gy = y - 0.68, y - 0.18, y - 0.43
+    rect(top, "GatPoly", x + 0.34, y1, x + 0.34 + (ng - 1) * p + l, y2)
+    rect(top, "Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)   # 0.35 from Activ (Cnt.e 0.14)
+    rect(top, "Metal1", gx - pad / 2, gy - 0.2, gx + pad / 2, gy + 0.2)
+    return {"s": strips, "g": (gx, gy), "y0": y, "y1": y + wf, "x1": x + ng * p + 0.30}
+
+
 # --- output --------------------------------------------------------------------------------
 
 def write_png(path_gds, path, box):
