@@ -10,7 +10,7 @@ all: $(BUILD_RTL)/seq_wrap.so layout model
 # The drawn cells: one KLayout script a cell (layout/CELL.py, kit PCells) sharing the kit's
 # facts (layout/kit.py); a GDS a cell under build/layout/, and its picture docs/layout_CELL.png.
 KLAYOUT_ENV  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_CELLS := ea bias comp
+LAYOUT_CELLS := ea bias comp ls
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): build/layout/%.gds: layout/%.py layout/kit.py

@@ -210,6 +210,18 @@ it, misses wide-metal spacing where both lines are wide and reads LU.b as "an FE
 tie grown by 20 um" (R-5), so `rutile_wake/drawing_rules.py` measures both rules as the
 specification words them on each drawn GDS.
 
+The level shifter is drawn too (`layout/ls.py`, 17.2 x 15.0 um), and signed off alone
+(signoff/ls.toml); signoff/ldo.toml still simulates its schematic. The set and reset pull-downs
+(xmna, xmnb) and the latch PMOS (xmpy, xmpyb) are mirror images about one axis, gate cuts on
+the inner fingers; each latch drain sits straight above the pull-down path that discharges it;
+the two inverters stand NMOS under PMOS, joined by straight Metal1; xmpi has an n-well of its own
+on vdig, 2.85 um from the VIN well. A substrate tie row runs under every NMOS (LU.b 4.8 um by
+the project's script). Extracted, with 0.2 pF on y and yb at ss_cold and vdig 1.08 V, the delay
+is 8.08 ns up / 5.85 ns down at VIN 3.6 V and 8.39 / 4.96 ns at 2.7 V (schematic: 7.92 / 4.57
+and 8.22 / 3.75 ns). The fall, through the vdig inverter onto xmnb's gate, gains about 1.2 ns;
+the extracted netlist puts about 6 fF of wire on ab (2.8 fF of it to a), which that weak
+inverter charges, the likely cause (not isolated by a run).
+
 ## Over the corners
 
 The whole regulator's rows over tt, ss_cold and ff_hot are in README.md, from `signoff run`.

@@ -111,20 +111,24 @@ Rows of the project's own (same run):
 | Wide-metal space margin on the drawn ea / comp | >= 0 um | 0.1 / 0.85 | | |
 | Model's fitted gate capacitance over Cc (the Miller split) | <= 0.333 | 0.125 | 0.114 | 0.140 |
 
-The drawn cells, each signed off on its own (`signoff run signoff/ea.toml`, bias.toml, comp.toml in
-the same CI: zero DRC errors, LVS match, extracted):
+The drawn cells, each signed off on its own (`signoff run signoff/ea.toml`, bias.toml, comp.toml,
+ls.toml in the same CI: zero DRC errors, LVS match, extracted). The level shifter `ls` is drawn
+(`layout/ls.py`) and signed off alone; the regulator's rows still simulate its schematic until
+its layout key joins signoff/ldo.toml:
 
 | cell | size | row on the cell alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ea | 39.4 x 57.7 um | DC gain into the pass gate, >= 40 dB | 45.8 | 45.3 | 44.4 |
 | bias | 57.8 x 27.1 um | start-up into its mirrors, <= 500 ns | 187.4 | 214.8 | 173.8 |
 | comp | 71.4 x 75.6 um | zero of Rz and Cc, 1.5 to 4 MHz | 3.01 | 3.03 | 3.28 |
+| ls | 17.2 x 15.0 um | delay, the larger of rise and fall, 0.2 pF on y and yb, <= 20 ns (at ss_cold only) | | 8.39 / 8.08 (VIN 2.7 / 3.6 V) | |
 
 ![ea](docs/layout_ea.png)
 ![bias](docs/layout_bias.png)
 ![comp](docs/layout_comp.png)
+![ls](docs/layout_ls.png)
 
-The pictures are from `make layout-png` (layout/ea.py, bias.py, comp.py). The crossings (`make crossings`, outside
+The pictures are from `make layout-png` (layout/ea.py, bias.py, comp.py, ls.py). The crossings (`make crossings`, outside
 CI, schematic, before the benches' last step and edge changes): 14 of 28 rows met at all 11
 crossings; fs_hot at VIN 2.7 V leaves the guard holding after a VIN step, and a few runs stopped
 on numerics (docs/crossings.md, and the crossings row of signoff/pending).
@@ -179,14 +183,14 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 | folder | what |
 |---|---|
 | `ip/` | the leaf cells and the top, hand-written SPICE, each device with the reason for its size |
-| `layout/` | one KLayout script a drawn cell (`ea.py`, `bias.py`, `comp.py`) and `kit.py`, the kit's facts they share (layers, the PCell call, ties, vias, labels, writing) |
+| `layout/` | one KLayout script a drawn cell (`ea.py`, `bias.py`, `comp.py`, `ls.py`) and `kit.py`, the kit's facts they share (layers, the PCell call, ties, vias, labels, writing) |
 | `crossings/` | the crossings' sign-off configuration (outside CI) |
 | `rtl/` | the wake-up sequencer, its d_cosim wrapper and its Icarus reset test |
 | `model/` | the regulator's Verilog-A model (`ldo.va`) and the block decks it is fitted from |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow (`run.sh`, config.mk, the SDC) |
-| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, shift, guard), the drawn cells' own (ea_gain, bias_start, comp_zero), and the sequencer's (seq_tb) |
+| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, shift, guard), the drawn cells' own (ea_gain, bias_start, comp_zero, ls_delay), and the sequencer's (seq_tb) |
 | `rutile_wake/` | measurements: phase and gain margin, undershoot, settling (numpy), run after the benches; the drawing-rule script; the model's fit and bench (numpy, scipy); the sequencer's checker and bench; the flow's report |
-| `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the drawn cells' configurations (ea, bias, comp), the pending list |
+| `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the drawn cells' configurations (ea, bias, comp, ls), the pending list |
 | `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: two circuit slips, a layout slip, a logic slip) |
 | `tools/` | design checks, the datasheet, the crossings record |
 | `docs/` | datasheet and its plots, review table, design review cases, design failures, crossings, design checks, layout pictures |
