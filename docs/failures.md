@@ -151,6 +151,20 @@ three corners; the figure is model_match, |model - transistors| / transistors on
 - **Blank layout pictures.** The first PNGs of the drawn cells came out blank: the image was
   taken in monochrome with no layer colours loaded. Fixed in the script.
 
+## Level shifter layout (drawn cell)
+
+- **vdig tie left open.** xmpi's source wire ended at the edge of its n-well tie's Activ, but
+  the ntap1 PCell draws its Metal1 0.03 um inside the Activ: the kit's DRC found an M1.b space
+  and LVS a vdig port short of xmpi's source (an unmatched net at (6.9, 9.4) um). Fix: a Metal1
+  rail over the whole tie, as on the VIN tie row (`signoff run signoff/ls.toml --only drc,lvs`).
+
+## Layout scripts
+
+- **Layout freed under the script.** When layout/core.py was split into a script a cell, the
+  first shared helper made the Layout inside a function and returned only its top cell; Python
+  freed the Layout and KLayout stopped with "Object has been destroyed already in
+  Cell.layout". Fix: layout/kit.py's new_layout() returns the Layout, which each script holds.
+
 ## Guard (ip/guard.sp)
 
 - **Current source spread.** Subthreshold stacks fed from VIN or vdig spread over 3 to 4 decades
