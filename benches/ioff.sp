@@ -19,8 +19,23 @@ Cok vin_ok 0 5f
 XCL out 0 cap_cmim w=258u l=258u
 Rload out 0 400
 
+* The first operating point, everything off: at -40 C (sf_cold, fs_cold, and ss_cold_3v6
+* with the earlier guard)
+* Newton, gmin and source stepping missed it, and ngspice's transient fallback, with the
+* supplies at full value from t = 0, ran into NaN ("Transient op failed"). What gmin
+* stepping trips on are the kit resistors' thermal nodes (rppd and rsil with self-heating
+* off: nodes held only by the model's small thermal conductance): a 1 TOhm shunt on those
+* 25 nodes alone let it converge at fs_cold. rshunt puts 1 TOhm on every node (as the loop, psrr, step, wake,
+* run and vout benches have it); it adds 1.8 nA to the figure at 2.7 and 3.6 V (18.0 ->
+* 19.8 nA at ss_cold_2v7, 35.3 -> 37.1 nA at ff_hot_2v7), on the high side. optran
+* stays as the fallback, with the supplies ramped over 1 us: where it was the path
+* (sf_cold, fs_cold without rshunt) the state 10 us later was not yet the DC one at -40 C
+* and the figure read 85-87 nA (23 nA after 300 us).
+.options rshunt=1e12
+
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 1u
 tran 10n 10u
 meas tran iin avg i(Vvin) from=5u to=10u
 meas tran vo max v(out) from=5u to=10u

@@ -27,9 +27,21 @@ XCL2 out2 0 cap_cmim w=258u l=258u
 Rload1 out1 0 400
 Rload2 out2 0 400
 
+* Step control for the guard's two events that run on their own feedback, in either
+* copy: its nA reference starting (g rises over a few us; VIN ~1.7 V in the 1 ms ramp)
+* and its hysteresis loop snapping (e rises, okb falls, ok and okx follow, within tens of
+* ns) once VIN is in range. Where such an event began inside one long step, that step's
+* Newton iteration failed and no shorter step recovered ("timestep too small"): with a
+* 1 us maximum step and ngspice's truncation-error tolerance of 7, 8 of 20 runs at
+* crossing sf_cold (-40 to -33 C) stopped, at 0.86 and 10 us (the loop, 1 us copy), 217 us
+* (okb) and 468 us (the reference), and 2 of 20 at ss_cold_bcs. A maximum step of 0.2 us
+* and a tolerance of 1 shorten the steps as each event starts: 0 of 20 at each, 0 of 66
+* over the 11 crossings.
+.options trtol=1
+
 .control
 set num_threads=1
-tran 20n 1.03m 0 1u
+tran 20n 1.03m 0 0.2u
 meas tran vo1 max v(out1)
 meas tran vo2 max v(out2)
 meas tran i1 avg i(Vvin1) from=1.01m to=1.03m

@@ -1,7 +1,7 @@
 rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample a run
 * Everything starts off; the enables rise in the sequencer's order (bias and boost,
 * then the amplifier, then boost off) through the kit buffers and the shifters, with
-* 2 ns edges (no sequencer: DR-8 keeps this row short). Resistive load for {iload} at
+* 0.2 ns edges (no sequencer: DR-8 keeps this row short). Resistive load for {iload} at
 * 1.2 V. vout_v is the mean of out over 8 to 10 us, in regulation. A DC operating
 * point with the enables held on (the plan's first form) did not converge in 110 of
 * 120 runs without ngspice's transient fallback, and that fallback left out at 0 V or
@@ -15,9 +15,15 @@ Vref vrs 0 {vref}
 Rref vrs vref 1k
 * the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
-Vsb sb 0 pwl(0 0 0.2u 0 0.202u {vdig})
-Vsa sa 0 pwl(0 0 0.8u 0 0.802u {vdig})
-Vsc sc 0 pwl(0 0 0.2u 0 0.202u {vdig} 1.0u {vdig} 1.002u 0)
+* logic inputs with 0.2 ns edges (a logic cell's output) into the kit buffers. With 2 ns
+* edges, at sf_cold (0.1 mA, VIN 3.6 V) the boost's release stopped the run ("timestep
+* too small") in 8 of 10 runs with the edges shifted by 0 to 12 ns: the buffer, shifter
+* and boost switched inside one step of about 1 ns, that step's Newton iteration failed,
+* and no shorter step recovered. A sharp edge puts the switching inside the short steps
+* that follow the edge's start (0 of 10).
+Vsb sb 0 pwl(0 0 0.2u 0 0.2002u {vdig})
+Vsa sa 0 pwl(0 0 0.8u 0 0.8002u {vdig})
+Vsc sc 0 pwl(0 0 0.2u 0 0.2002u {vdig} 1.0u {vdig} 1.0002u 0)
 Rsb sb ab 1k
 Rsa sa aa 1k
 Rsc sc ac 1k
@@ -42,8 +48,16 @@ Rload out 0 {1.2/iload}
 * load.
 .options rshunt=1e12 gmin=1e-11
 
+* The first operating point's fallback: in 3 of 360 runs with the two-part guard (tt,
+* VIN 2.7 V, samples 18 and 25) Newton, gmin and source stepping missed the off state,
+* and ngspice's transient fallback, with the supplies at full value from t = 0, either
+* stopped ("Transient op failed", 0.1 mA) or settled in a state from which the regulator
+* never started (out 9 nV at 3 mA, R-1's trap). optran keeps the three steps and ramps
+* the supplies over 1 us in the fallback only: 1.2065, 1.2033 and 1.2018 V, and all 360
+* runs measured (ea, bias and comp extracted).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 1u
 tran 5n 10u 0 10n
 meas tran vout_v avg v(out) from=8u to=10u
 print vout_v

@@ -24,6 +24,7 @@ def test_header_names_the_configuration_in_signoff():
     assert crossings_doc.CONFIG == "signoff/crossings.toml"
     assert (ROOT / crossings_doc.CONFIG).is_file()
     header = crossings_doc.HEADER.format(config=crossings_doc.CONFIG, date="d", verdict="v")
+    header = " ".join(header.split())
     assert "`signoff run signoff/crossings.toml`" in header
     assert "crossings/crossings.toml" not in header.replace("signoff/crossings.toml", "")
 
