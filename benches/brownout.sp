@@ -81,6 +81,13 @@ Xdut vin 0 vdig vref out out en_bias en_amp boost vin_ok ldo
 XCL out 0 cap_cmim w=258u l=258u
 Rload out 0 400
 
+* chgtol 1e-16 C and trtol 1, as in the vinlow bench (the guard's nA nodes; the regulator
+* switching on or off within ns out of long steps): without them the run stopped at
+* crossing ss_cold_3v6 ("timestep too small" at 1.95 us, a sequencer output rising through
+* its kit buffer); 0.2 ns bridge edges cured that crossing but stopped tt and ff_hot; with
+* these options the three corners and three crossings (ss_cold_3v6, sf_cold, fs_cold) ran
+.options chgtol=1e-16 trtol=1
+
 .control
 set num_threads=1
 

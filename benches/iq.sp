@@ -51,10 +51,17 @@ XRR3 rr2 rr3 0 rppd w=2u l=19u b=0
 XRR4 rr3 rrb 0 rppd w=2u l=19u b=0
 Vrb rrb 0 0.25
 
-* The first operating point (everything off) missed by Newton, gmin and source stepping
-* at ss_cold, VIN 3.6 V, 3 mA: ngspice's transient fallback with the supplies at full value
-* from t = 0 ran into NaN ("Transient op failed"). optran keeps the three steps and ramps
-* the supplies over 1 us in the fallback only.
+* The first operating point, everything off: at -40 C (ss_cold_3v6 at 3 mA with the
+* earlier guard; sf_cold, fs_cold, ss_cold_bcs and ss_cold_3v6_vdighi with the two-part
+* one) Newton, gmin and source stepping missed it, and ngspice's transient fallback, with
+* the supplies at full value from t = 0, ran into NaN ("Transient op failed"). gmin
+* stepping trips on the kit resistors' thermal nodes (rppd, rsil; self-heating off),
+* held only by the model's small thermal conductance: 1 TOhm on every node (rshunt, as
+* the ioff, loop, psrr, step, wake, run and vout benches have it) lets it converge at
+* every crossing (none of 132 runs took the fallback; the figures moved by under 0.06 uA).
+* optran stays as the fallback, with the supplies ramped over 1 us.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 optran 1 1 1 10n 20u 1u

@@ -11,10 +11,12 @@ Vref vrs 0 {vref}
 Rref vrs vref 1k
 * the reference's output capacitor, 1 pF (a reference leaves its pin through R and C)
 XCref vref 0 cap_cmim w=26u l=26u
-* logic inputs with 20 ns edges into the kit buffers, which square them
-Vsb sb 0 pwl(0 0 0.2u 0 0.22u {vdig})
-Vsa sa 0 pwl(0 0 0.8u 0 0.82u {vdig})
-Vsc sc 0 pwl(0 0 0.2u 0 0.22u {vdig} 1.0u {vdig} 1.02u 0)
+* logic inputs with 0.2 ns edges (a logic cell's output) into the kit buffers, as in the iq
+* and vout benches: with 20 ns edges the run stopped at fs_cold at the bias and boost edge
+* ("timestep too small", crossings configuration)
+Vsb sb 0 pwl(0 0 0.2u 0 0.2002u {vdig})
+Vsa sa 0 pwl(0 0 0.8u 0 0.8002u {vdig})
+Vsc sc 0 pwl(0 0 0.2u 0 0.2002u {vdig} 1.0u {vdig} 1.0002u 0)
 Rsb sb ab 1k
 Rsa sa aa 1k
 Rsc sc ac 1k
