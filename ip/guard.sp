@@ -78,7 +78,7 @@ XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows
 
 * --- fast VIN-low comparison, biased from the bias while the regulator is enabled ---
 XMcf ef vdig vin vin sg13_hv_pmos w=10u l=1u ng=1      ; compares VIN with vdig at one bias unit
-XMkf ef nb vss vss sg13_hv_nmos w=2u l=2u ng=1         ; sink, one unit of nb (2 uA at tt): ef falls at 100 V/us; none while disabled
+XMkf ef nb vss vss sg13_hv_nmos w=1u l=2u ng=1         ; sink, half a unit of nb (about 1 uA at tt): ef falls at 50 V/us; none while disabled
 XFp  efb ef vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; efb = not ef
 XFn  efb ef vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; efb = not ef
 XMte e efb vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; trip: discharges e, so the slow comparison needs its rising threshold again

@@ -19,28 +19,30 @@
 XCF  vin  nf   cap_cmim w=49u l=49u
 * XMF: common gate at ref (1.2 V), source nf ~0.4 V, drain the pass gate (>= 0.8 V at
 * the lowest gate level). 8u/1u: gm ~0.1 mS at 6 uA, so Cf/gm ~35 ns against a 1 us edge
-XMF  gate vg   nf   vss sg13_hv_nmos w=8u l=1u ng=1
-* XMSF: XMF's bias from nb, 12u/4u (W/L 3): 4.4 / 6.4 / 9.0 uA at ss_cold / tt / ff_hot
-* (loop bench operating point), above Cf*dVIN/dt = 3.2 uA, so XMF stays on while VIN
-* rises at 0.9 V/us. l=4u gives the XMSF/XMSD pair 4x the area of 6u/2u, whose mismatch
-* took out's sigma from 1.5 to 3.4 mV at ss_cold (2.4 mV with 12u/4u; vout bench, 30
-* samples). Its source is on vss, not on the amplifier's tail switch: sharing it gave the
+XMF  gate vg   nf   vss sg13_hv_nmos w=8u l=1u ng=2   ; two fingers of 4u/1u, so that XMCD is one of them
+* XMSF: XMF's bias from nb, two fingers of 5u/4u (W/L 2.5): 3.7 / 5.3 / 7.5 uA at ss_cold /
+* tt / ff_hot, above Cf*dVIN/dt = 3.2 uA, so XMF stays on while VIN rises at 0.9 V/us (W/L 3
+* gave 4.4 / 6.4 / 9.0 uA, and with its return the regulator's Iq reached 65.5 uA at the
+* fast and hot crossings, against 60). l=4u: mismatch between XMSF and XMSD moves out's
+* offset (6u/2u took out's sigma from 1.5 to 3.4 mV at ss_cold; 12u/4u, 2.4 mV; vout bench,
+* 30 samples). Its source is on vss, not on the amplifier's tail switch: sharing it gave the
 * amplifier's output device a path from the gate into nf while the amplifier was off,
 * which pulled the gate 20 to 45 mV below the boost's level. Off, XMSF carries nothing:
 * nf is held at vss and XMF is off
-XMSF nf   nb   vss  vss sg13_hv_nmos w=12u l=4u ng=1
+XMSF nf   nb   vss  vss sg13_hv_nmos w=10u l=4u ng=2
 * The DC that XMF takes from the gate is given back by a PMOS copy of the same current,
 * outside the 5T's mirror (through the mirror, an extra 8 uA at ff_hot took the mirror's
 * output side deeper out of saturation at 0.1 mA: out +42 mV instead of +16 mV).
-* XMSD and XMCD are a replica of XMSF and XMF at the same Vds (a sink at 2 V against
-* 0.4 V copied 7 % more: out -7 to -12 mV), without the capacitor; XMPD, a PMOS diode,
-* takes their current, and XMPF, a copy of XMPD, sources it into the gate. 20u/2u:
-* Vsg - Vt ~0.25 V at 9 uA (ff_hot), so XMPF stays saturated with the gate 0.56 V below
-* VIN (ff_hot, 0.1 mA); l=2u for its output resistance over the gate's swing
-XMSD nd   nb   vss  vss sg13_hv_nmos w=12u l=4u ng=1 ; matched to XMSF
-XMCD pd   vg   nd   vss sg13_hv_nmos w=8u l=1u ng=1  ; matched to XMF
-XMPD pd   pd   vin  vin sg13_hv_pmos w=20u l=2u ng=2 ; PMOS diode of the DC return
-XMPF gate pd   vin  vin sg13_hv_pmos w=20u l=2u ng=2 ; matched to XMPD
+* XMSD and XMCD are a half replica of XMSF and XMF at the same Vds and current density
+* (one finger of their two; a sink at 2 V against 0.4 V copied 7 % more: out -7 to -12 mV),
+* without the capacitor; XMPD, a PMOS diode, takes their current, and XMPF, two fingers of
+* XMPD's, sources twice it into the gate: XMF's current, for half a branch more instead of
+* a whole one. 10u/2u fingers: Vsg - Vt ~0.25 V at 7.5 uA (ff_hot), so XMPF stays saturated
+* with the gate 0.56 V below VIN (ff_hot, 0.1 mA); l=2u for its output resistance
+XMSD nd   nb   vss  vss sg13_hv_nmos w=5u l=4u ng=1 ; one finger of XMSF's two: half its current
+XMCD pd   vg   nd   vss sg13_hv_nmos w=4u l=1u ng=1  ; one finger of XMF's two, at XMF's current density
+XMPD pd   pd   vin  vin sg13_hv_pmos w=10u l=2u ng=1 ; PMOS diode of the DC return, one finger of XMPF's two
+XMPF gate pd   vin  vin sg13_hv_pmos w=20u l=2u ng=2 ; two fingers of XMPD: twice the replica's current, XMF's
 * pd to VIN while disabled (XMPF off); minimum size, off while enabled
 XMPDO pd  en   vin  vin sg13_hv_pmos w=0.5u l=0.45u ng=1
 * XMF's gate: ref while enabled, vss while disabled (XMF off, so no current from the

@@ -113,23 +113,24 @@ It is now two parts, each spending current only where it is needed:
   comparison) and steers its 3 units either into the sensing node or into VIN, so that the sink
   stays saturated and the loop snaps instead of dwelling at mid-rail.
 - **Fast, biased from the bias while the regulator is enabled.** A 10u/1u PMOS with its gate on
-  vdig against one nb unit (2 uA at tt; nothing while the bias is off) trips at vdig +
-  Vsg(Mcf at one unit): 1.89 / 1.92 / 1.95 V at ss_cold / tt / ff_hot on a 1 V/ms ramp, 27 to 28 mV
-  (about 28 ns) lower at 1 V/us (vinlow bench, whole regulator). Both comparisons are PMOS with
+  vdig against half an nb unit (about 1 uA at tt; nothing while the bias is off) trips at vdig +
+  Vsg(Mcf at that current): 1.86 / 1.87 / 1.89 V at ss_cold / tt / ff_hot on a 1 V/ms ramp, 30 to
+  33 mV (about 30 ns) lower at 1 V/us (vinlow bench, whole regulator, hand runs). Both comparisons are PMOS with
   their gates on vdig, so they track each other over process, temperature and vdig: the fast trip
-  lies 0.22 to 0.34 V under the slow release. Its trip also discharges the slow comparison's node
+  lies 0.25 to 0.40 V under the slow release. Its trip also discharges the slow comparison's node
   and sets its not-ok state, so once the bias is off the guard stays tripped until VIN is back
   above the release: a trip cannot restart the regulator at the same VIN.
 
 The logic makes oke = (ok or en) and ef, where en is the bias's VIN-level enable: while the
 regulator is enabled only the fast comparison can trip, and the slow one, whose nA nodes may lag
 a VIN edge, is masked; while it is off the slow one alone decides. hold = a or not oke; vin_ok is
-oke on vdig, tied low while vdig is absent. The trip lies above dropout: out is within 1.2 mV of
+oke on vdig, tied low while vdig is absent. The trip lies above dropout: out is within 2 mV of
 its level when vin_ok falls at 1 V/ms (dropout, where out leaves 3 % at 3 mA, is at VIN 1.51 to
 1.73 V over seven MOS/temperature corners, hand runs with the guard held off). The budget: the
 guard draws 18 / 26 / 34 nA at ss_cold / tt / ff_hot with vdig present (50 nA allowed at ff_hot);
 the whole regulator off 39 nA at ff_hot (ioff bench; target 60 nA, row 300 nA); enabled, the fast
-comparison adds one nb unit, 2 uA, to Iq (35.0 uA at tt, before the line feed-forward below).
+comparison adds half an nb unit, about 1 uA, to Iq (one unit gave 35.0 uA at tt before the line
+feed-forward below; half a unit helps the fast and hot crossings stay under 60 uA).
 
 **Overshoot after dropout (R-11).** With VIN at 1.5 V the amplifier drives the gate to its floor;
 when VIN returns the pass device is fully on and out overshoots, so something must act before or
@@ -153,15 +154,17 @@ transient made the shallow dip's overshoot). A line feed-forward (`ip/linefwd.sp
 the drawn amplifier, on the amplifier's own ports) supplies it instead: a 3.6 pF cmim (Cc plus the
 pass device's Cgd and the wire) from VIN into the source of a common-gate NMOS whose drain is the
 pass gate, so that Cf dVIN/dt reaches the gate as that much less sink, with no input error. Its
-bias (XMSF, 12u/4u from nb: 4.4 / 6.4 / 9.0 uA at ss_cold / tt / ff_hot) stays above the 3.2 uA
-that a 0.9 V/us ramp draws, and the DC it takes from the gate is returned by a replica branch at
-the same Vds through a PMOS mirror, outside the 5T's mirror (through it, the extra current pushed
-the output-side load further out of saturation: +42 mV at ff_hot, 0.1 mA). Costs: 12.8 uA of Iq
-at tt (47.8 uA, row 60 uA), PSRR at 1 kHz 1.5 dB lower at ff_hot, 0.1 mA, out's sigma 1.5 -> 2.4
-mV at ss_cold, and the cmim's 2400 um2. On the schematic it keeps out within 1.193 to 1.222 V
-through the line steps, with PM and the wake-up unchanged (hand runs of the linestep, wake, loop,
-step, iq, psrr, vout, dip, run, power, brownout and bias benches at tt, ss_cold and ff_hot,
-recorded in docs/failures.md); the CI run's figures are in README.md.
+bias (XMSF, two 5u/4u fingers from nb: 3.7 / 5.3 / 7.5 uA at ss_cold / tt / ff_hot) stays above
+the 3.2 uA that a 0.9 V/us ramp draws, and the DC it takes from the gate is returned by a half
+replica of the branch (one finger of each of its two) at the same Vds through a 1:2 PMOS mirror,
+outside the 5T's mirror (through it, the extra current pushed the output-side load further out
+of saturation: +42 mV at ff_hot, 0.1 mA). Costs: about 7 uA of Iq at tt (41.8 uA, row 60 uA;
+58.1 uA at ff_hot and 57.2 uA at the fast and hot crossings, which hold 60 uA too), PSRR at 1 kHz
+about 1 dB lower at ff_hot, 0.1 mA (49.4 dB), and the cmim's 2400 um2. A first sizing (W/L 3 and a
+whole replica) drew 12.8 uA at tt and 65.5 uA at the fast and hot crossings. On the schematic it
+keeps out within 1.190 to 1.222 V through the line steps, with PM and the wake-up unchanged (hand
+runs of the linestep, wake, loop, step, iq, psrr, dip, run, vinlow benches at tt, ss_cold and
+ff_hot and vout at ff_hot, 30 samples: 1.195 to 1.226 V at 3 sigma; recorded in docs/failures.md); the CI run's figures are in README.md.
 
 ## The original's two checks, on this kit
 
@@ -225,10 +228,10 @@ inverter charges, the likely cause (not isolated by a run).
 ## Over the corners
 
 The whole regulator's rows over tt, ss_cold and ff_hot are in README.md, from `signoff run`.
-The loop's worst PM is at ff_hot, 0.1 mA (76 deg), as the plan expected; its worst GM at ff_hot,
-3 mA (18 dB). The crossings the specification's ranges allow are a sign-off configuration of their own
-(crossings/crossings.toml, `make crossings`, docs/crossings.md), run outside CI; what fails
-there is on the pending list.
+The loop's worst PM is at 0.1 mA (71 to 73 deg over the corners, extracted core); its worst GM at
+ff_hot, 3 mA (18 dB). The crossings the specification's ranges allow are a sign-off configuration
+of their own (signoff/crossings.toml, its own 11 corners), which CI runs whole; `make crossings`
+writes docs/crossings.md from that run, and what it misses is on the pending list.
 
 ## The model
 

@@ -7,30 +7,36 @@ regulation within 3 us of its enable. Its loop is a two-stage Miller OTA whose s
 hv PMOS pass device; a wake-up boost pre-charges the pass gate while the bias starts, and a
 SystemVerilog sequencer (10 MHz, 1.2 V domain) orders bias, amplifier and boost. Every analog
 device is sg13_hv; resistors and capacitors are the kit's. The error amplifier, the bias and the
-compensation are drawn (`layout/ea.py`, `bias.py`, `comp.py`) and simulated from their extracted layouts in every row
-of the regulator; the level shifters, guard, pass device and boost are hand-written schematics
-with estimated wire loads. The design note is [DESIGN.md](DESIGN.md).
+compensation are drawn (`layout/ea.py`, `bias.py`, `comp.py`) and simulated from their extracted
+layouts in every row of the regulator; the level shifter is drawn (`layout/ls.py`) and signed off
+on its own; the guard, the line feed-forward, the pass device and the boost are hand-written
+schematics with estimated wire loads. A two-part supply guard (an always-on nA part that sets
+the release, a fast VIN-low comparison biased from the bias while the regulator runs) keeps the
+regulator safe through every legal VIN change. The design note is [DESIGN.md](DESIGN.md).
 
 ## Block diagram
 
 ```
  1.2 V domain (bench)          VIN domain (2.7 - 3.6 V), every device sg13_hv
- --------------------    +----------------------------------------------------------------+
-                         | guard: hold = 1 while vdig absent or VIN low -> ls x3 (force 0) |
- clk 10 MHz ---+         |        vin_ok (vdig level) --+                                  |
- en -----------+-> seq <--------------------------------+                                  |
- rst_n --------+  (SV)  --sg13g2_buf_1 x3--> ls x3: en_bias, en_amp, boost (vdig -> VIN)   |
- ready <-------+         | bias: beta multiplier + start-up --- nb ---> ea tail, boost     |
- vdig 1.2 V ------------>|                                                                 |
- vref 1.2 V --(1 kOhm)-->| ea (NMOS 5T, rppd degeneration) -- gate --+-- pass (hv PMOS) --+--> out
-                         |   fb <------------------------------------|--------------------+  |
-                         | boost: pre-charges gate ------------------+-- comp: Rz -- Cc -- out
-                         +----------------------------------------------------------------+
+ --------------------    +-----------------------------------------------------------------+
+                         | guard: always-on nA part (vdig absent, VIN release) + fast VIN- |
+                         |   low comparison on nb while enabled: hold -> ls x3 (force 0)    |
+ clk 10 MHz ---+         |        vin_ok (vdig level) --+                                   |
+ en -----------+-> seq <--------------------------------+ (vin_ok low clears seq at once)  |
+ rst_n --------+  (SV)  --sg13g2_buf_1 x3--> ls x3: en_bias, en_amp, boost (vdig -> VIN)    |
+ ready <-------+         | bias: beta multiplier + start-up --- nb ---> ea tail, boost,     |
+ vdig 1.2 V ------------>|                                              linefwd, guard      |
+ vref 1.2 V --(1 kOhm)-->| ea (NMOS 5T, rppd degeneration) -- gate --+-- pass (hv PMOS) ---+--> out
+                         |   fb <------------------------------------|---------------------+  |
+                         | linefwd: Cf from VIN into the gate ------+ |                        |
+                         | boost: pre-charges gate ------------------+-- comp: Rz -- Cc -- out |
+                         +-----------------------------------------------------------------+
                            load (bench): 100 pF cap_cmim to vss, 0.1 to 3 mA
 ```
 
-Cells, one `.subckt` a file in `ip/`: `ls` (level shifter), `guard`, `bias`, `ea`, `comp`, `pass`,
-`boost`; `ip/ldo.sp` is the top. `layout/ea.py`, `bias.py` and `comp.py` draw `ea`, `bias` and `comp`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
+Cells, one `.subckt` a file in `ip/`: `ls` (level shifter), `guard`, `bias`, `ea`, `linefwd` (the
+line feed-forward), `comp`, `pass`, `boost`; `ip/ldo.sp` is the top. `layout/ea.py`, `bias.py`,
+`comp.py` and `ls.py` draw `ea`, `bias`, `comp` and `ls`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
 with Verilator (`rtl/seq_wrap.sv`, built by `make`), and it goes through the kit's stock OpenROAD
 flow (`flow/run.sh`, 95 x 95 um, 45 cells). The regulator has a behavioural model,
 `model/ldo.va` (Verilog-A, OpenVAF), fitted at each corner from block runs on the transistors;
@@ -150,7 +156,7 @@ Other targets: `make layout` (the drawn core's GDS under build/layout/; `make` b
 `make layout-png` (docs/layout_*.png), `make datasheet` (docs/datasheet.md and its plots, from the
 outputs of a `signoff run signoff/ldo.toml` already made; it simulates nothing), `make crossings` (each
 block's shortest bench at the crossings the specification's ranges allow, through the sign-off
-command on crossings/crossings.toml; docs/crossings.md), `make design-checks` (the design note's
+command on signoff/crossings.toml, the run CI also makes; docs/crossings.md), `make design-checks` (the design note's
 two checks, docs/design_checks.md). CI is `.ci/run`.
 
 ## Tools the project needs
@@ -184,13 +190,12 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 |---|---|
 | `ip/` | the leaf cells and the top, hand-written SPICE, each device with the reason for its size |
 | `layout/` | one KLayout script a drawn cell (`ea.py`, `bias.py`, `comp.py`, `ls.py`) and `kit.py`, the kit's facts they share (layers, the PCell call, ties, vias, labels, writing) |
-| `crossings/` | the crossings' sign-off configuration (outside CI) |
 | `rtl/` | the wake-up sequencer, its d_cosim wrapper and its Icarus reset test |
 | `model/` | the regulator's Verilog-A model (`ldo.va`) and the block decks it is fitted from |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow (`run.sh`, config.mk, the SDC) |
-| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, shift, guard), the drawn cells' own (ea_gain, bias_start, comp_zero, ls_delay), and the sequencer's (seq_tb) |
+| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, vinlow, linestep, shift, guard), the drawn cells' own (ea_gain, comp_zero, ls_delay; bias serves the drawn bias too), and the sequencer's (seq_tb) |
 | `rutile_wake/` | measurements: phase and gain margin, undershoot, settling (numpy), run after the benches; the drawing-rule script; the model's fit and bench (numpy, scipy); the sequencer's checker and bench; the flow's report |
-| `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the drawn cells' configurations (ea, bias, comp, ls), the pending list |
+| `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the crossings' configuration (crossings.toml, its own 11 corners), the drawn cells' configurations (ea, bias, comp, ls), the pending list |
 | `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: two circuit slips, a layout slip, a logic slip) |
 | `tools/` | design checks, the datasheet, the crossings record |
 | `docs/` | datasheet and its plots, review table, design review cases, design failures, crossings, design checks, layout pictures |

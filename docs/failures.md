@@ -46,6 +46,12 @@ runs of the benches at tt unless named), what caused it and what was changed.
   let its output device pull the gate 20 to 45 mV under the boost's level while it was off; a
   floating replica node lost the regulator's operating point in 2 of 360 vout runs (now tied to
   vss while disabled); 6u/2u sinks took out's sigma at ss_cold from 1.5 to 3.4 mV (12u/4u: 2.4).
+- **Iq over 60 uA at the fast and hot crossings.** With the first feed-forward (XMSF W/L 3 and
+  a whole replica branch returning its DC: 2 x 9 uA at ff_hot) the crossings' iq row read 65.5 uA
+  at ff_hot_2v7 (the crossings configuration holds the 60 uA at every crossing; 47.8 uA at tt).
+  Fix: XMSF W/L 2.5 (3.7 uA at ss_cold, still above the 3.2 uA a 0.9 V/us ramp draws), a half
+  replica into a 1:2 PMOS mirror, and the guard's fast comparison on half an nb unit: 41.8 uA at
+  tt, 57.2 uA at ff_hot_2v7, linestep and vout still met (hand runs, three corners).
 
 ## Wake-up boost (ip/boost.sp)
 
@@ -85,6 +91,17 @@ runs of the benches at tt unless named), what caused it and what was changed.
 - **The flow's power grid on a small core.** A 40 um square core stopped the kit's stock flow at
   the power grid (PDN-0185): the platform's TopMetal straps need more than 53.6 um of core width.
   Fix: a 60 um core in a 95 um die (flow/config.mk; 45 cells, about 25 % of the core).
+
+- **A short guard trip unseen by the sequencer (R-10).** s1 and s2 only sampled en & vin_ok at
+  the clock, so a vin_ok pulse between two edges left en_bias, en_amp and ready high; the seq_tb
+  bench's trips case (3 to 15 ns vin_ok pulses) failed 134 checks on that RTL. Fix: vin_ok low
+  clears every flop at once (clr_n = rst_n & vin_ok), released through the synchroniser: 0
+  failures. Clearing only s1 and s2 would have let s2 fall between edges into the counter's and
+  outputs' data inputs, which could then disagree for a cycle.
+- **The checker expected the old clear timing.** With the fix, the unchanged checker failed 15
+  checks on the two long VIN trips, expecting the outputs to clear on the synchronised edge.
+  Fix: the reference treats any vin_ok low like rst_n (outputs 0 within 20 ns, restart two or
+  three edges after the low ends).
 
 ## Model (model/ldo.va, rutile_wake/model_fit.py)
 
@@ -287,3 +304,33 @@ three corners; the figure is model_match, |model - transistors| / transistors on
   first run bench failed with "ambiguous output redirect". Fix: `gt` and `lt`.
 - A `.control` expression cannot read a deck parameter (`iload`): the first iq bench failed.
   Fix: the load current is measured through a 0 V source in series with the load.
+- **Two bias start-up decks, two loads.** benches/bias.sp loaded nb with a 14-unit tail lumped
+  with the boost's mirrors at 1 V, while bias_start.sp had the 16-unit tail of ip/ea.sp, so the
+  regulator's rows and the drawn cell's row measured different loads. Fix: one deck, bias.sp,
+  with the tail and the boost's two mirrors as in the cells, for both configurations: 188.9 /
+  216.4 / 175.3 ns at tt / ss_cold / ff_hot (signoff run signoff/bias.toml).
+- **The wake bench's replica threshold unmeasured.** A first `meas ... find v(vin,rg)` failed in
+  every run: ngspice's meas takes no two-node voltage. Fix: `let vsg_rep = v(vin) - v(rg)`.
+- **iq and vout stopped at a logic edge (crossings).** "timestep too small" as a kit buffer, its
+  shifter and the cell they enable switched (iq at sf_cold 3 mA, fs_cold 0.1 mA and
+  ff_hot_2v7_vdiglo 3 mA; vout at sf_cold, 0.1 mA, 3.6 V): with 20 ns (iq) or 2 ns (vout) edges
+  the switching fell inside one step of about 1 ns whose Newton iteration failed, and no shorter
+  step recovered; with the edges shifted, iq stopped in 4 of 20 runs and vout in 8 of 10. Fix:
+  0.2 ns edges, a logic cell's own: none of 352 iq and 440 vout runs stopped. step took the same
+  fix after it stopped at fs_cold.
+- **First operating point missed at -40 C (iq, ioff, vout).** Newton, gmin and source stepping
+  missed the all-off point and ngspice's fallback (supplies at full value from t = 0) ran into
+  NaN or left the regulator dead (vout 9 nV, 2 of 360 at tt). gmin stepping trips on the kit
+  resistors' thermal nodes (rppd and rsil, self-heating off): 1 TOhm on those 25 nodes alone let
+  ioff converge at fs_cold. Fix: rshunt 1 TOhm in iq and ioff (+1.8 nA on ioff) and `optran 1 1 1
+  10n 20u 1u` in iq, ioff and vout: vout measured 360 of 360.
+- **power stopped on the guard's own events (ss_cold_bcs, sf_cold).** The guard's hysteresis
+  loop snapping or its reference starting in the 1 ms ramp began inside one long step; 8 of 20
+  runs stopped at sf_cold with the two-part guard. Fix: maximum step 0.2 us (was 1 us) and
+  trtol 1: 0 of 20 at each, 0 of 66 over the crossings, at about 2.5 times the run time.
+- **brownout stopped at a crossing (ss_cold_3v6).** "timestep too small" at 1.95 us as a
+  sequencer output rose through its kit buffer. 0.2 ns bridge edges cured that crossing but
+  stopped tt and ff_hot; chgtol 1e-16 and trtol 1 (as in the vinlow bench), with the 10 ns
+  edges, ran the three corners and three crossings.
+- **The datasheet's lower-right wake title clipped.** Too long for a half-width subplot at 8 pt.
+  Fix: a shorter title, and a test that keeps every title inside the figure.

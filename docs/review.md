@@ -17,9 +17,9 @@ figures and the run are in README.md.
 | DR-7 shifter input polarity | each enable through a kit sg13g2_buf_1 (non-inverting) in every bench; row `enables_follow` (run bench: for each enable, the time it disagrees with its sequencer output summed over the run, the largest of the three); in `seq_tb` each sequencer output reaches the model through a transistor-level sg13g2_buf_1 (row `seq_bench`) | met |
 | DR-8 CI time of the vout row | `vout` has the enables raised in order through the buffers and shifters, without the sequencer, 30 mismatch samples at 4 conditions and 3 corners; a 10 us transient from the off state rather than a DC operating point, which did not converge by Newton and left out at 0 V in some samples (docs/failures.md); about 1 minute a corner on 8 cores; `.ci/run` prints the minutes of each configuration (about 4 in all) | met |
 | Case 1 (second review): shifter at high VIN with low vdig | rows `shift_up_hi_vin`, `shift_dn_hi_vin` (ss_cold, VIN 3.6 V), `shift_hold`; `make crossings` (docs/crossings.md) with the slow-NMOS / fast-PMOS crossing | met |
-| R-1 operating point of the loop and psrr benches | `optran 0 0 0 10n 20u 1u` before `op` in both decks, which quit with no figure unless out is within 3 % of 1.2 V and the pass gate at least 0.3 V below VIN; rows `loop_op_out`, `loop_op_gate`, `psrr_op_out`, `psrr_op_gate`; `pm_fast_low_vin` and `psrr_1k_fast_low_vin` (ff_hot, VIN 2.7 V, 0.1 and 3 mA), `pm_slow_high_vin` (ss_cold, VIN 3.6 V); crossings (crossings/crossings.toml) | met at the three corners; at the fs_hot crossing (VIN 2.7 V, vdig 1.32 V) the decks refuse the operating point, as they should: the guard has not released there (listed under crossings in signoff/pending) |
+| R-1 operating point of the loop and psrr benches | `optran 0 0 0 10n 20u 1u` before `op` in both decks, which quit with no figure unless out is within 3 % of 1.2 V and the pass gate at least 0.3 V below VIN; rows `loop_op_out`, `loop_op_gate`, `psrr_op_out`, `psrr_op_gate`; `pm_fast_low_vin` and `psrr_1k_fast_low_vin` (ff_hot, VIN 2.7 V, 0.1 and 3 mA), `pm_slow_high_vin` (ss_cold, VIN 3.6 V); the crossings (signoff/crossings.toml, in CI): with the two-part guard the decks reach the regulating state at fs_hot too | met at the three corners and at the 11 crossings |
 | R-2 Rz cannot be drawn | `ip/comp.sp`: Rz as 16 straight rsil bars (0.5u x 70u) in series, `comp gate out vss`; drawn so in layout/comp.py; LVS in `signoff run signoff/comp.toml` and in signoff/ldo.toml | met |
-| R-3 tail current below its budget | tail 16 units; the iq bench prints `itail_ua` (the amplifier's VIN current through a 0 V ammeter in its lead) at every corner; row `ea_tail_slow` (at least 18 uA at ss_cold) | met |
+| R-3 tail current below its budget | tail 16 units; the iq bench prints `itail_ua`, the tail current read from the voltages across the amplifier's degeneration resistors against a replica rppd chain in the bench (the same figure to 0.004 uA as the 0 V ammeter in the amplifier's VIN lead that it replaced), at every corner; row `ea_tail_slow` (at least 18 uA at ss_cold) | met |
 | R-4 mirror loads and degeneration not drawable common-centroid | `ip/ea.sp`: pair, degeneration resistors and PMOS loads each four equal units a side as separate instances; layout/ea.py places each in two rows crossed (ABBA over BAAB), with dummies at the MOS row ends; LVS in `signoff run signoff/ea.toml` | met |
 | R-5 the kit's deck misses wide-metal spacing and LU.b as worded | `rutile_wake/drawing_rules.py` with tests/test_drawing_rules.py (the R-5 cases among them); bench `rules` with rows `rules_ea_tie`, `rules_bias_tie`, `rules_ea_space`, `rules_comp_space`; planted fault `ea_tie_row` (a dropped tie row: 23 um) | met |
 | R-6 the record | signoff/pending rewritten, one reason a row; DESIGN.md and the cells' comments brought to the cells as they are (16 tail units, four units a side, Rz bars, Cc 3.5 pF, A = 3 and B = 4) | done |
