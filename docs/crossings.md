@@ -7,7 +7,7 @@ simulated on are in signoff/crossings.toml, and each row's status names the view
 the table below is the sign-off command's own spec/table.md. Do not edit: run `make
 crossings` again.
 
-Verdict of the run: `SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`
+Verdict of the run: `SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -18,24 +18,24 @@ Verdict of the run: `SIGNOFF FAIL crossings (not signed off): 1 passed; failed: 
 | Guard: hold stays high while VIN ramps in 1 ms with vdig absent | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met on the schematic |
 | Guard: hold falls and vin_ok rises once vdig arrives with VIN in range | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met on the schematic |
 | Guard: VIN at which vin_ok rises, inside the working range | at most 2.7 | 2.3628 | V | fs_hot | 2.0242 | 2.3628 | met on the schematic |
-| Guard: static VIN current with vdig present | at most 50 | 32.336 | nA | ff_hot_wcs | 18.057 | 32.336 | met on the schematic |
+| Guard: static VIN current with vdig present | at most 50 | 32.334 | nA | ff_hot_wcs | 18.057 | 32.334 | met on the schematic |
 | Beta-multiplier start-up (specification: 500 ns) | at most 500 | 216.37 | ns | ff_hot_wcs | 179.13 | 216.37 | met |
 | Bias started at the end of a 1 ms VIN ramp (unit current) | at least 1 | 1.383 | uA | ss_cold_2v7 | 1.383 | 2.7699 | met |
-| Phase margin, 0.1 and 3 mA, 100 pF (specification: 50 deg) | at least 50 | 64.728 | deg | ss_cold_bcs iload=0.0001 | 64.728 | 124.09 | met on the schematic |
-| Gain margin (specification: 10 dB) | at least 10 | 17.903 | dB | sf_hot iload=0.003 | 17.903 | 36.044 | met on the schematic |
-| The loop bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.216 | V | ff_hot_2v7 iload=0.0001 | 1.1999 | 1.216 | met on the schematic |
-| PSRR at 1 kHz (specification: 45 dB) | at least 45 | 55.8 | dB | fs_hot iload=0.0001 | 55.8 | 68.33 | met on the schematic |
-| The psrr bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.216 | V | ff_hot_2v7 iload=0.0001 | 1.1999 | 1.216 | met on the schematic |
-| Undershoot, 0.1 to 3 mA in 1 us (specification: 250 mV) | at most 250 |  | mV |  |  |  | not measured |
-| Enable to within 2 %, 3 mA, sequencer acting (specification: 3 us) | at most 3 | 1.249 | us | ff_hot_wcs rload=400 | 1.0149 | 1.249 | met on the schematic |
-| Wake at 0.1 mA: no overshoot above 1.236 V | at most 1.236 | 1.217 | V | ff_hot_2v7 rload=12000 | 1.2031 | 1.217 | met on the schematic |
-| ready rises after out is within 2 % | at least 0 | 1.3749 | us | ff_hot_wcs rload=400 | 1.3749 | 1.6091 | met on the schematic |
-| Active quiescent current (the specification's 60 uA, held here at every crossing) | at most 60 | 47.616 | uA | ff_hot_2v7_vdiglo iload=0.0001 | 24.284 | 47.616 | met on the schematic |
-| Error amplifier tail current in the regulator (DR-3: 18 uA) | at least 18 | 19.882 | uA | ss_cold_2v7 iload=0.003 | 19.882 | 39.215 | met on the schematic |
-| Power-down input current (specification: 300 nA) | at most 300 | 37.19 | nA | ff_hot_2v7_vdiglo | 19.902 | 37.19 | met on the schematic |
-| Output within 3 % over line and load (no mismatch samples here) | at least 1.164, at most 1.236 | 1.2163 | V | ff_hot_2v7 iload=0.0001 vdd=3.6 | 1.1999 | 1.2163 | met on the schematic |
-| VIN first with vdig absent: out stays near 0 | at most 60 | 18.65 | mV | sf_hot | 9.2365 | 18.65 | met on the schematic |
-| VIN first with vdig absent: input current within the off limit | at most 300 | 28.321 | nA | ff_hot_wcs | 13.335 | 28.321 | met on the schematic |
-| en high before VIN: out never above 1.236 V | at most 1.236 |  | V |  |  |  | not measured |
-| en high before VIN: ready after regulation | at least 0 |  | us |  |  |  | not measured |
-| vdig removed while on: out below 5 % 20 us later | at most 0.06 |  | V |  |  |  | not measured |
+| Phase margin, 0.1 and 3 mA, 100 pF (specification: 50 deg) | at least 50 | 64.494 | deg | ss_cold_bcs iload=0.0001 | 64.494 | 123.87 | met on the schematic |
+| Gain margin (specification: 10 dB) | at least 10 | 17.939 | dB | sf_hot iload=0.003 | 17.939 | 35.905 | met on the schematic |
+| The loop bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.2162 | V | ff_hot_2v7 iload=0.0001 | 1.1997 | 1.2162 | met on the schematic |
+| PSRR at 1 kHz (specification: 45 dB) | at least 45 | 56.171 | dB | fs_hot iload=0.0001 | 56.171 | 80.674 | met on the schematic |
+| The psrr bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.2162 | V | ff_hot_2v7 iload=0.0001 | 1.1997 | 1.2162 | met on the schematic |
+| Undershoot, 0.1 to 3 mA in 1 us (specification: 250 mV) | at most 250 | 78.716 | mV | ff_hot_wcs | 61.764 | 78.716 | met on the schematic |
+| Enable to within 2 %, 3 mA, sequencer acting (specification: 3 us) | at most 3 | 1.228 | us | ff_hot_wcs rload=400 | 1.0005 | 1.228 | met on the schematic |
+| Wake at 0.1 mA: no overshoot above 1.236 V | at most 1.236 | 1.2173 | V | ff_hot_2v7 rload=12000 | 1.2032 | 1.2173 | met on the schematic |
+| ready rises after out is within 2 % | at least 0 | 1.3956 | us | ff_hot_wcs rload=400 | 1.3956 | 1.6235 | met on the schematic |
+| Active quiescent current (the specification's 60 uA, held here at every crossing) | at most 60 | 57.175 | uA | ff_hot_2v7_vdiglo iload=0.0001 | 29 | 57.175 | met on the schematic |
+| Error amplifier tail current in the regulator (DR-3: 18 uA) | at least 18 | 19.882 | uA | ss_cold_2v7 iload=0.003 | 19.882 | 39.216 | met on the schematic |
+| Power-down input current (specification: 300 nA) | at most 300 | 37.259 | nA | ff_hot_2v7_vdiglo | 19.953 | 37.259 | met on the schematic |
+| Output within 3 % over line and load (no mismatch samples here) | at least 1.164, at most 1.236 | 1.2166 | V | ff_hot_2v7 iload=0.0001 vdd=3.6 | 1.1997 | 1.2166 | met on the schematic |
+| VIN first with vdig absent: out stays near 0 | at most 60 | 18.465 | mV | sf_hot | 9.1586 | 18.465 | met on the schematic |
+| VIN first with vdig absent: input current within the off limit | at most 300 | 28.338 | nA | ff_hot_wcs | 13.335 | 28.338 | met on the schematic |
+| en high before VIN: out never above 1.236 V | at most 1.236 | 1.209 | V | ff_hot_2v7_vdiglo | 1.1999 | 1.209 | met on the schematic |
+| en high before VIN: ready after regulation | at least 0 | 1.3986 | us | ss_cold_2v7 | 1.3986 | 1.6234 | met on the schematic |
+| vdig removed while on: out below 5 % 20 us later | at most 0.06 | 1.0176e-06 | V | ff_hot_wcs | 4.4075e-09 | 1.0176e-06 | met on the schematic |
