@@ -41,7 +41,10 @@ xload okload vin_ok vdigl 0 sg13g2_buf_1
 * the guard's nodes move by nA into tens of fF, charges under the default's floor, so the step
 * control took steps that the VIN comparison's switching could not follow: 1 to 3 of 30
 * mismatch runs a corner stopped ("timestep too small" at h or vdig); with 1e-16, none of 90.
-.options method=gear reltol=1e-4 chgtol=1e-16
+* trtol 1 (default 7): sample 22 at tt still stopped at h on the falling ramp (VIN 1.93 V,
+* 3.03 ms) in the CI run of 2026-12-25; with trtol 1 it ran (release 2.191 V; also with a
+* 0.2 us maximum step, 2.191 V), as in the vinlow and brownout benches.
+.options method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 
 .control
 set num_threads=1

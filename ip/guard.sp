@@ -1,36 +1,32 @@
 * guard: vdig-absent and VIN-low hold for the level shifters, VIN domain, always on
 *
-* Ports: vin vdig vss hold vin_ok
+* Ports: vin vdig vss hold vin_ok en nb
 *   hold    VIN level (0 / VIN): 1 while vdig is absent or VIN is below its working range;
 *           drives the hold inputs of the three level shifters
 *   vin_ok  vdig level (0 / vdig): 1 when VIN is in range; 0 whenever VIN is absent
+*   en      the bias's VIN-level enable (from its level shifter): the regulator is on
+*   nb      the bias's NMOS diode: the fast comparison's sink, no current while the bias is off
 *
-* Reference: a resistor-free nA current source. The weak-inversion pair M3 (1x) : M4 (4x)
-* sets x at about nVT ln 4 over vss; the self-cascode M2 (4 x 10u, saturated) over M1
-* (4 x 10u, triode), both on gate g, turns that PTAT voltage into a current of the order of
-* the specific current of a 0.3u/40u device: 2.2 nA at tt, 1.3 nA at ss_cold, 3.0 nA at
-* ff_hot, and within +-5 % from VIN 1.4 to 3.6 V. The PMOS mirror (M5 : M6 : M7 = 2 : 3 : 3
-* fingers) closes the loop with a gain of 1.5, so the loop gain is above 1 at low current and
-* falls through 1 where the self-cascode leaves weak inversion.
-* Start-up: n is held near vss by Cn while VIN rises; Mpu then pulls xs high and Ms pulls pb
-* down until the mirror copy Mn lifts n to VIN; Md (a copy of M3) then holds xs at vss.
-* Running, the start-up draws nothing; Mnl (leakage only) re-arms it if the reference stops.
-*
-* vdig absent: Mvd (gate on vdig) pulls a to vss against the mirror copy Mpa (about 3.6 nA
-* at tt). Ca couples a to VIN so that a fast VIN edge keeps hold high before the reference runs.
-* VIN low: Mc (gate on vdig, source and n-well on VIN) lifts e once VIN > vdig + Vsg(Mc) at the
-* sink current, against the sink Mk1 (1 unit) plus Mk2 (3 units, only while okb = 1): rising
-* threshold at 4 units, falling at 1 unit. One Vsg, not two, so that the threshold moves with
-* vdig (1.08-1.32 V at any corner) plus a single device's process and temperature spread.
-* Mc is one 0.3u/100u device: at the reference's few nA it runs in moderate inversion, where
-* Vsg is near 1.05 V and the overdrive's rise with T offsets most of the fall of |Vth|
-* (+1 mV/K, against -1.3 mV/K for each 2u/2u diode in weak inversion). Vsg(Mc) at 4 units,
-* hand DC runs: 0.94 V (ff, -40 C) to 1.17 V (ss, 85 C), 1.07 V at tt; a 0.3u/10u would sit
-* at 0.67-0.81 V, two 2u/2u diodes in series at 0.88-1.40 V. Bench at 90 crossings (tt ss ff
-* sf fs; -40 27 85 C; res/cap typ wcs bcs; vdig 1.08 and 1.32 V), each at VIN 2.7 and 3.6 V:
-* vin_up 2.03 to 2.51 V, vin_dn 1.76 to 2.14 V, hysteresis 0.23-0.41 V.
-* vdig is the sequencer's supply; without it hold is 1 anyway.
-* Static VIN current: 14 nA at tt, 20 nA at ff_hot, vdig on (10 / 15 nA vdig off).
+* Two parts (design note, "Supply supervision"):
+* Always on, nA. A resistor-free nA reference: the weak-inversion pair M3 (1 unit, 0.6u/20u) :
+* M4 (4 units) sets x at about nVT ln 4 over vss; the self-cascode M2 over M1 (each four
+* 0.3u/10u in series, on gate g) turns that PTAT voltage into a current of the order of the
+* specific current of a 0.3u/40u device, about 2 nA a unit at tt. The PMOS mirror (M5 : M6 :
+* M7 = 2 : 3 : 3 fingers) closes the loop with a gain of 1.5. Start-up: n is held near vss by
+* Cn while VIN rises; Mpu (0.3u/100u) then pulls xs high and Ms pulls pb down until the mirror
+* copy Mn lifts n to VIN; Md (4 units) then holds xs at vss, also while n lags a VIN step
+* inside the range, so that such a step does not re-fire it.
+* vdig absent: Mvd (gate on vdig) pulls a to vss against the mirror copy Mpa; Ca couples a to
+* VIN so that a fast VIN edge keeps hold high before the reference runs.
+* Slow VIN comparison, which sets the release: Mc (0.6u/100u, gate on vdig, source and n-well
+* on VIN) lifts e once VIN > vdig + Vsg(Mc) at the sink current, against Mk1 (1 unit) plus Mk2
+* (3 units, steered into e only while ok = 0): release at 4 units, fall at 1. One Vsg, so that
+* the threshold moves with vdig and a single device's spread.
+* Fast, biased from the bias while the regulator is enabled: Mcf (10u/1u, gate on vdig)
+* against half an nb unit trips at vdig + Vsg(Mcf); nothing flows while the bias is off. Its
+* trip discharges e and sets okb, so that the slow comparison needs its release again.
+* Logic: oke = (ok or en) and ef; hold = a or not oke; vin_ok = oke on vdig, tied low while vdig
+* is absent. Figures (thresholds, currents) are in the design note with the runs that made them.
 
 .subckt guard vin vdig vss hold vin_ok en nb
 
@@ -64,7 +60,7 @@ XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA
 XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
 
 * --- VIN low ---
-XMc  e vdig vin vin sg13_hv_pmos w=0.6u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; 0.3u/100u: Vsg 0.94-1.17 V at 4 units; one device (a series stack's inner nodes stalled the transient)
+XMc  e vdig vin vin sg13_hv_pmos w=0.6u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; twice the first 0.3u/100u, in weaker inversion, so a sink error moves Vsg less; one device (a series stack's inner nodes stalled the transient)
 XMk1 e h vss vss sg13_hv_nmos w=0.6u l=20u ng=1        ; sink, 1 unit of the reference: falling threshold
 XMk2 e2 h vss vss sg13_hv_nmos w=1.8u l=20u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
 XMsw e okx e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; steers Mk2 into e while ok = 0 (hysteresis); gate okx = not ok, a full logic level, so that the loop e, okb, ok, okx has the gain of two inverters and snaps (with okb on its gate the loop's gain at VIN ~1.8 V, 85 C, was under 1: okb dwelt at mid-rail and the transient stopped)

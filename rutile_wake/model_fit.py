@@ -143,8 +143,12 @@ def amplifier_output(vsg, i, islew, max_rel_rms=0.03):
         ro, vm, vdm = p
         return ((vsg - vm) / ro - 0.5 * islew * (1.0 - np.tanh(vsg / vdm)) - i) / scale
 
-    fit = least_squares(resid, [1.0 / slope0, v0, 0.2 * vsg[0]],
-                        bounds=([0.01 / slope0, vsg[0], 1e-3], [100.0 / slope0, vsg[-1], vsg[-1]]))
+    # The knee's width has local minima (a start at 0.1 V settled at 5 % where 0.2 V gives
+    # 0.5 % on the same curve): start from several widths and keep the best fit.
+    bounds = ([0.01 / slope0, vsg[0], 1e-3], [100.0 / slope0, vsg[-1], vsg[-1]])
+    fits = [least_squares(resid, [1.0 / slope0, v0, min(w, vsg[-1])], bounds=bounds)
+            for w in (0.05, 0.1, 0.2, 0.4)]
+    fit = min(fits, key=lambda f: float(np.sum(f.fun ** 2)))
     rms = _rms_rel(fit.fun, 1.0)
     if rms > max_rel_rms:
         raise MeasurementError(f"amplifier output: residual {rms:.3g} of the largest current, "

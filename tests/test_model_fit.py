@@ -50,6 +50,16 @@ def test_amplifier_output_known_line_and_knee():
     assert fit["vdm"] == pytest.approx(0.29, rel=1e-2)
 
 
+def test_amplifier_output_sharp_knee():
+    # a knee of 0.196 V with the balance at 1.333 V (the amplifier with the line feed-forward
+    # at tt): a single start at 0.1 V stopped in a local minimum, 5 % off
+    vsg = np.linspace(0.5, 1.9, 281)
+    fit = mf.amplifier_output(vsg, output_curve(vsg, 3.43e6, 1.333, 0.196, 28e-6), 28e-6)
+    assert fit["ro1"] == pytest.approx(3.43e6, rel=1e-3)
+    assert fit["vsg_m"] == pytest.approx(1.333, abs=1e-3)
+    assert fit["vdm"] == pytest.approx(0.196, rel=1e-2)
+
+
 def test_amplifier_output_needs_one_rising_crossing():
     vsg = np.linspace(0.5, 1.9, 281)
     with pytest.raises(MeasurementError, match="cross zero"):
