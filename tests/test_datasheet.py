@@ -179,3 +179,16 @@ def test_wake_plot_missing_run_fails(tmp_path):
     wake_folders(tmp_path, [c + s for c in CORNERS for s in ("_rload_400", "_rload_12000")])
     with pytest.raises(ds.DatasheetError, match="missing"):
         ds.wake_plot(tmp_path, CORNERS, tmp_path / "ds_wake.png", "a test")
+
+
+def test_not_met_lists_misses_and_pending_or_says_none():
+    from tools.datasheet import not_met
+    rows = [{"name": "pm", "about": "Phase margin"}, {"name": "iq", "about": "Quiescent"}]
+    met = {"Status": "met", "Worst": "71", "Unit": "deg", "Where": "tt", "Limit": "at least 50"}
+    miss = {"Status": "not met", "Worst": "65", "Unit": "uA", "Where": "ff_hot", "Limit": "at most 60"}
+    text = not_met(rows, {"Phase margin": met, "Quiescent": met}, [])
+    assert "Every row is met" in text and "signoff/pending is empty" in text
+    text = not_met(rows, {"Phase margin": met, "Quiescent": miss}, [("ldo:spec:iq", "over at ff_hot")])
+    assert "`iq` (at most 60): not met, worst 65 uA at ff_hot." in text
+    assert "`pm`" not in text and "Every row is met" not in text
+    assert "- `ldo:spec:iq`: over at ff_hot" in text and "is empty" not in text

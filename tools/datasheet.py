@@ -275,10 +275,15 @@ def not_met(rows, status, pending):
         if not line["Status"].startswith("met"):
             worst = f"worst {line['Worst']} {line['Unit']} at {line['Where']}" if line["Worst"] else "no figure"
             lines.append(f"- `{row['name']}` ({line['Limit']}): {line['Status']}, {worst}.")
+    if not lines:
+        lines.append("Every row is met in this run.")
     lines.append("")
-    lines.append("Open items, as signoff/pending lists them:")
-    lines.append("")
-    lines += [f"- `{key}`: {reason}" for key, reason in pending]
+    if pending:
+        lines.append("Open items, as signoff/pending lists them:")
+        lines.append("")
+        lines += [f"- `{key}`: {reason}" for key, reason in pending]
+    else:
+        lines.append("signoff/pending is empty: no open item.")
     return "\n".join(lines)
 
 

@@ -129,6 +129,13 @@ three corners; the figure is model_match, |model - transistors| / transistors on
 - **A knee written in the comment and not in the equation.** One edit of ldo.va put vdm in the
   parameters and the header but left the old line in the equation; the run showed no change at
   ff_hot, and the internal node (ndut#vd, 3 mV against the 15 mV the fit implied) showed why.
+- **The knee's fit stopped in a local minimum (CI run of 2158726, tt).** With the line
+  feed-forward on the gate the amplifier's output knee at tt is sharper (vdm about 0.2 V); the
+  least-squares fit, started from one width (0.1 V), settled at a residual of 5.4 % against the
+  3 % bound, and the model bench gave no value at tt (model_match, model_gate_split, and the
+  pass_length fault, which then caught nothing). The same curve fits to 0.5 % from a start at
+  0.2 V. Fix: the fit starts from four widths (0.05 to 0.4 V) and keeps the best; a known-answer
+  test with that knee (tests/test_model_fit.py) fails on the old start.
 
 ## Level shifter (ip/ls.sp)
 
@@ -332,5 +339,9 @@ three corners; the figure is model_match, |model - transistors| / transistors on
   sequencer output rose through its kit buffer. 0.2 ns bridge edges cured that crossing but
   stopped tt and ff_hot; chgtol 1e-16 and trtol 1 (as in the vinlow bench), with the 10 ns
   edges, ran the three corners and three crossings.
+- **guard stopped on one mismatch sample (CI run of 2158726, tt sample 22).** "timestep too
+  small" at h at 3.03 ms, VIN 1.93 V on the falling ramp, as the slow comparison switched. Fix:
+  trtol 1 (as in vinlow and brownout): the sample ran (release 2.191 V; a 0.2 us maximum step
+  also ran it), and 90 of 90 samples at the three corners.
 - **The datasheet's lower-right wake title clipped.** Too long for a half-width subplot at 8 pt.
   Fix: a shorter title, and a test that keeps every title inside the figure.

@@ -13,7 +13,7 @@ figures and the run are in README.md.
 | DR-3 slew and wake-up at ss_cold | `ip/ea.sp` tail 16 units (19.9 uA at ss_cold in the regulator, iq bench; R-3), degeneration by rppd; rows `t_enable` and `undershoot` at ss_cold | met |
 | DR-4 PM at ff_hot, 0.1 mA | `ip/comp.sp` Rz ~15.7 kOhm rsil (16 bars) with Cc 3.5 pF; rows `pm` and `gm` at 0.1, 1 and 3 mA, every corner | met |
 | DR-5 shifters undefined while vdig is absent | `ip/guard.sp` forces every shifter's y = 0; `power` bench (VIN first in 1 us and 1 ms, vdig absent; rows `vin_first_vout`, `vin_first_iin`); `guard` bench (rows `guard_vin_first_fast`, `guard_vin_first_slow`); `brownout` bench, vdig removed while on (rows `vdig_lost_vout`, `vdig_lost_iin`) | met |
-| DR-6 vdig before VIN, VIN brown-out | the guard's VIN-low comparisons and vin_ok into the sequencer, which clears at once on vin_ok low (R-10); rows `guard_threshold`, `guard_release`, `ready_after_regulation` and `ready_after_regulation_light`; `brownout` bench, en high, VIN stepped in 1 us and ramped over 1 ms (rows `vin_late_vout`, `vin_late_ready`); VIN dipping out of range while running: `dip` bench (3.3 V to 1.5 V and to 2.4 V for 5 us at 3 mA, sequencer acting), rows `dip_deep_vout`, `dip_deep_ready_falls`, `dip_deep_ready_late`, `dip_shallow_vout`, `dip_shallow_recover`; the sequencer's side: `seq_tb` (VIN of the model dropped to 2.0 V at cycle 10 and after ready, and short vin_ok pulses: every output off at once, a restart from cycle 0; row `seq_bench`) | met, but for the shallow dip's overshoot on VIN's return (`dip_shallow_vout`, the loop's line transient): pending, with its attempts in docs/failures.md |
+| DR-6 vdig before VIN, VIN brown-out | the guard's VIN-low comparisons and vin_ok into the sequencer, which clears at once on vin_ok low (R-10); rows `guard_threshold`, `guard_release`, `ready_after_regulation` and `ready_after_regulation_light`; `brownout` bench, en high, VIN stepped in 1 us and ramped over 1 ms (rows `vin_late_vout`, `vin_late_ready`); VIN dipping out of range while running: `dip` bench (3.3 V to 1.5 V and to 2.4 V for 5 us at 3 mA, sequencer acting), rows `dip_deep_vout`, `dip_deep_ready_falls`, `dip_deep_ready_late`, `dip_shallow_vout`, `dip_shallow_recover`; the sequencer's side: `seq_tb` (VIN of the model dropped to 2.0 V at cycle 10 and after ready, and short vin_ok pulses: every output off at once, a restart from cycle 0; row `seq_bench`) | met (the shallow dip's overshoot, pending before the line feed-forward, with its attempts in docs/failures.md) |
 | DR-7 shifter input polarity | each enable through a kit sg13g2_buf_1 (non-inverting) in every bench; row `enables_follow` (run bench: for each enable, the time it disagrees with its sequencer output summed over the run, the largest of the three); in `seq_tb` each sequencer output reaches the model through a transistor-level sg13g2_buf_1 (row `seq_bench`) | met |
 | DR-8 CI time of the vout row | `vout` has the enables raised in order through the buffers and shifters, without the sequencer, 30 mismatch samples at 4 conditions and 3 corners; a 10 us transient from the off state rather than a DC operating point, which did not converge by Newton and left out at 0 V in some samples (docs/failures.md); about 1 minute a corner on 8 cores; `.ci/run` prints the minutes of each configuration (about 4 in all) | met |
 | Case 1 (second review): shifter at high VIN with low vdig | rows `shift_up_hi_vin`, `shift_dn_hi_vin` (ss_cold, VIN 3.6 V), `shift_hold`; `make crossings` (docs/crossings.md) with the slow-NMOS / fast-PMOS crossing | met |
@@ -23,9 +23,9 @@ figures and the run are in README.md.
 | R-4 mirror loads and degeneration not drawable common-centroid | `ip/ea.sp`: pair, degeneration resistors and PMOS loads each four equal units a side as separate instances; layout/ea.py places each in two rows crossed (ABBA over BAAB), with dummies at the MOS row ends; LVS in `signoff run signoff/ea.toml` | met |
 | R-5 the kit's deck misses wide-metal spacing and LU.b as worded | `rutile_wake/drawing_rules.py` with tests/test_drawing_rules.py (the R-5 cases among them); bench `rules` with rows `rules_ea_tie`, `rules_bias_tie`, `rules_ea_space`, `rules_comp_space`; planted fault `ea_tie_row` (a dropped tie row: 23 um) | met |
 | R-6 the record | signoff/pending rewritten, one reason a row; DESIGN.md and the cells' comments brought to the cells as they are (16 tail units, four units a side, Rz bars, Cc 3.5 pF, A = 3 and B = 4) | done |
-| R-7 a VIN step inside the range trips the guard | `ip/guard.sp`: the start-up's pull-up 0.3u/100u against a 4-unit hold-down (an in-range rise no longer re-fires it), and the slow comparison masked while the regulator is enabled (only the fast one, biased from the bias, can trip then); `linestep` bench: VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting; rows `linestep_vin_ok`, `linestep_ready`, `linestep_vout_max`, `linestep_vout_min` | vin_ok and ready hold: met; out during the step (the loop's line transient, about 58 mV at 0.9 V/us): pending |
+| R-7 a VIN step inside the range trips the guard | `ip/guard.sp`: the start-up's pull-up 0.3u/100u against a 4-unit hold-down (an in-range rise no longer re-fires it), and the slow comparison masked while the regulator is enabled (only the fast one, biased from the bias, can trip then); `linestep` bench: VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting; rows `linestep_vin_ok`, `linestep_ready`, `linestep_vout_max`, `linestep_vout_min`; out during the step, the loop's line transient, answered by the line feed-forward `ip/linefwd.sp` (DESIGN.md, "Line transients") | met |
 | R-8 the release threshold about 3 sigma from the range's bottom | the guard's ratio devices 0.6u/20u and a wider sensing PMOS (sigma 80 to 85 mV became about 35 mV); row `guard_threshold_3sigma` (mean + 3 sigma of 30 samples at each corner, at most 2.7 V; design target 2.6 V) beside `guard_threshold_mismatch` (every sample) | met |
-| R-9 no start at a legal crossing | the crossings configuration, now `signoff/crossings.toml`, run whole by CI: every row at the 11 crossings (the guard's release among them) | see README.md (crossings) and signoff/pending |
+| R-9 no start at a legal crossing | the crossings configuration, now `signoff/crossings.toml`, run whole by CI: every row at the 11 crossings (the guard's release among them, 2.02 to 2.36 V); docs/crossings.md | met: 28 of 28 rows at every crossing |
 | R-10 a short guard trip invisible to the sequencer | `rtl/seq.sv`: vin_ok low clears every flop at once, released through the two-flop synchroniser; `seq_tb` "trips" case: 3 to 15 ns vin_ok pulses between clock edges, in the synchroniser, at cycles 1, 3, 10 and 30, and with en low, checked by `rutile_wake/seq_check.py` (coverage for each span) and `tests/test_seq_check.py` (known answers; the old RTL fails 134 checks); row `seq_bench` | met |
 | R-11 overshoot after dropout | the guard's fast VIN-low comparison (one nb unit while enabled) trips inside the dip and latches the slow one off, so the sequencer restarts with the boost (DESIGN.md, "Supply supervision", says why this remedy); `vinlow` bench, VIN 3.3 -> 1.5 -> 3.3 V at 1 V/ms and 1 V/us in the running regulator: rows `guard_trip_regulating` (out within 3 % when vin_ok falls, so above dropout), `guard_trip_fast` (within 100 mV of VIN of the slow-ramp trip), `guard_hysteresis_slow`, `guard_hysteresis_fast`, `guard_release_running`; `dip` rows `dip_deep_vout`, `dip_deep_ready_falls`, `dip_deep_ready_late` | met |
 | Lesser: two bias start-up benches, two loads | one deck, `benches/bias.sp` (ea's 16-unit tail and the boost's mirrors on nb), for rows `bias_start`, `bias_start_mismatch`, `bias_slow_ramp` and signoff/bias.toml's `bias_start` | met |

@@ -17,17 +17,19 @@ clock cycles after the enable.
 
 ```
  1.2 V domain (bench)          VIN domain (2.7 - 3.6 V), every device sg13_hv
- --------------------    +----------------------------------------------------------------+
-                         | guard: hold = 1 while vdig absent or VIN low -> ls x3 (force 0) |
- clk 10 MHz ---+         |        vin_ok (vdig level) --+                                  |
- en -----------+-> seq <--------------------------------+                                  |
- rst_n --------+  (SV)  --sg13g2_buf_1 x3--> ls x3: en_bias, en_amp, boost (vdig -> VIN)   |
- ready <-------+         | bias: beta multiplier + start-up --- nb ---> ea tail, boost     |
- vdig 1.2 V ------------>|                                                                 |
- vref 1.2 V --(1 kOhm)-->| ea (NMOS 5T, rppd degeneration) -- gate --+-- pass (hv PMOS) --+--> out
-                         |   fb <------------------------------------|--------------------+  |
-                         | boost: pre-charges gate ------------------+-- comp: Rz -- Cc -- out
-                         +----------------------------------------------------------------+
+ --------------------    +-----------------------------------------------------------------+
+                         | guard: always-on nA part (vdig absent, VIN release) + fast VIN- |
+                         |   low comparison on nb while enabled: hold -> ls x3 (force 0)    |
+ clk 10 MHz ---+         |        vin_ok (vdig level) --+                                   |
+ en -----------+-> seq <--------------------------------+ (vin_ok low clears seq at once)  |
+ rst_n --------+  (SV)  --sg13g2_buf_1 x3--> ls x3: en_bias, en_amp, boost (vdig -> VIN)    |
+ ready <-------+         | bias: beta multiplier + start-up --- nb ---> ea tail, boost,     |
+ vdig 1.2 V ------------>|                                              linefwd, guard      |
+ vref 1.2 V --(1 kOhm)-->| ea (NMOS 5T, rppd degeneration) -- gate --+-- pass (hv PMOS) ---+--> out
+                         |   fb <------------------------------------|---------------------+  |
+                         | linefwd: Cf from VIN into the gate ------+ |                        |
+                         | boost: pre-charges gate ------------------+-- comp: Rz -- Cc -- out |
+                         +-----------------------------------------------------------------+
                            load (bench): 100 pF cap_cmim to vss, 0.1 to 3 mA
 ```
 
@@ -49,7 +51,11 @@ The regulator, `ldo` (ip/ldo.sp), in its port order:
 | vin_ok | output | 0 / vdig | VIN is in its working range and vdig present (guard) |
 
 en_bias, en_amp and boost come from the sequencer through one sg13g2_buf_1 each and cross to VIN
-in cross-coupled level shifters, which the guard holds off while vdig is absent or VIN low.
+in cross-coupled level shifters, which the guard holds off while vdig is absent or VIN low. The
+guard has two parts: an always-on nA part that releases vin_ok once VIN is in range (and holds
+the shifters while vdig is absent), and a fast VIN-low comparison, biased from the bias while the
+regulator is enabled, that drops vin_ok at any VIN slope; the sequencer clears at once on vin_ok
+low and restarts from its first cycle, with the boost, once VIN is back.
 
 The sequencer, `seq` (rtl/seq.sv), in the vdig domain:
 
@@ -84,8 +90,8 @@ corner and condition that the row runs at; typ is the tt figure. Limit and statu
 sign-off's own words from its spec/table.md ("on the schematic": not every cell of the
 regulator is drawn yet); a pending note is the first words of the row's entry in
 signoff/pending. The error amplifier, the bias and the compensation are simulated from their
-extracted layouts (Magic, capacitance) in every regulator bench; the level shifters, guard, pass
-device and boost from their schematics with estimated wire loads.
+extracted layouts (Magic, capacitance) in every regulator bench; the level shifters, guard, line
+feed-forward, pass device and boost from their schematics with estimated wire loads.
 
 {{rows}}
 
@@ -137,13 +143,16 @@ them in that run (reading the kit's models, a fixed cost of about 0.2 s, is left
 
 ## Layout
 
-The drawn core, from `make layout-png` (layout/ea.py, bias.py and comp.py, the kit's SG13_dev PCells): the error
-amplifier (common-centroid input pair, mirror and degeneration resistors interleaved, dummies and
-substrate ties), the bias, and the compensation (rsil bars in series and the cmim).
+The drawn cells, from `make layout-png` (layout/ea.py, bias.py, comp.py and ls.py, the kit's
+SG13_dev PCells): the error amplifier (common-centroid input pair, mirror and degeneration
+resistors interleaved, dummies and substrate ties), the bias, the compensation (rsil bars in
+series and the cmim) and the level shifter (signed off on its own; the regulator's rows still
+simulate its schematic).
 
 ![ea](layout_ea.png)
 ![bias](layout_bias.png)
 ![comp](layout_comp.png)
+![ls](layout_ls.png)
 
 The sequencer through the kit's OpenROAD flow (flow/):
 
