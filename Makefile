@@ -9,16 +9,23 @@ all: $(BUILD_RTL)/seq_wrap.so layout model
 
 # The drawn cells: one KLayout script a cell (layout/CELL.py, kit PCells) sharing the kit's
 # facts (layout/kit.py); a GDS a cell under build/layout/, and its picture docs/layout_CELL.png.
-KLAYOUT_ENV  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_CELLS := ea bias comp ls
-LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
-layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS): build/layout/%.gds: layout/%.py layout/kit.py
+# The macro (layout/ldo.py) reads the leaves' GDS and writes its LEF beside its GDS.
+# The kit's PCell library writes its preprocessed modules to TMPDIR under fixed names, so two
+# KLayout runs at once in one TMPDIR can remove each other's files (a planted fault's build
+# failed so beside another's): each run gets a TMPDIR of its own under build/tmp.
+KLAYOUT_ENV  = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1)) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LEAF_CELLS   := ea bias comp ls pass boost linefwd guard
+LAYOUT_CELLS := $(LEAF_CELLS) ldo
+LEAF_GDS     := $(LEAF_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+$(LEAF_GDS): build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
-	$(KLAYOUT_ENV) klayout -zz -r layout/$*.py -rd out=build/layout
+	$(call KLAYOUT_ENV,$*) klayout -zz -r layout/$*.py -rd out=build/layout
+build/layout/ldo.gds: layout/ldo.py layout/kit.py $(LEAF_GDS)
+	$(call KLAYOUT_ENV,ldo) klayout -zz -r layout/ldo.py -rd out=build/layout
 layout-png:
 	for c in $(LAYOUT_CELLS); do \
-	  $(KLAYOUT_ENV) klayout -zz -r layout/$$c.py -rd out=build/layout -rd png=docs || exit 1; \
+	  $(call KLAYOUT_ENV,$$c) klayout -zz -r layout/$$c.py -rd out=build/layout -rd png=docs || exit 1; \
 	done
 
 # The regulator's behavioural model, compiled by OpenVAF into an OSDI library for ngspice

@@ -4,7 +4,7 @@
 *   nb - the bias's NMOS diode (w=2u l=2u at I_unit); both currents are mirrored
 *        from it, so nothing pulls the gate before the bias runs (DR-1)
 * While boost = 1 a strong sink (25 units, ~50 uA) pulls the gate from VIN through a
-* PMOS clamp MC. MC's gate sits at rb, two diode drops below VIN (MA, a 1/40 replica
+* PMOS clamp MC. MC's gate sits at rb, two diode drops below VIN (MA, a 1/10 replica
 * of the pass device, then MB, a copy of MC), both at I_r = 1 unit. MC therefore
 * stops pulling as the gate nears ra = VIN - Vsg_pass(10 * I_r), where MG, the
 * replica diode on the gate, sources what MC sinks: the gate settles at Vpre with
@@ -35,6 +35,6 @@ XMG   gate gate sg   vin sg13_hv_pmos w=20u l=0.45u ng=2
 * moves Cc*dVsg ~ 6 pF * 0.8 V in ~100 ns (budget 200 ns)
 XMC   ns   rb   gate vin sg13_hv_pmos w=16u l=0.45u ng=2
 XNSS  ns   boost ns2 vss sg13_hv_nmos w=10u l=0.45u ng=1 ; switch, on while boost = 1; 10u keeps its drop small at 50 uA
-* 25 units: w=50u l=2u in 5 fingers of 10u
-XNMS  ns2  nb   vss  vss sg13_hv_nmos w=50u l=2u ng=5
+* 25 units: w=50u l=2u as 25 fingers of 2u, each a copy of the nb diode (drawn so: 25 unit devices)
+XNMS  ns2  nb   vss  vss sg13_hv_nmos w=50u l=2u ng=25
 .ends boost

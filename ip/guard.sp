@@ -22,7 +22,7 @@
 * on VIN) lifts e once VIN > vdig + Vsg(Mc) at the sink current, against Mk1 (1 unit) plus Mk2
 * (3 units, steered into e only while ok = 0): release at 4 units, fall at 1. One Vsg, so that
 * the threshold moves with vdig and a single device's spread.
-* Fast, biased from the bias while the regulator is enabled: Mcf (10u/1u, gate on vdig)
+* Fast, biased from the bias while the regulator is enabled: Mcf (5u/1u, gate on vdig)
 * against half an nb unit trips at vdig + Vsg(Mcf); nothing flows while the bias is off. Its
 * trip discharges e and sets okb, so that the slow comparison needs its release again.
 * Logic: oke = (ok or en) and ef; hold = a or not oke; vin_ok = oke on vdig, tied low while vdig
@@ -73,7 +73,7 @@ XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e ri
 XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows VIN (not ok) while VIN rises
 
 * --- fast VIN-low comparison, biased from the bias while the regulator is enabled ---
-XMcf ef vdig vin vin sg13_hv_pmos w=10u l=1u ng=1      ; compares VIN with vdig at one bias unit
+XMcf ef vdig vin vin sg13_hv_pmos w=5u l=1u ng=1       ; compares VIN with vdig at half a bias unit; 5u: trips at 1.89 / 1.92 / 1.95 V (ss_cold / tt / ff_hot, 1 V/ms, extracted macro); with 10u, some 40 to 60 mV lower, out rose to 1.238 V at ff_hot on the dip to 1.5 V before the trip
 XMkf ef nb vss vss sg13_hv_nmos w=1u l=2u ng=1         ; sink, half a unit of nb (about 1 uA at tt): ef falls at 50 V/us; none while disabled
 XFp  efb ef vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; efb = not ef
 XFn  efb ef vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; efb = not ef
@@ -98,16 +98,16 @@ XHp2 oke efb okep vin sg13_hv_pmos w=1u l=0.45u ng=1   ; NOR, series pull-up
 XHn1 oke g1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; NOR pull-down
 XHn2 oke efb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1  ; NOR pull-down
 XCk  oke vss cap_cmim w=2.6u l=2.6u                    ; 10 fF: oke stays low while VIN is too low for the gates
-XNp1 hold ab vin vin sg13_hv_pmos w=1u l=0.45u ng=1    ; hold = not (ab and oke); 1u for 3 x 20 fF of shifter inputs
-XNp2 hold oke vin vin sg13_hv_pmos w=1u l=0.45u ng=1   ; second pull-up of the NAND
+XNp1 hold ab vin vin sg13_hv_pmos w=3u l=0.45u ng=1    ; hold = not (ab and oke); 3u for 3 x 20 fF of shifter inputs and the macro's wire: with 1u, hold reached 0.8 VIN only after VIN passed 1 V on a 1 us ramp at ss, -40 C, 3.6 V (drawn guard)
+XNp2 hold oke vin vin sg13_hv_pmos w=3u l=0.45u ng=1   ; second pull-up of the NAND, as XNp1
 XNn1 hold ab nn vss sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND pull-down, upper
 XNn2 nn oke vss vss sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND pull-down, lower
 
 * --- vin_ok, vdig domain: two inverters on vdig, input oke at VIN level (0 when VIN is absent) ---
 XDp1 okd oke vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; hv: the gate sees VIN; off when oke = VIN > vdig
 XDn1 okd oke vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; first inverter on vdig
-XDp2 vin_ok okd vdig vdig sg13_hv_pmos w=0.5u l=0.45u ng=1 ; output inverter, drives one standard-cell input (5 fF)
-XDn2 vin_ok okd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; output inverter
+XDp2 vin_ok okd vdig vdig sg13_hv_pmos w=2u l=0.45u ng=1 ; output inverter: one standard-cell input and the macro's wire to the pin; 2u holds vin_ok against its coupling to okx and g1 (0.5u: vin_ok dipped to 0.86 vdig as ok switched, linestep bench on the extracted macro, tt)
+XDn2 vin_ok okd vss vss sg13_hv_nmos w=1u l=0.45u ng=1     ; output inverter, 1u for the same wire when vin_ok is low
 XDn3 vin_ok a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; vdig absent (a high): vin_ok tied to vss, not left floating between two unpowered devices (a floating vin_ok stalled the transient)
 
 .ends guard

@@ -22,11 +22,4 @@ Xlff   vin vss gate vref nb ea_en ea_enb linefwd
 Xcomp  gate out vss comp
 Xpass  vin gate out eb pass
 Xboost vin vss gate nb bo bob boost
-* Estimated wire loads until the cells are drawn: gate (amplifier, pass, boost and
-* comp meet on it, ~200 um of metal), out (pass drain to the load and the sense
-* point), nb (bias to the amplifier tail and the boost mirrors), ref
-Xcw_gate gate vss cparasitic c=50f
-Xcw_out  out  vss cparasitic c=100f
-Xcw_nb   nb   vss cparasitic c=50f
-Xcw_ref  vref vss cparasitic c=30f
 .ends ldo

@@ -10,7 +10,7 @@ LIB = "SG13_dev"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
     "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25),
-    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "Via3": (49, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4.text": (50, 25),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "Metal5.text": (67, 25),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }

@@ -112,12 +112,16 @@ It is now two parts, each spending current only where it is needed:
   4 reference units. The hysteresis switch takes a full logic level (two inverters after the
   comparison) and steers its 3 units either into the sensing node or into VIN, so that the sink
   stays saturated and the loop snaps instead of dwelling at mid-rail.
-- **Fast, biased from the bias while the regulator is enabled.** A 10u/1u PMOS with its gate on
+- **Fast, biased from the bias while the regulator is enabled.** A 5u/1u PMOS with its gate on
   vdig against half an nb unit (about 1 uA at tt; nothing while the bias is off) trips at vdig +
-  Vsg(Mcf at that current): 1.86 / 1.87 / 1.89 V at ss_cold / tt / ff_hot on a 1 V/ms ramp, 30 to
-  33 mV (about 30 ns) lower at 1 V/us (vinlow bench, whole regulator, hand runs). Both comparisons are PMOS with
+  Vsg(Mcf at that current): 1.89 / 1.92 / 1.95 V at ss_cold / tt / ff_hot on a 1 V/ms ramp, 49 to
+  59 mV lower at 1 V/us (vinlow bench on the extracted macro, `signoff sim` of 2026-12-25). It
+  was 10u/1u (1.86 / 1.87 / 1.89 V on the schematic); on the drawn macro the trip came later,
+  and on the 1.8 V/us dip to 1.5 V out rose to 1.238 V at ff_hot before it (the amplifier
+  loses its headroom below VIN of about 2 V while the line feed-forward pulls the gate down);
+  the narrower device trips earlier and out peaks at 1.220 V. Both comparisons are PMOS with
   their gates on vdig, so they track each other over process, temperature and vdig: the fast trip
-  lies 0.25 to 0.40 V under the slow release. Its trip also discharges the slow comparison's node
+  lies 0.24 to 0.38 V under the slow release. Its trip also discharges the slow comparison's node
   and sets its not-ok state, so once the bias is off the guard stays tripped until VIN is back
   above the release: a trip cannot restart the regulator at the same VIN.
 
@@ -214,7 +218,7 @@ tie grown by 20 um" (R-5), so `rutile_wake/drawing_rules.py` measures both rules
 specification words them on each drawn GDS.
 
 The level shifter is drawn too (`layout/ls.py`, 17.2 x 15.0 um), and signed off alone
-(signoff/ls.toml); signoff/ldo.toml still simulates its schematic. The set and reset pull-downs
+(signoff/ls.toml). The set and reset pull-downs
 (xmna, xmnb) and the latch PMOS (xmpy, xmpyb) are mirror images about one axis, gate cuts on
 the inner fingers; each latch drain sits straight above the pull-down path that discharges it;
 the two inverters stand NMOS under PMOS, joined by straight Metal1; xmpi has an n-well of its own
@@ -224,6 +228,50 @@ is 8.08 ns up / 5.85 ns down at VIN 3.6 V and 8.39 / 4.96 ns at 2.7 V (schematic
 and 8.22 / 3.75 ns). The fall, through the vdig inverter onto xmnb's gate, gains about 1.2 ns;
 the extracted netlist puts about 6 fF of wire on ab (2.8 fF of it to a), which that weak
 inverter charges, the likely cause (not isolated by a run).
+
+## The drawn leaves and the macro
+
+The other four leaves are drawn the same way, each signed off alone with one row on the cell
+(DRC, LVS, extraction; the rule script on every GDS):
+
+- **pass** (`layout/pass.py`, 19.8 x 13.5 um): one pmosHV PCell, 20 fingers of 10 um, its 21
+  strips interleaved vin / out, each with a Metal2 strip over it, vin up to a 3 um Metal3 strap
+  on the top edge and out down to one on the bottom edge. Sized for 5 mA at 85 C by the kit's
+  current-density rules (SG13G2 process specification, section 2.15, given at 105 C: Metal2 and
+  Metal3 2 mA/um, Via1 and Via2 0.4 mA a cut): 0.4 um strips carry the 0.5 mA of two fingers,
+  the 3 um straps 6 mA. The gate pull-up stands beside it in the same n-well. Row: the drop at
+  3 mA with the gate at the amplifier's floor (0.282 V at ss_cold, VIN 2.7 V), at most 0.2 V.
+- **boost** (`layout/boost.py`, 45.8 x 27.8 um): MA:MG and MB:MC interleaved one-finger units
+  with dummies (D MB MC MB MC D, D MA MG MA MG D), fingers vertical like the pass device's, MG's
+  finger on the edge that faces it; the 26 nb sink units (XNMR and XNMS's 25, now written as 25
+  fingers of 2u, the bias diode's size) in two rows facing across the nb line. Row: the pass
+  device's current at the end of the boost window, 10 to 50 uA (26 to 30 uA).
+- **linefwd** (`layout/linefwd.py`, 50.9 x 77.9 um): the 49 x 49 um cmim (top plate on VIN) over
+  three device rows, each a replica between the halves of its main device (XMSF-XMSD-XMSF,
+  XMF-XMCD-XMF, XMPF-XMPD-XMPF) with dummies. Row: the current it takes from the gate on a 0.9
+  V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33 (0.98).
+- **guard** (`layout/guard.py`, 103.2 x 58.2 um, its width set by the two 100 um devices): the
+  ratio devices as one-finger units in columns, common centroid on M3 (D B C B K A C B C B D:
+  M3, M4's four units, Mk1 and Mk2's three on h) and on M5 (the mirror's column D C B A C B A B
+  C D); the vdig inverters in an n-well of their own; a and okb, which must follow VIN on a fast
+  edge through 20 fF, routed between VIN tracks. Row: the release threshold, at most 2.7 V.
+
+The macro (`layout/ldo.py`, 185.7 x 181.6 um, inside the 250 x 250 um target) reads the eight
+leaves' GDS, places them in a floorplan typed in the script and joins them with straight typed
+wires: linefwd at the left, the pass device right of it with the boost mirrored against its
+right edge (MG's replica fingers level with the pass device's), ea above the pass device and
+comp right of ea (mirrored, Rz's column facing ea), bias above linefwd, the three shifters at
+the top left and the guard at the top right. The gate node's spine is the pass device's Metal1
+gate bus (linefwd at one end, the boost at the other, one Metal4 riser to ea and comp); nb is
+one Metal5 trunk over ea. VIN and out leave as 3 and 4 um Metal3 straps, vss is a 2 um Metal1
+ring over a substrate tie row, and every port is a labelled pin at the edge; `layout/ldo.py`
+also writes the LEF (size, pins, obstructions), which the sign-off's lef check reads
+(signoff/macro.toml, with one row, PM at 0.1 mA on the macro alone, at least 55 deg). The
+leaves' own labels are removed inside the macro, so that the three shifters' y, yb and vss are
+not joined by name. signoff/ldo.toml lists the macro with its layout, so every regulator row
+runs on its extraction (its run folders' cells.spice hold the flat `ldo` of the macro's
+netlist; the benches of one block run that leaf's extraction), and ip/ldo.sp no longer carries
+estimated wire loads.
 
 ## Over the corners
 

@@ -6,11 +6,10 @@ feeds a 100 pF on-chip load with 0.1 to 3 mA, draws under 300 nA when off, and i
 regulation within 3 us of its enable. Its loop is a two-stage Miller OTA whose second stage is the
 hv PMOS pass device; a wake-up boost pre-charges the pass gate while the bias starts, and a
 SystemVerilog sequencer (10 MHz, 1.2 V domain) orders bias, amplifier and boost. Every analog
-device is sg13_hv; resistors and capacitors are the kit's. The error amplifier, the bias and the
-compensation are drawn (`layout/ea.py`, `bias.py`, `comp.py`) and simulated from their extracted
-layouts in every row of the regulator; the level shifter is drawn (`layout/ls.py`) and signed off
-on its own; the guard, the line feed-forward, the pass device and the boost are hand-written
-schematics with estimated wire loads. A two-part supply guard (an always-on nA part that sets
+device is sg13_hv; resistors and capacitors are the kit's. Every cell is drawn, one KLayout
+script a cell under `layout/`, and the regulator itself is one drawn macro, `ldo` (185.7 x 181.6
+um, `layout/ldo.py`, with a LEF for placement): every row of the regulator runs on the macro's
+extraction, the wires between the cells included. A two-part supply guard (an always-on nA part that sets
 the release, a fast VIN-low comparison biased from the bias while the regulator runs) keeps the
 regulator safe through every legal VIN change. The design note is [DESIGN.md](DESIGN.md).
 
@@ -36,7 +35,8 @@ regulator safe through every legal VIN change. The design note is [DESIGN.md](DE
 
 Cells, one `.subckt` a file in `ip/`: `ls` (level shifter), `guard`, `bias`, `ea`, `linefwd` (the
 line feed-forward), `comp`, `pass`, `boost`; `ip/ldo.sp` is the top. `layout/ea.py`, `bias.py`,
-`comp.py` and `ls.py` draw `ea`, `bias`, `comp` and `ls`. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
+`comp.py`, `ls.py`, `pass.py`, `boost.py`, `linefwd.py` and `guard.py` draw the leaves, and
+`layout/ldo.py` places them in the macro. The sequencer is `rtl/seq.sv`; in ngspice it runs through d_cosim
 with Verilator (`rtl/seq_wrap.sv`, built by `make`), and it goes through the kit's stock OpenROAD
 flow (`flow/run.sh`, 95 x 95 um, 45 cells). The regulator has a behavioural model,
 `model/ldo.va` (Verilog-A, OpenVAF), fitted at each corner from block runs on the transistors;
@@ -183,7 +183,8 @@ Two commands do all the set-up, from a clone, with the tools below on the machin
                     # load step) and prints each figure and the rows it meets
     make test       # makes a Python venv (.venv) and passes the tests of the measurement code
 
-Other targets: `make layout` (the drawn core's GDS under build/layout/; `make` builds it too),
+Other targets: `make layout` (every drawn cell's GDS under build/layout/, then the macro's GDS
+and LEF, build/layout/ldo.gds and ldo.lef; `make` builds them too),
 `make model` (the Verilog-A model's OSDI library, build/model/ldo.osdi; `make` builds it too),
 `make layout-png` (docs/layout_*.png), `make datasheet` (docs/datasheet.md and its plots, from the
 outputs of a `signoff run signoff/ldo.toml` already made; it simulates nothing), `make crossings` (each
@@ -199,8 +200,8 @@ two checks, docs/design_checks.md). CI is `.ci/run`.
   is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list,
   `signoff/pending`, which is what is not met or not built yet.
 - ngspice 45 with its `vlnggen` script and Verilator (d_cosim), OpenVAF (the model), Icarus
-  Verilog (the sequencer's reset test), KLayout (the drawn core, from the kit's SG13_dev
-  PCells), OpenROAD-flow-scripts under `$FLOW_HOME` with its yosys and openroad (the sequencer's
+  Verilog (the sequencer's reset test), KLayout (the drawn cells and the macro, from the kit's
+  SG13_dev PCells), OpenROAD-flow-scripts under `$FLOW_HOME` with its yosys and openroad (the sequencer's
   flow), the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), GNU make and patch, and Python 3
   (the venv gets numpy, scipy, matplotlib, pytest and the klayout package).
 
@@ -221,13 +222,13 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 | folder | what |
 |---|---|
 | `ip/` | the leaf cells and the top, hand-written SPICE, each device with the reason for its size |
-| `layout/` | one KLayout script a drawn cell (`ea.py`, `bias.py`, `comp.py`, `ls.py`) and `kit.py`, the kit's facts they share (layers, the PCell call, ties, vias, labels, writing) |
+| `layout/` | one KLayout script a drawn cell (`ea.py`, `bias.py`, `comp.py`, `ls.py`, `pass.py`, `boost.py`, `linefwd.py`, `guard.py`), the macro (`ldo.py`: the leaves placed and joined, pins, vss ring, LEF) and `kit.py`, the kit's facts they share (layers, the PCell call, ties, vias, labels, writing) |
 | `rtl/` | the wake-up sequencer, its d_cosim wrapper and its Icarus reset test |
 | `model/` | the regulator's Verilog-A model (`ldo.va`) and the block decks it is fitted from |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow (`run.sh`, config.mk, the SDC) |
-| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, vinlow, linestep, shift, guard), the drawn cells' own (ea_gain, comp_zero, ls_delay; bias serves the drawn bias too), and the sequencer's (seq_tb) |
+| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, vinlow, linestep, shift, guard), the drawn cells' own (ea_gain, comp_zero, ls_delay, pass_drop, boost_pre, linefwd_ramp; bias and guard serve their drawn cells too; loop serves the macro), and the sequencer's (seq_tb) |
 | `rutile_wake/` | measurements: phase and gain margin, undershoot, settling (numpy), run after the benches; the drawing-rule script; the model's fit and bench (numpy, scipy); the sequencer's checker and bench; the flow's report |
-| `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the crossings' configuration (crossings.toml, its own 11 corners), the drawn cells' configurations (ea, bias, comp, ls), the pending list |
+| `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the crossings' configuration (crossings.toml, its own 11 corners), the drawn cells' configurations (ea, bias, comp, ls, pass, boost, linefwd, guard) and the macro's (macro.toml), the pending list |
 | `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: two circuit slips, a layout slip, a logic slip) |
 | `tools/` | design checks, the datasheet, the crossings record |
 | `docs/` | datasheet and its plots, review table, design review cases, design failures, crossings, design checks, layout pictures |

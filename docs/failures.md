@@ -182,6 +182,57 @@ three corners; the figure is model_match, |model - transistors| / transistors on
   and LVS a vdig port short of xmpi's source (an unmatched net at (6.9, 9.4) um). Fix: a Metal1
   rail over the whole tie, as on the VIN tie row (`signoff run signoff/ls.toml --only drc,lvs`).
 
+## Guard layout (drawn cell)
+
+- **hold lost on a fast VIN edge.** The first drawn guard failed hold_low_ok_a (hold must stay
+  high while VIN rises in 1 us with vdig absent) at tt and ss_cold: about 32 fF of track on node
+  a held it near half VIN against Ca's 20 fF skew. Fix: the a and okb tracks each run between two
+  VIN tracks, the capacitors just under the channel beside their devices, the pull-ups that
+  drive a and okb next to the logic that reads them, gate risers jogged away from their own
+  drains, ab kept short: margin 0.182 at ss_cold (schematic 0.198; `signoff run
+  signoff/guard.toml`). Still thin: in 30 mismatch samples at ss_cold the extracted cell fails
+  the figure once (margin -0.04; the schematic passes 30 of 30, and removing either the wiring
+  or the device junctions, which the schematic omits, restores that sample). No row runs this
+  figure over mismatch yet; a larger Ca is the cure on the schematic's side.
+- **Substrate ties joined only through the substrate.** The sign-off flagged the tie rows under
+  and over the NMOS band while they met only through the substrate. Fix: joined on metal.
+
+## Macro layout (layout/ldo.py)
+
+- **M1.b notch at the boost's boost pin.** The 0.5 um Metal1 stub to the pin was centred on the
+  pin's pad instead of on its 0.3 um line, leaving a 0.02 um notch. Fix: a 0.3 um stub centred on
+  the label.
+- **linefwd's n-well apart from vin (LVS).** A via stack typed from a merged bounding box landed
+  0.2 um below the vin tie-row stub, on an isolated pad: one cmim top plate and three PMOS on an
+  unmatched net. Fix: the stack on the vin label's point.
+
+## The regulator on its drawn macro
+
+Found by the first whole `signoff run signoff/ldo.toml` and `signoff/crossings.toml` on the
+extracted macro (2026-12-25), each cured and checked by `signoff sim` of the rows concerned.
+
+- **vin_ok dipped on a line step.** 25 us after power-up, as the slow comparison's ok switched
+  (VIN 2.7 to 3.6 V in 1 us), vin_ok dipped to 0.86 of vdig (row at least 0.9): its 0.5u output
+  PMOS could not hold the pin's wire against its coupling to okx (3.5 fF) and g1 (2 fF). Fix:
+  XDp2 2u, XDn2 1u: least vin_ok 0.945.
+- **out rose before the trip on the deep dip.** At ff_hot out reached 1.238 V (row 1.236) while
+  VIN fell through 2.0 to 1.82 V at 1.8 V/us, before the fast comparison tripped: the amplifier
+  loses its headroom there while the line feed-forward pulls the gate down. Fix: the fast
+  comparison's PMOS 5u instead of 10u, which trips about 60 mV higher (1.89 to 1.95 V at 1 V/ms):
+  out peaks at 1.220 V.
+- **hold late at VIN 1 V on a 1 us ramp (crossings ss_cold_3v6, ss_cold_3v6_vdighi,
+  ss_cold_bcs).** The drawn guard's hold reached 0.8 VIN only after VIN passed 1 V (margin -0.13
+  V): at ss, -40 C the NAND's 1u pull-ups barely conduct at 0.9 V, and the hold wire adds its
+  load; the power bench also stopped there ("timestep too small" at vdig). Fix: XNp1, XNp2 3u:
+  margin +0.19 V, and the power bench runs at those crossings.
+- **Planted faults with nothing to catch.** pass_width and pass_length patched ip/pass.sp only;
+  once the rows simulate the drawn macro, a schematic slip changes no figure. Fix: each patch
+  makes the slip in the drawing too (layout/pass.py), with `build = "make layout"`.
+- **A fault's build failed beside another's.** KLayout stopped in the kit's PCell library
+  ("No such file or directory: /tmp/via_stack_code_pre.py"): the library preprocesses its
+  modules into TMPDIR under fixed names, and two planted faults' `make layout` ran at once. Fix:
+  each KLayout run in the Makefile gets a TMPDIR of its own under build/tmp.
+
 ## Layout scripts
 
 - **Layout freed under the script.** When layout/core.py was split into a script a cell, the

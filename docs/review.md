@@ -2,9 +2,8 @@
 
 The design review of the plan (DR-1 to DR-8), the cases raised later (docs/design_review.md),
 the review of the first build (R-1 to R-6) and the review of the built regulator (R-7 to R-11
-and its lesser findings), each with the test or run that covers it and its state. "Met" means met in the last whole `signoff run signoff/ldo.toml` (ea, bias and comp
-extracted from their layouts, the other cells schematic, at tt, ss_cold and ff_hot); the
-figures and the run are in README.md.
+and its lesser findings), each with the test or run that covers it and its state. "Met" means met in the last whole `signoff run signoff/ldo.toml` (the drawn macro extracted
+whole, at tt, ss_cold and ff_hot); the figures and the run are in README.md.
 
 | finding | what covers it | state |
 |---|---|---|
@@ -21,7 +20,7 @@ figures and the run are in README.md.
 | R-2 Rz cannot be drawn | `ip/comp.sp`: Rz as 16 straight rsil bars (0.5u x 70u) in series, `comp gate out vss`; drawn so in layout/comp.py; LVS in `signoff run signoff/comp.toml` and in signoff/ldo.toml | met |
 | R-3 tail current below its budget | tail 16 units; the iq bench prints `itail_ua`, the tail current read from the voltages across the amplifier's degeneration resistors against a replica rppd chain in the bench (the same figure to 0.004 uA as the 0 V ammeter in the amplifier's VIN lead that it replaced), at every corner; row `ea_tail_slow` (at least 18 uA at ss_cold) | met |
 | R-4 mirror loads and degeneration not drawable common-centroid | `ip/ea.sp`: pair, degeneration resistors and PMOS loads each four equal units a side as separate instances; layout/ea.py places each in two rows crossed (ABBA over BAAB), with dummies at the MOS row ends; LVS in `signoff run signoff/ea.toml` | met |
-| R-5 the kit's deck misses wide-metal spacing and LU.b as worded | `rutile_wake/drawing_rules.py` with tests/test_drawing_rules.py (the R-5 cases among them); bench `rules` with rows `rules_ea_tie`, `rules_bias_tie`, `rules_ea_space`, `rules_comp_space`; planted fault `ea_tie_row` (a dropped tie row: 23 um) | met |
+| R-5 the kit's deck misses wide-metal spacing and LU.b as worded | `rutile_wake/drawing_rules.py` with tests/test_drawing_rules.py (the R-5 cases among them); bench `rules` on every drawn cell and the macro (ea, bias, comp, ls, guard, linefwd, pass, boost, ldo) with rows `rules_CELL_tie` (LU.b, on every cell with an N+ area) and `rules_CELL_space` (on every cell with wide-metal cases); planted fault `ea_tie_row` (a dropped tie row: 23 um) | met |
 | R-6 the record | signoff/pending rewritten, one reason a row; DESIGN.md and the cells' comments brought to the cells as they are (16 tail units, four units a side, Rz bars, Cc 3.5 pF, A = 3 and B = 4) | done |
 | R-7 a VIN step inside the range trips the guard | `ip/guard.sp`: the start-up's pull-up 0.3u/100u against a 4-unit hold-down (an in-range rise no longer re-fires it), and the slow comparison masked while the regulator is enabled (only the fast one, biased from the bias, can trip then); `linestep` bench: VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting; rows `linestep_vin_ok`, `linestep_ready`, `linestep_vout_max`, `linestep_vout_min`; out during the step, the loop's line transient, answered by the line feed-forward `ip/linefwd.sp` (DESIGN.md, "Line transients") | met |
 | R-8 the release threshold about 3 sigma from the range's bottom | the guard's ratio devices 0.6u/20u and a wider sensing PMOS (sigma 80 to 85 mV became about 35 mV); row `guard_threshold_3sigma` (mean + 3 sigma of 30 samples at each corner, at most 2.7 V; design target 2.6 V) beside `guard_threshold_mismatch` (every sample) | met |

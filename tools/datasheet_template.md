@@ -87,11 +87,10 @@ vdig 1.08 V, passives wcs) and ff_hot (ff, 3.6 V, 85 C, vdig 1.32 V, passives bc
 
 Every row of signoff/ldo.toml and its included limits, in their order. min and max are over every
 corner and condition that the row runs at; typ is the tt figure. Limit and status are the
-sign-off's own words from its spec/table.md ("on the schematic": not every cell of the
-regulator is drawn yet); a pending note is the first words of the row's entry in
-signoff/pending. The error amplifier, the bias and the compensation are simulated from their
-extracted layouts (Magic, capacitance) in every regulator bench; the level shifters, guard, line
-feed-forward, pass device and boost from their schematics with estimated wire loads.
+sign-off's own words from its spec/table.md; a pending note is the first words of the row's
+entry in signoff/pending. Every regulator bench simulates the drawn macro `ldo`, extracted whole
+(Magic, capacitance: the leaves and the wires between them); the benches of one block simulate
+that leaf's extracted layout, and the enables' kit buffers the kit's own layout.
 
 {{rows}}
 
@@ -143,16 +142,24 @@ them in that run (reading the kit's models, a fixed cost of about 0.2 s, is left
 
 ## Layout
 
-The drawn cells, from `make layout-png` (layout/ea.py, bias.py, comp.py and ls.py, the kit's
-SG13_dev PCells): the error amplifier (common-centroid input pair, mirror and degeneration
-resistors interleaved, dummies and substrate ties), the bias, the compensation (rsil bars in
-series and the cmim) and the level shifter (signed off on its own; the regulator's rows still
-simulate its schematic).
+The macro and its cells, from `make layout-png` (layout/ldo.py placing the leaves that
+layout/ea.py, bias.py, comp.py, ls.py, pass.py, boost.py, linefwd.py and guard.py draw from the
+kit's SG13_dev PCells): 185.7 x 181.6 um, pins at its edges, a LEF beside its GDS.
+
+![ldo macro](layout_ldo.png)
+
+The error amplifier (common-centroid input pair, mirror and degeneration resistors interleaved,
+dummies and substrate ties), the bias, the compensation (rsil bars in series and the cmim), the
+level shifter, the pass device, the boost, the line feed-forward and the guard:
 
 ![ea](layout_ea.png)
 ![bias](layout_bias.png)
 ![comp](layout_comp.png)
 ![ls](layout_ls.png)
+![pass](layout_pass.png)
+![boost](layout_boost.png)
+![linefwd](layout_linefwd.png)
+![guard](layout_guard.png)
 
 The sequencer through the kit's OpenROAD flow (flow/):
 
