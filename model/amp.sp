@@ -1,8 +1,9 @@
 rutile-wake model block run: the error amplifier into the pass gate's load
 * The bias, the amplifier and its line feed-forward as in the regulator (VIN = {vdd}, ref = {vref}, both enabled),
 * the amplifier's output on the pass gate: the pass cell (its own source at VIN, drain
-* held at 1.2 V) and the gate's estimated wire load of ip/ldo.sp. The gate is held by a
-* source at vsg below VIN; fb = ref + vd.
+* held at 1.2 V) and 50 fF for the gate's wire between the cells (the drawn macro's
+* extraction puts 74 fF on gate, the cells' own wiring included, which the extracted cells here
+* already carry). The gate is held by a source at vsg below VIN; fb = ref + vd.
 *   1. op at vd = 0, vsg = {vsg_ac}: iq_a, the bias and amplifier's input current
 *   2. vd swept -1.2 .. 1.2 V at vsg = {vsg_ac}: amp_vd.txt, the current into the gate
 *   3. vsg swept 0.5 .. 1.9 V at vd = 0: amp_vsg.txt, the current into the gate

@@ -192,3 +192,18 @@ def test_not_met_lists_misses_and_pending_or_says_none():
     assert "`iq` (at most 60): not met, worst 65 uA at ff_hot." in text
     assert "`pm`" not in text and "Every row is met" not in text
     assert "- `ldo:spec:iq`: over at ff_hot" in text and "is empty" not in text
+
+
+def test_load_config_drawn_cells_from_library_default_and_cell_entries(tmp_path):
+    limits = tmp_path / "lim.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "pm"\nfigure = "loop.pm_deg"\nmin = 50\n')
+    cfg = tmp_path / "cfg.toml"
+    cfg.write_text(f'include = "{limits}"\n[library]\ncells = ["ea", "pass"]\nlayout = "x/{{cell}}.gds"\n'
+                   '[[cell]]\nname = "ldo"\nlayout = "x/ldo.gds"\n[[cell]]\nname = "sg13g2_buf_1"\n')
+    rows, corners, drawn, cells = ds.load_config(cfg)
+    assert [r["name"] for r in rows] == ["pm"] and corners == ["tt"]
+    assert cells == ["ea", "pass", "ldo", "sg13g2_buf_1"]
+    assert drawn == ["ea", "pass", "ldo"]
+    cfg.write_text(f'include = "{limits}"\n[library]\ncells = ["ea", "pass"]\n'
+                   '[[cell]]\nname = "ea"\nlayout = "x/ea.gds"\n')
+    assert ds.load_config(cfg)[2:] == (["ea"], ["ea", "pass"])

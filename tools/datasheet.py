@@ -71,8 +71,13 @@ def load_config(path=CONFIG):
         parts.insert(0, tomllib.loads(Path(top["include"]).read_text(encoding="utf-8")))
     rows = [r for p in parts for r in p.get("spec", [])]
     corners = [c["name"] for p in parts for c in p.get("corner", [])]
-    drawn = [c["name"] for p in parts for c in p.get("cell", []) if "layout" in c]
-    cells = [c for p in parts for c in p.get("library", {}).get("cells", [])]
+    # a cell is drawn where its [[cell]] entry, or the [library] default it takes, has a layout
+    lib_cells = [c for p in parts for c in p.get("library", {}).get("cells", [])]
+    lib_drawn = any("layout" in p.get("library", {}) for p in parts)
+    extra = [c for p in parts for c in p.get("cell", [])]
+    drawn = (lib_cells if lib_drawn else []) + [c["name"] for c in extra if "layout" in c]
+    cells = lib_cells + [c["name"] for c in extra if c["name"] not in lib_cells]
+    drawn = [c for c in cells if c in drawn]
     return rows, corners, drawn, cells
 
 

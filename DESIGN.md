@@ -105,9 +105,9 @@ It is now two parts, each spending current only where it is needed:
   set ratios (the reference pair, its mirror, the sinks) are 0.6u/20u instead of 0.3u/10u (four
   times the area, half the sigma), and the sensing PMOS is twice as wide, in less strong inversion,
   so that a given error in the sink current moves the threshold less: sigma 35 mV at tt (30
-  samples), mean + 3 sigma 2.20 / 2.31 / 2.40 V at ss_cold / tt / ff_hot, nominal 2.02 to 2.36 V
-  over the crossings (guard bench, schematic, hand runs of 2026-12-25; the CI run's figures are in
-  README.md). The start-up no longer fires on a VIN rise: its pull-up is 0.3u/100u (tens of nA
+  samples), mean + 3 sigma 2.20 / 2.31 / 2.40 V at ss_cold / tt / ff_hot on the schematic (guard
+  bench, hand runs of 2026-12-25) and 2.23 / 2.35 / 2.44 V on the drawn guard (CI run at
+  16879b4; README.md), inside the 2.6 V target. The start-up no longer fires on a VIN rise: its pull-up is 0.3u/100u (tens of nA
   at power-up, a few nA while its hold node lags a VIN step by under 1 V) against a hold-down of
   4 reference units. The hysteresis switch takes a full logic level (two inverters after the
   comparison) and steers its 3 units either into the sensing node or into VIN, so that the sink
@@ -273,11 +273,38 @@ runs on its extraction (its run folders' cells.spice hold the flat `ldo` of the 
 netlist; the benches of one block run that leaf's extraction), and ip/ldo.sp no longer carries
 estimated wire loads.
 
+**Figures that moved by more than 10 %** from the schematic view (CI run at 6a396b8: ea, bias
+and comp extracted, the other cells schematic with estimated wire loads) to the drawn macro (CI
+run at 16879b4), at the three corners; every row is still met:
+
+- VIN first with vdig absent, out: 12 / 11 / 13 mV to 38 / 49 / 25 mV at tt / ss_cold / ff_hot
+  (row 60 mV; 57.8 mV at the ss_cold_bcs crossing). The pass gate must follow VIN through the
+  pull-up, whose gate is eb, held low by the bias's shifter; in the macro eb runs beside the
+  guard's start-up node xs (8.9 fF), which rises on that ramp, and nb (12.6 fF). The likely
+  cause is eb lifted by xs, the pull-up weakened and the gate lagging VIN, with Cc carrying out
+  up; read from the extracted netlist's coupling, not isolated by a run. The input current on
+  the same ramp rose 13 to 19 % (23 / 16 nA).
+- The fast trip's lag at 1 V/us against 1 V/ms: 30 to 33 mV to 49 to 59 mV (row 100 mV): the
+  comparison's PMOS is now 5u (it was resized on the macro, above), whose drain moves ef more
+  slowly, and ef's wire.
+- enables_follow, the summed disagreement of the enables with the sequencer: 5 / 9 / 4 ns to
+  8 / 14 / 6 ns (row 100 ns), and the shifter's fall at ss_cold, VIN 3.6 V: 4.6 to 5.8 ns (row
+  20 ns): the extracted shifters (about 1.2 ns on the fall, ls's own sign-off) and the enables'
+  wires across the macro.
+- The model's fitted gate capacitance over Cc: 0.136 / 0.124 / 0.151 to 0.114 / 0.105 / 0.125,
+  and the model's error on undershoot 1.7 / 0.6 / 5.0 % to 0.9 / 0.3 / 3.8 %: its block run now
+  takes the pass device and the feed-forward from their extracted layouts. Magic gives the
+  interleaved fingers' shared diffusions their drawn areas, where the schematic left the kit's
+  subcircuit to estimate them; that is the likely cause of the lower gate capacitance (not
+  isolated by a run).
+- PSRR at 100 kHz, ss_cold, 3 mA: 54.6 to 60.1 dB; vdig lost while on, out 20 us later: a few
+  uV to under 2 uV.
+
 ## Over the corners
 
 The whole regulator's rows over tt, ss_cold and ff_hot are in README.md, from `signoff run`.
-The loop's worst PM is at 0.1 mA (71 to 73 deg over the corners, extracted core); its worst GM at
-ff_hot, 3 mA (18 dB). The crossings the specification's ranges allow are a sign-off configuration
+The loop's worst PM is at 0.1 mA (72 to 74 deg over the corners, on the drawn macro); its worst GM at
+ff_hot, 3 mA (18.8 dB). The crossings the specification's ranges allow are a sign-off configuration
 of their own (signoff/crossings.toml, its own 11 corners), which CI runs whole; `make crossings`
 writes docs/crossings.md from that run, and what it misses is on the pending list.
 

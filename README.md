@@ -46,35 +46,36 @@ the sequencer's self-checking bench runs around it (`benches/seq_tb.sp`).
 
 ## Results
 
-Every figure below is from one run: `signoff run signoff/ldo.toml` in CI (`.ci/run` on a clean
-clone beside a copy of shared/, empty HOME, 2026-12-25, at commit 6a396b8; 19.0 minutes in all,
-10.6 of them this configuration, 7.2 the crossings). Its verdict is `SIGNOFF PASS`: every binding
-row and every row of the project's own is met at tt, ss_cold and ff_hot, the four planted faults
-(two circuit slips, one layout slip, one logic slip) are caught, and signoff/pending is empty.
-**ea, bias and comp are their extracted layouts** (Magic, capacitance; netlists under
-build/signoff/ldo/netlists/); ls, guard, linefwd, pass and boost are schematics with estimated
-wire loads, as are the wires between the cells (ip/ldo.sp). The sign-off labels such mixed runs
-"on the schematic" since not every cell is drawn. Corners: tt (3.3 V, 27 C), ss_cold (2.7 V,
--40 C, vdig 1.08 V, passives wcs), ff_hot (3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row
-runs at several loads or supplies, the worst of them is given (both ends for a two-sided row).
-The datasheet, made from the same run, has every row at each corner.
+Every figure below is from one run: `.ci/run` on a clean clone beside a copy of shared/, empty
+HOME, 2026-12-25, at commit 16879b4 (31.6 minutes in all: `signoff run signoff/ldo.toml` 17.5,
+the crossings 12.1, the eleven other configurations 1.1 together). Every configuration's verdict
+is `SIGNOFF PASS`; signoff/pending is empty. **Every regulator row is simulated on the drawn
+macro `ldo`, extracted whole** (Magic, capacitance: the eight leaves and the wires between them,
+build/signoff/ldo/netlists/); the benches of one block (bias, guard, shift, the model's block
+runs) on that leaf's extraction; the enables' kit buffers on the kit's own layout. The sign-off
+labels such runs "configured netlists" (its table says "met"). Corners: tt (3.3 V, 27 C), ss_cold
+(2.7 V, -40 C, vdig 1.08 V, passives wcs), ff_hot (3.6 V, 85 C, vdig 1.32 V, passives bcs).
+Where a row runs at several loads or supplies, the worst of them is given (both ends for a
+two-sided row). The four planted faults (two circuit slips, drawn as well as written; one
+layout slip; one logic slip) are caught. The datasheet, made from the same run, has every row
+at each corner.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Phase margin, 0.1 to 3 mA, 100 pF | >= 50 deg | 71.2 | 72.9 | 72.3 |
-| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.097 | 1.214 | 1.006 |
-| Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 68.8 | 72.3 | 74.5 |
-| Active quiescent current (tt) | <= 60 uA | 41.8 |  |  |
-| Power-down input current (ff_hot) | <= 300 nA |  |  | 42.1 |
-| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.194 to 1.212 | 1.193 to 1.21 | 1.195 to 1.226 |
+| Phase margin, 0.1 to 3 mA, 100 pF | >= 50 deg | 72.3 | 73.8 | 73.3 |
+| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.094 | 1.21 | 1.004 |
+| Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 66.4 | 70 | 72.2 |
+| Active quiescent current (tt) | <= 60 uA | 41.9 |  |  |
+| Power-down input current (ff_hot) | <= 300 nA |  |  | 43.1 |
+| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.196 to 1.21 | 1.196 to 1.208 | 1.197 to 1.228 |
 | PSRR at 1 kHz | >= 45 dB | 75.7 | 62.8 | 49.4 |
-| Stretch: PSRR at 100 kHz | >= 25 dB | 56.1 | 54.6 | 45.7 |
-| Stretch: enable to regulation | <= 1.5 us | 1.097 | 1.214 | 1.006 |
+| Stretch: PSRR at 100 kHz | >= 25 dB | 61.4 | 60.1 | 46.2 |
+| Stretch: enable to regulation | <= 1.5 us | 1.094 | 1.21 | 1.004 |
 | Whole circuit, sequencer acting: worst settled error (tt) | <= 3 % | 0.325 |  |  |
 | Whole circuit, every corner: worst settled error | <= 3 % | 0.325 | 0.221 | 1.387 |
-| Gain margin | >= 10 dB | 19.6 | 21.4 | 18.3 |
+| Gain margin | >= 10 dB | 20.1 | 22 | 18.8 |
 | Bias start-up | <= 500 ns | 188.9 | 216.3 | 175.3 |
-| Model against the transistors, load-step undershoot | <= 15 % | 1.667 | 0.595 | 5.047 |
+| Model against the transistors, load-step undershoot | <= 15 % | 0.852 | 0.331 | 3.805 |
 | Sequencer's bench around the model: failed checks | <= 0 | 0 |  |  |
 | Sequencer's reset test in Icarus: unknown outputs | <= 0 | 0 |  |  |
 | Sequencer through the OpenROAD flow: DRC, unrouted, antenna | <= 0 | 0 |  |  |
@@ -82,94 +83,115 @@ The datasheet, made from the same run, has every row at each corner.
 | Sequencer: hold slack, fast Liberty, 5 % derate | >= 0 ns | 0.125 |  |  |
 
 The sequencer's bench ran 38 cases (6303 checks; the short vin_ok pulses of R-10 among them).
-Targets of the design (architecture): PM >= 55 deg on the extracted core at every corner (71.2 deg
-at worst, tt 0.1 mA), enable <= 2.0 us at every corner (1.21 us at worst), and output within ±2 %
-at 3 sigma: missed at ff_hot (0.1 mA, VIN 3.6 V: up to 1.226 V, 2.2 %; tt and ss_cold within
-1.0 %; the amplifier's systematic offset at light load, DESIGN.md). Both stretch rows are met at
-every corner. The model's targets: within 5 % of the transistors on undershoot (1.7 / 0.6 / 5.0 %:
-67.6 against 68.8, 71.9 against 72.3, 70.8 against 74.5 mV; ff_hot misses the 5 % target by
-0.05 %, the row's 15 % holds) and at least 20 times faster on the same step (its transient
-analysis 453 / 372 / 455 times shorter than the transistors' in this run).
+Targets of the design (architecture): PM >= 55 deg on the drawn layout at every corner (72.3 deg
+at worst, tt 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.21 us at worst), and
+output within ±2 % at 3 sigma: missed at ff_hot (0.1 mA, VIN 3.6 V: up to 1.228 V, 2.3 %; tt and
+ss_cold within 0.9 %; the amplifier's systematic offset at light load, DESIGN.md). Both stretch
+rows are met at every corner. The model's targets: within 5 % of the transistors on undershoot
+(0.9 / 0.3 / 3.8 %: 65.7 against 66.2, 70.1 against 69.9, 69.3 against 72.0 mV; its
+transistors are the extracted leaves with 50 fF of gate wire, model/amp.sp) and at least 20
+times faster on the same step (its transient analysis 627 / 591 / 653 times shorter).
 
 Rows of the project's own (same run). The supply events (R-7 to R-11): the guard's release over
 mismatch, its trip in the running regulator at 1 V/ms and 1 V/us, the line steps (VIN 2.7 <->
-3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting) and the VIN dips:
+3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting) and the VIN dips;
+the rule script on every drawn cell and on the macro:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.205 | 1.203 | 1.218 |
-| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.0474 | 0.0154 | 0.0795 |
-| The same at 0.1 mA | >= 0 V | 0.0423 | 0.0133 | 0.0719 |
-| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.527 | 1.41 | 1.618 |
-| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.733 | 1.653 | 1.782 |
-| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 5.064 | 9.241 | 3.902 |
-| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 12 | 11.3 | 12.7 |
-| VIN first, vdig absent: input current (DR-5) | <= 300 nA | 20.4 | 13.3 | 31.8 |
-| Shifter rise delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 7.925 |  |
-| Shifter fall delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 4.566 |  |
+| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.048 | 0.0161 | 0.0803 |
+| The same at 0.1 mA | >= 0 V | 0.0427 | 0.0139 | 0.0724 |
+| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.53 | 1.414 | 1.62 |
+| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.733 | 1.653 | 1.783 |
+| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 7.973 | 14.2 | 5.966 |
+| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 38.5 | 48.6 | 25.2 |
+| VIN first, vdig absent: input current (DR-5) | <= 300 nA | 23.2 | 15.9 | 33 |
+| Shifter rise delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 8.083 |  |
+| Shifter fall delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 5.849 |  |
 | hold forces the shifter off | >= 1 | 1 | 1 | 1 |
 | Bias started after a 1 ms VIN ramp (unit current) | >= 1 uA | 1.996 | 1.383 | 2.792 |
 | Guard: hold high, VIN in 1 us, vdig absent (DR-5) | >= 1 | 1 | 1 | 1 |
 | Guard: hold high, VIN in 1 ms, vdig absent (DR-5) | >= 1 | 1 | 1 | 1 |
 | Guard: release once vdig arrives | >= 1 | 1 | 1 | 1 |
-| Guard: vin_ok release VIN | <= 2.7 V | 2.201 | 2.097 | 2.288 |
-| Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 34.4 |
+| Guard: vin_ok release VIN | <= 2.7 V | 2.219 | 2.111 | 2.307 |
+| Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 34.3 |
 | en high before VIN: highest out (DR-6) | <= 1.236 V | 1.201 | 1.2 | 1.202 |
-| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.524 | 1.399 | 1.623 |
-| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 2.43e-08 | 4.47e-09 | 1.76e-06 |
-| vdig lost while on: input current (DR-5) | <= 300 nA | 22.5 | 15.7 | 33.8 |
-| VIN dip to 1.5 V for 5 us: highest out (R-11) | <= 1.236 V | 1.212 | 1.21 | 1.227 |
+| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.527 | 1.405 | 1.625 |
+| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.5e-08 | 4.83e-09 | 1.18e-06 |
+| vdig lost while on: input current (DR-5) | <= 300 nA | 23.4 | 16.5 | 33.2 |
+| VIN dip to 1.5 V for 5 us: highest out (R-11) | <= 1.236 V | 1.213 | 1.211 | 1.219 |
 | VIN dip to 1.5 V: ready falls | >= 1 | 1 | 1 | 1 |
-| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.531 | 1.415 | 1.626 |
-| VIN dip to 2.4 V for 5 us: highest out | <= 1.236 V | 1.205 | 1.207 | 1.206 |
+| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.536 | 1.419 | 1.629 |
+| VIN dip to 2.4 V for 5 us: highest out | <= 1.236 V | 1.206 | 1.206 | 1.207 |
 | VIN dip to 2.4 V: error from 3 us after VIN's return | <= 2 % | 0.0371 | 0.0187 | 0.118 |
 | Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 215.0 | 259.5 | 196.5 |
-| Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.28 | 2.173 | 2.368 |
-| Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.307 | 2.196 | 2.397 |
-| vin_ok falls above dropout: out at the trip, 1 V/ms (R-11) | >= 1.164 V | 1.2 | 1.198 | 1.201 |
-| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.334 | 0.253 | 0.4 |
-| Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.459 | 1.439 | 1.438 |
-| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.0315 | 0.0333 | 0.0298 |
-| Release after a trip, in the regulator | <= 2.7 V | 2.206 | 2.109 | 2.291 |
-| Line steps 2.7 <-> 3.6 V in 1 us: highest out (R-7) | <= 1.236 V | 1.208 | 1.211 | 1.222 |
-| Line steps: lowest out (R-7) | >= 1.164 V | 1.194 | 1.19 | 1.195 |
-| Line steps: least vin_ok, fraction of vdig (R-7) | >= 0.9 | 1 | 1 | 1 |
+| Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.316 | 2.202 | 2.407 |
+| Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.349 | 2.23 | 2.443 |
+| vin_ok falls above dropout: out at the trip, 1 V/ms (R-11) | >= 1.164 V | 1.2 | 1.199 | 1.201 |
+| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.309 | 0.24 | 0.363 |
+| Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.432 | 1.464 | 1.398 |
+| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.0533 | 0.0586 | 0.0492 |
+| Release after a trip, in the regulator | <= 2.7 V | 2.23 | 2.135 | 2.315 |
+| Line steps 2.7 <-> 3.6 V in 1 us: highest out (R-7) | <= 1.236 V | 1.209 | 1.21 | 1.222 |
+| Line steps: lowest out (R-7) | >= 1.164 V | 1.195 | 1.19 | 1.196 |
+| Line steps: least vin_ok, fraction of vdig (R-7) | >= 0.9 | 0.945 | 0.954 | 0.968 |
 | Line steps: least ready, fraction of vdig (R-7) | >= 0.9 | 1 | 1 | 1 |
 | LU.b on the drawn ea (rule script) | <= 20 um | 11 |  |  |
 | LU.b on the drawn bias | <= 20 um | 2.82 |  |  |
 | Wide-metal space margin, ea | >= 0 um | 0.1 |  |  |
 | Wide-metal space margin, comp | >= 0 um | 0.85 |  |  |
+| LU.b on the drawn ls | <= 20 um | 4.82 |  |  |
+| LU.b on the drawn guard | <= 20 um | 9.62 |  |  |
+| LU.b on the drawn linefwd | <= 20 um | 5.82 |  |  |
+| LU.b on the drawn boost | <= 20 um | 2.82 |  |  |
+| Wide-metal space margin, guard | >= 0 um | 0.36 |  |  |
+| Wide-metal space margin, pass | >= 0 um | 0.19 |  |  |
+| Wide-metal space margin, boost | >= 0 um | 0.15 |  |  |
+| LU.b on the drawn macro | <= 20 um | 11 |  |  |
+| Wide-metal space margin, macro | >= 0 um | 0.1 |  |  |
 | Loop and psrr operating points: out (R-1) | 1.164 to 1.236 V | 1.2 to 1.204 | 1.2 to 1.203 | 1.201 to 1.217 |
 | Pass gate below VIN at those points (R-1) | >= 0.3 V | 0.686 | 0.813 | 0.56 |
-| PM at ff_hot, VIN 2.7 V (R-1) | >= 50 deg |  |  | 72 |
+| PM at ff_hot, VIN 2.7 V (R-1) | >= 50 deg |  |  | 72.9 |
 | PSRR at 1 kHz, ff_hot, VIN 2.7 V (R-1) | >= 45 dB |  |  | 59.9 |
-| PM at ss_cold, VIN 3.6 V (R-1) | >= 50 deg |  | 73 |  |
+| PM at ss_cold, VIN 3.6 V (R-1) | >= 50 deg |  | 73.9 |  |
 | Amplifier tail current in the regulator (R-3) | >= 18 uA |  | 19.9 |  |
-| Model's gate capacitance over Cc (Miller split) | <= 0.333 | 0.136 | 0.124 | 0.151 |
+| Model's gate capacitance over Cc (Miller split) | <= 0.333 | 0.113 | 0.105 | 0.125 |
 
-The crossings (`signoff run signoff/crossings.toml`, run whole by CI; schematic; 11 crossings of
-process, temperature, passives, VIN and vdig): 28 of 28 rows met at every crossing, verdict
-`SIGNOFF PASS`, in the same CI run (docs/crossings.md: that run's table, written by
-tools/crossings_doc.py; `make crossings` makes it anew).
+The crossings (`signoff run signoff/crossings.toml` in the same CI run; the macro extracted; 11
+crossings of process, temperature, passives, VIN and vdig): 28 of 28 rows met at every
+crossing, `SIGNOFF PASS` (docs/crossings.md: that run's table, written by tools/crossings_doc.py;
+`make crossings` makes it anew). The closest: VIN first with vdig absent, out 57.8 mV at
+ss_cold_bcs against 60 mV (DESIGN.md, "The drawn leaves and the macro").
 
-The drawn cells, each signed off on its own (`signoff run signoff/ea.toml`, bias.toml, comp.toml,
-ls.toml in the same CI: zero DRC errors, LVS match, extracted). The level shifter `ls` is drawn
-(`layout/ls.py`) and signed off alone; the regulator's rows still simulate its schematic until
-its layout key joins signoff/ldo.toml:
+The drawn cells and the macro, each signed off on its own in the same CI (its own
+configuration: zero DRC errors, LVS match, extracted, one row on the cell alone; the macro also
+its LEF, size, pins and obstructions, by the sign-off's lef check):
 
 | cell | size | row on the cell alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
+| ldo (macro) | 185.7 x 181.6 um | PM at 0.1 mA, 100 pF, >= 55 deg | 72.3 | 73.8 | 73.3 |
 | ea | 39.4 x 57.7 um | DC gain into the pass gate, >= 40 dB | 45.8 | 45.3 | 44.4 |
 | bias | 57.8 x 27.1 um | start-up into its mirrors, <= 500 ns | 188.9 | 216.3 | 175.3 |
 | comp | 71.4 x 75.6 um | zero of Rz and Cc, 1.5 to 4 MHz | 3.01 | 3.03 | 3.28 |
-| ls | 17.2 x 15.0 um | delay, the larger of rise and fall, 0.2 pF on y and yb, <= 20 ns (at ss_cold only) | | 8.39 / 8.08 (VIN 2.7 / 3.6 V) | |
+| ls | 17.2 x 15.0 um | delay, the larger of rise and fall, 0.2 pF on y and yb, <= 20 ns (at ss_cold only, VIN 2.7 / 3.6 V) | | 8.39 / 8.08 | |
+| pass | 19.8 x 13.5 um | drop at 3 mA, gate at the amplifier's floor, VIN 2.7 V, <= 0.2 V (at ss_cold only) | | 0.112 | |
+| boost | 45.8 x 27.8 um | the pass device's current at the end of the boost window, 10 to 50 uA | 28.9 | 26.1 | 29.8 |
+| linefwd | 50.9 x 77.9 um | current taken from the gate on a 0.9 V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33 | 0.980 | 0.975 | 0.983 |
+| guard | 103.2 x 58.2 um | release threshold, <= 2.7 V | 2.22 | 2.11 | 2.31 |
+
+![ldo macro](docs/layout_ldo.png)
 
 ![ea](docs/layout_ea.png)
 ![bias](docs/layout_bias.png)
 ![comp](docs/layout_comp.png)
 ![ls](docs/layout_ls.png)
+![pass](docs/layout_pass.png)
+![boost](docs/layout_boost.png)
+![linefwd](docs/layout_linefwd.png)
+![guard](docs/layout_guard.png)
 
-The pictures are from `make layout-png` (layout/ea.py, bias.py, comp.py, ls.py).
+The pictures are from `make layout-png` (layout/*.py).
 
 The datasheet, with every row at each corner and the main curves, is
 [docs/datasheet.md](docs/datasheet.md) (`make datasheet`, from the sign-off run named in it).

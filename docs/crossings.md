@@ -11,31 +11,31 @@ Verdict of the run: `SIGNOFF PASS crossings: 2 passed; not applicable: logic, li
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Level shifter rise delay (architecture: <= 20 ns) | at most 20 | 8.2216 | ns | ss_cold_2v7 | 5.1787 | 8.2216 | met on the schematic |
-| Level shifter fall delay | at most 20 | 4.566 | ns | ss_cold_3v6 | 1.071 | 4.566 | met on the schematic |
-| hold forces the shifter's output to 0 while its input is high | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met on the schematic |
-| Guard: hold stays high while VIN ramps in 1 us with vdig absent | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met on the schematic |
-| Guard: hold stays high while VIN ramps in 1 ms with vdig absent | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met on the schematic |
-| Guard: hold falls and vin_ok rises once vdig arrives with VIN in range | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met on the schematic |
-| Guard: VIN at which vin_ok rises, inside the working range | at most 2.7 | 2.3628 | V | fs_hot | 2.0242 | 2.3628 | met on the schematic |
-| Guard: static VIN current with vdig present | at most 50 | 32.334 | nA | ff_hot_wcs | 18.057 | 32.334 | met on the schematic |
+| Level shifter rise delay (architecture: <= 20 ns) | at most 20 | 8.3925 | ns | ss_cold_2v7 | 5.2937 | 8.3925 | met |
+| Level shifter fall delay | at most 20 | 5.849 | ns | ss_cold_3v6 | 1.353 | 5.849 | met |
+| hold forces the shifter's output to 0 while its input is high | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met |
+| Guard: hold stays high while VIN ramps in 1 us with vdig absent | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met |
+| Guard: hold stays high while VIN ramps in 1 ms with vdig absent | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met |
+| Guard: hold falls and vin_ok rises once vdig arrives with VIN in range | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met |
+| Guard: VIN at which vin_ok rises, inside the working range | at most 2.7 | 2.3736 | V | fs_hot | 2.0473 | 2.3736 | met |
+| Guard: static VIN current with vdig present | at most 50 | 32.374 | nA | ff_hot_wcs | 18.104 | 32.374 | met |
 | Beta-multiplier start-up (specification: 500 ns) | at most 500 | 216.37 | ns | ff_hot_wcs | 179.13 | 216.37 | met |
 | Bias started at the end of a 1 ms VIN ramp (unit current) | at least 1 | 1.383 | uA | ss_cold_2v7 | 1.383 | 2.7699 | met |
-| Phase margin, 0.1 and 3 mA, 100 pF (specification: 50 deg) | at least 50 | 64.494 | deg | ss_cold_bcs iload=0.0001 | 64.494 | 123.87 | met on the schematic |
-| Gain margin (specification: 10 dB) | at least 10 | 17.939 | dB | sf_hot iload=0.003 | 17.939 | 35.905 | met on the schematic |
-| The loop bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.2162 | V | ff_hot_2v7 iload=0.0001 | 1.1997 | 1.2162 | met on the schematic |
-| PSRR at 1 kHz (specification: 45 dB) | at least 45 | 56.171 | dB | fs_hot iload=0.0001 | 56.171 | 80.674 | met on the schematic |
-| The psrr bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.2162 | V | ff_hot_2v7 iload=0.0001 | 1.1997 | 1.2162 | met on the schematic |
-| Undershoot, 0.1 to 3 mA in 1 us (specification: 250 mV) | at most 250 | 78.716 | mV | ff_hot_wcs | 61.764 | 78.716 | met on the schematic |
-| Enable to within 2 %, 3 mA, sequencer acting (specification: 3 us) | at most 3 | 1.228 | us | ff_hot_wcs rload=400 | 1.0005 | 1.228 | met on the schematic |
-| Wake at 0.1 mA: no overshoot above 1.236 V | at most 1.236 | 1.2173 | V | ff_hot_2v7 rload=12000 | 1.2032 | 1.2173 | met on the schematic |
-| ready rises after out is within 2 % | at least 0 | 1.3956 | us | ff_hot_wcs rload=400 | 1.3956 | 1.6235 | met on the schematic |
-| Active quiescent current (the specification's 60 uA, held here at every crossing) | at most 60 | 57.175 | uA | ff_hot_2v7_vdiglo iload=0.0001 | 29 | 57.175 | met on the schematic |
-| Error amplifier tail current in the regulator (DR-3: 18 uA) | at least 18 | 19.882 | uA | ss_cold_2v7 iload=0.003 | 19.882 | 39.216 | met on the schematic |
-| Power-down input current (specification: 300 nA) | at most 300 | 37.259 | nA | ff_hot_2v7_vdiglo | 19.953 | 37.259 | met on the schematic |
-| Output within 3 % over line and load (no mismatch samples here) | at least 1.164, at most 1.236 | 1.2166 | V | ff_hot_2v7 iload=0.0001 vdd=3.6 | 1.1997 | 1.2166 | met on the schematic |
-| VIN first with vdig absent: out stays near 0 | at most 60 | 18.465 | mV | sf_hot | 9.1586 | 18.465 | met on the schematic |
-| VIN first with vdig absent: input current within the off limit | at most 300 | 28.338 | nA | ff_hot_wcs | 13.335 | 28.338 | met on the schematic |
-| en high before VIN: out never above 1.236 V | at most 1.236 | 1.209 | V | ff_hot_2v7_vdiglo | 1.1999 | 1.209 | met on the schematic |
-| en high before VIN: ready after regulation | at least 0 | 1.3986 | us | ss_cold_2v7 | 1.3986 | 1.6234 | met on the schematic |
-| vdig removed while on: out below 5 % 20 us later | at most 0.06 | 1.0176e-06 | V | ff_hot_wcs | 4.4075e-09 | 1.0176e-06 | met on the schematic |
+| Phase margin, 0.1 and 3 mA, 100 pF (specification: 50 deg) | at least 50 | 65.393 | deg | ss_cold_bcs iload=0.0001 | 65.393 | 125.03 | met |
+| Gain margin (specification: 10 dB) | at least 10 | 18.408 | dB | sf_hot iload=0.003 | 18.408 | 37.238 | met |
+| The loop bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.2162 | V | ff_hot_2v7_vdiglo iload=0.0001 | 1.1997 | 1.2162 | met |
+| PSRR at 1 kHz (specification: 45 dB) | at least 45 | 56.173 | dB | fs_hot iload=0.0001 | 56.173 | 80.77 | met |
+| The psrr bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.2162 | V | ff_hot_2v7_vdiglo iload=0.0001 | 1.1997 | 1.2162 | met |
+| Undershoot, 0.1 to 3 mA in 1 us (specification: 250 mV) | at most 250 | 76.061 | mV | ff_hot_wcs | 59.721 | 76.061 | met |
+| Enable to within 2 %, 3 mA, sequencer acting (specification: 3 us) | at most 3 | 1.2243 | us | ff_hot_wcs rload=400 | 0.99863 | 1.2243 | met |
+| Wake at 0.1 mA: no overshoot above 1.236 V | at most 1.236 | 1.2172 | V | ff_hot_2v7 rload=12000 | 1.2031 | 1.2172 | met |
+| ready rises after out is within 2 % | at least 0 | 1.3995 | us | ff_hot_wcs rload=400 | 1.3995 | 1.6253 | met |
+| Active quiescent current (the specification's 60 uA, held here at every crossing) | at most 60 | 57.183 | uA | ff_hot_2v7_vdiglo iload=0.0001 | 29.003 | 57.183 | met |
+| Error amplifier tail current in the regulator (DR-3: 18 uA) | at least 18 | 19.881 | uA | ss_cold_2v7 iload=0.003 | 19.881 | 39.216 | met |
+| Power-down input current (specification: 300 nA) | at most 300 | 38.817 | nA | ff_hot_2v7_vdiglo | 21.805 | 38.817 | met |
+| Output within 3 % over line and load (no mismatch samples here) | at least 1.164, at most 1.236 | 1.2166 | V | ff_hot_2v7 iload=0.0001 vdd=3.6 | 1.1997 | 1.2166 | met |
+| VIN first with vdig absent: out stays near 0 | at most 60 | 57.759 | mV | ss_cold_bcs | 19.077 | 57.759 | met |
+| VIN first with vdig absent: input current within the off limit | at most 300 | 30.207 | nA | ff_hot_wcs | 15.87 | 30.207 | met |
+| en high before VIN: out never above 1.236 V | at most 1.236 | 1.205 | V | ff_hot_2v7_vdiglo | 1.2 | 1.205 | met |
+| en high before VIN: ready after regulation | at least 0 | 1.4038 | us | ff_hot_wcs | 1.4038 | 1.6252 | met |
+| vdig removed while on: out below 5 % 20 us later | at most 0.06 | 8.9435e-07 | V | ff_hot_wcs | 4.7623e-09 | 8.9435e-07 | met |
