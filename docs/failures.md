@@ -192,8 +192,10 @@ three corners; the figure is model_match, |model - transistors| / transistors on
   drains, ab kept short: margin 0.182 at ss_cold (schematic 0.198; `signoff run
   signoff/guard.toml`). Still thin: in 30 mismatch samples at ss_cold the extracted cell fails
   the figure once (margin -0.04; the schematic passes 30 of 30, and removing either the wiring
-  or the device junctions, which the schematic omits, restores that sample). No row runs this
-  figure over mismatch yet; a larger Ca is the cure on the schematic's side.
+  or the device junctions, which the schematic omits, restores that sample). With the hold
+  NAND's pull-ups at 3u (below, "The regulator on its drawn macro"), the CI run at 16879b4
+  prints it in all 90 mismatch samples of the guard rows: every one passes, the least margin
+  0.190.
 - **Substrate ties joined only through the substrate.** The sign-off flagged the tie rows under
   and over the NMOS band while they met only through the substrate. Fix: joined on metal.
 
