@@ -24,7 +24,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))   # layout/kit.py
 
 import kit  # noqa: E402
-from kit import hwire, label, mos, rect, tie_row, via, via_stack, vwire  # noqa: E402
+from kit import hwire, label, mos, rect, tie_row, via, vwire  # noqa: E402
 
 TRACKS = ["ns", "rb", "gate", "sg", "sr", "ra", "boostb"]   # channel, bottom to top
 TRACK_Y0 = 8.0
@@ -43,22 +43,8 @@ def track_y(net):
 
 def draw(top):
     """Draw the cell into the empty top cell."""
-    on_track = {n: [] for n in TRACKS}
-
-    def line(x, y1, y2):                     # a Metal1 wire along y, 0.16 wide
-        vwire(top, 1, x, min(y1, y2), max(y1, y2), 0.16)
-
-    def tap(x, net):                         # Metal1 onto the net's track (Via1)
-        yt = track_y(net)
-        rect(top, "Metal1", x - 0.105, yt - 0.145, x + 0.105, yt + 0.145)
-        rect(top, "Via1", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
-        on_track[net].append(x)
-
-    def m3_to_track(x, y, net):              # Metal3 from (x, y) to the net's track (Via2)
-        yt = track_y(net)
-        rect(top, "Metal3", x - 0.10, min(y, yt - 0.145), x + 0.10, max(y, yt + 0.145))
-        rect(top, "Via2", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
-        on_track[net].append(x)
+    ch = kit.Channel(top, TRACKS, TRACK_Y0)
+    on_track, line, tap, m3_to_track = ch.xs, ch.line, ch.tap, ch.m3_to_track
 
     # --- NMOS row 0 (Activ from y = 0, straps on top) and row 1 (from Y1, straps below)
     n = {}
@@ -163,13 +149,7 @@ def draw(top):
     for name, w, src, drn, g in units:
         d = mos(top, "pmosHV", x, YP, w, 0.45, 1, "bottom", 0, 0.3)
         for xs, net in zip(d["s"], (src, drn)):
-            if net == "vin":
-                line(xs, YP + w, VIN_Y[0])
-            else:                            # Via1 + Via2 at the strip's middle, Metal3 down
-                yc = YP + w / 2
-                via_stack(top, xs, yc, 0, 2)
-                rect(top, "Metal1", xs - 0.105, yc - 0.225, xs + 0.105, yc + 0.225)
-                m3_to_track(xs, yc, net)
+            ch.pmos_strip(xs, net, YP, w, VIN_Y[0])
         gx, gy = d["g"]
         if g == "vin":                       # dummy: gate pad to its left strip (vin)
             rect(top, "Metal1", x + 0.07, YP - 0.63, gx + 0.15, YP)

@@ -1,6 +1,7 @@
-# The kit's facts shared by the drawn cells (layout/ea.py, bias.py, comp.py, ls.py): IHP
+# The kit's facts shared by the drawn cells (layout/*.py: the leaves and the macro): IHP
 # SG13G2 layers, the SG13_dev PCell call, a tie row, the via pads, the gate contact that the
-# MOS PCells leave out, the port label, and the writing of each cell's GDS and picture.
+# MOS PCells leave out, a channel of Metal2 tracks, the port label, and the writing of each
+# cell's GDS and picture.
 # Coordinates are in um. A cell script imports this module and ends with kit.write(...).
 import os
 
@@ -125,6 +126,46 @@ def mos(top, kind, x, y, w, l, ng=1, strap="top", cut=0, pad=0.3):
     rect(top, "Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)   # 0.35 from Activ (Cnt.e 0.14)
     rect(top, "Metal1", gx - pad / 2, gy - 0.2, gx + pad / 2, gy + 0.2)
     return {"s": strips, "g": (gx, gy), "y0": y, "y1": y + wf, "x1": x + ng * p + 0.30}
+
+
+class Channel:
+    """A channel of Metal2 tracks along x, one a net, `pitch` apart from y0 up. Device terminals
+    reach their net's track by a 0.16 um Metal1 line and a Via1 (tap), or by Metal3 and a Via2
+    (m3_to_track); `xs` keeps where each track is reached, so that the cell draws each track
+    across its taps at the end."""
+
+    def __init__(self, top, nets, y0, pitch=0.5):
+        self.top, self.nets, self.y0, self.pitch = top, list(nets), y0, pitch
+        self.xs = {n: [] for n in self.nets}
+
+    def y(self, net):
+        return self.y0 + self.pitch * self.nets.index(net)
+
+    def line(self, x, y1, y2):
+        vwire(self.top, 1, x, min(y1, y2), max(y1, y2), 0.16)
+
+    def tap(self, x, net):
+        yt = self.y(net)
+        rect(self.top, "Metal1", x - 0.105, yt - 0.145, x + 0.105, yt + 0.145)
+        rect(self.top, "Via1", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        self.xs[net].append(x)
+
+    def m3_to_track(self, x, y, net):
+        yt = self.y(net)
+        rect(self.top, "Metal3", x - 0.10, min(y, yt - 0.145), x + 0.10, max(y, yt + 0.145))
+        rect(self.top, "Via2", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        self.xs[net].append(x)
+
+    def pmos_strip(self, x, net, y0, w, vin_y):
+        """A PMOS unit's source or drain strip at x (Activ y0 .. y0 + w): on vin, Metal1 up to
+        the n-well tie row at vin_y; else Via1 and Via2 at its middle, Metal3 down to the track."""
+        if net == "vin":
+            self.line(x, y0 + w, vin_y)
+            return
+        yc = y0 + w / 2
+        via_stack(self.top, x, yc, 0, 2)
+        rect(self.top, "Metal1", x - 0.105, yc - 0.225, x + 0.105, yc + 0.225)
+        self.m3_to_track(x, yc, net)
 
 
 # --- output --------------------------------------------------------------------------------

@@ -20,7 +20,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))   # layout/kit.py
 
 import kit  # noqa: E402
-from kit import label, mos, rect, tie_row, vwire  # noqa: E402
+from kit import label, mos, rect, tie_row  # noqa: E402
 
 TRACKS = ["hold", "holdb", "ns", "a", "ab", "y", "yb"]   # bottom to top
 TRACK_Y0 = 5.2           # 0.43 above the 4 um NMOS gate pads
@@ -35,16 +35,8 @@ def track_y(net):
 
 def draw(top):
     """Draw the cell into the empty top cell."""
-    on_track = {n: [] for n in TRACKS}
-
-    def line(x, y1, y2):                     # a Metal1 wire along y, 0.16 wide
-        vwire(top, 1, x, min(y1, y2), max(y1, y2), 0.16)
-
-    def tap(x, net):                         # Via1 onto the net's track
-        yt = track_y(net)
-        rect(top, "Metal1", x - 0.105, yt - 0.145, x + 0.105, yt + 0.145)
-        rect(top, "Via1", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
-        on_track[net].append(x)
+    ch = kit.Channel(top, TRACKS, TRACK_Y0)
+    on_track, line, tap = ch.xs, ch.line, ch.tap
 
     def to_track(x, y, net):                 # a device terminal at (x, y) to its track
         line(x, y, track_y(net))
