@@ -38,7 +38,7 @@ RING = 2.0               # vss ring: Metal1 band over a ptap1 row at the edge
 GAP = 4.0                # ring to leaf and leaf to leaf (TGO.e, NBL.c 3.2 between wells)
 W_WIRE = 0.3             # signal wires, Metal2..Metal5
 PAD = 0.38               # via pads: 0.1444 um^2 (Mn.d 0.144), 0.095 around a 0.19 cut
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+TEXT = {m: kit.LAYERS["Metal%d.text" % m] for m in range(1, 6)}   # the leaves' labels
 
 ly = kit.new_layout()
 top = ly.create_cell("ldo")
@@ -146,15 +146,10 @@ def track(m, p, x_end, w=0.26):
 PINS = []                # (net, metal, box), each at the macro's edge
 
 
-def label(m, x, y, text):
-    """Port label as text on Metal m (kit.label without Metal4's text layer, 50/25)."""
-    top.shapes(ly.layer(*TEXT[m])).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
-
-
 def pin(net, m, x1, y1, x2, y2):
     rect(top, "Metal%d" % m, x1, y1, x2, y2)
     PINS.append((net, m, pya.DBox(x1, y1, x2, y2)))
-    label(m, (x1 + x2) / 2, (y1 + y2) / 2, net)
+    kit.label(top, m, (x1 + x2) / 2, (y1 + y2) / 2, net)
 
 
 # --- vss: the ring, its substrate ties, and every leaf's vss joined to it ---------------

@@ -75,9 +75,9 @@ def load_config(path=CONFIG):
     lib_cells = [c for p in parts for c in p.get("library", {}).get("cells", [])]
     lib_drawn = any("layout" in p.get("library", {}) for p in parts)
     extra = [c for p in parts for c in p.get("cell", [])]
-    drawn = (lib_cells if lib_drawn else []) + [c["name"] for c in extra if "layout" in c]
     cells = lib_cells + [c["name"] for c in extra if c["name"] not in lib_cells]
-    drawn = [c for c in cells if c in drawn]
+    with_layout = {c["name"] for c in extra if "layout" in c}
+    drawn = [c for c in cells if c in with_layout or (lib_drawn and c in lib_cells)]
     return rows, corners, drawn, cells
 
 
