@@ -20,7 +20,12 @@ rutile-wake vinlow bench: the supply guard's VIN thresholds in the running regul
 *                  1 V/ms ramp means that the guard trips while the regulator still
 *                  regulates, above dropout (at 1 V/us out dips by the loop's line
 *                  transient before the trip, so out_trip_fast_v is printed, not held)
-*   and out_drop_slow_v, the lowest out of run 1 to read them by
+*   out_top_*_v    highest out over the same window: at most 1.236 V means that out stays in
+*                  the band at the top as well while VIN sags towards the trip (R-14)
+*   and out_drop_slow_v, the lowest out of run 1 to read them by.
+* Run 3, at 10 V/ms (3.3 V until 20 us, down in 180 us; the trip comes before 1.5 V), between
+* the two, prints out_top_mid_v and out_trip_mid_v the same way (R-14 was first seen at 30 and
+* 10 V/ms, highest at 10).
 .include ../ip/ldo.sp
 
 .param tf=1.8m th=0.1m tw=0.02m
@@ -66,6 +71,7 @@ meas tran vin_up_slow_v find v(vin) at=t_up
 * ahead of vin_ok (two inverters on vdig), and out's collapse is not what is measured
 let t_pre = t_dn - 1u
 meas tran out_trip_slow_v min v(out) from=20u to=t_pre
+meas tran out_top_slow_v max v(out) from=20u to=t_pre
 meas tran out_drop_slow_v min v(out) from=20u to=1.82m
 let hyst_slow_v = vin_up_slow_v - vin_dn_slow_v
 set s1 = "$&vin_dn_slow_v"
@@ -73,6 +79,7 @@ set s2 = "$&vin_up_slow_v"
 set s3 = "$&hyst_slow_v"
 set s4 = "$&out_trip_slow_v"
 set s5 = "$&out_drop_slow_v"
+set s6 = "$&out_top_slow_v"
 * run 2: 1 V/us
 alterparam tf=1.8u
 alterparam th=10u
@@ -87,17 +94,39 @@ meas tran vin_dn_fast_v find v(vin) at=t_dn
 meas tran vin_up_fast_v find v(vin) at=t_up
 let t_pre = t_dn - 1n
 meas tran out_trip_fast_v min v(out) from=20u to=t_pre
+meas tran out_top_fast_v max v(out) from=20u to=t_pre
 let hyst_fast_v = vin_up_fast_v - vin_dn_fast_v
+set f1 = "$&vin_dn_fast_v"
+set f2 = "$&vin_up_fast_v"
+set f3 = "$&hyst_fast_v"
+set f4 = "$&out_trip_fast_v"
+set f5 = "$&out_top_fast_v"
+* run 3: 10 V/ms
+alterparam tf=180u
+alterparam th=10u
+alterparam tw=20u
+reset
+tran 5n 215u 0 50n
+meas tran m_vd max v(vdig)
+let okr = v(vin_ok)/m_vd
+meas tran t_dn when okr=0.5 fall=1 from=20u
+let t_pre = t_dn - 100n
+meas tran out_trip_mid_v min v(out) from=20u to=t_pre
+meas tran out_top_mid_v max v(out) from=20u to=t_pre
 echo "vin_dn_slow_v = $s1"
 echo "vin_up_slow_v = $s2"
 echo "hyst_slow_v = $s3"
 echo "out_trip_slow_v = $s4"
 echo "out_drop_slow_v = $s5"
-echo "vin_dn_fast_v = $&vin_dn_fast_v"
-echo "vin_up_fast_v = $&vin_up_fast_v"
-echo "hyst_fast_v = $&hyst_fast_v"
-echo "out_trip_fast_v = $&out_trip_fast_v"
-let dn_lag_v = $s1 - vin_dn_fast_v
+echo "out_top_slow_v = $s6"
+echo "vin_dn_fast_v = $f1"
+echo "vin_up_fast_v = $f2"
+echo "hyst_fast_v = $f3"
+echo "out_trip_fast_v = $f4"
+echo "out_top_fast_v = $f5"
+echo "out_trip_mid_v = $&out_trip_mid_v"
+echo "out_top_mid_v = $&out_top_mid_v"
+let dn_lag_v = $s1 - $f1
 echo "dn_lag_v = $&dn_lag_v"
 .endc
 .end

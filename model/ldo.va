@@ -7,6 +7,18 @@
 // extracted) of the bench model in the signoff run at commit c195350; ioff,
 // the guard's and the logic inputs' values are not fitted.
 //
+// The guard, in two parts as ip/guard.sp: the always-on slow comparison, a latch s that
+// rises once VIN passes vok_up (the release) with vdig present and falls below vok_dn;
+// and the fast comparison, which acts only while the bias's enable e is high and trips
+// below vok_fast, clearing s as well, so that after a trip vin_ok stays low until VIN is
+// back above the release. While e is high only the fast one can trip (oke = s or e):
+//   s' = [vdig_ok fast_ok step(vin - (vok_up - s (vok_up - vok_dn)))] - s   over tau_ok
+//   fast_ok = 1 - e step(vok_fast - vin),  vin_ok = vdig_ok fast_ok (1 - (1 - s)(1 - e)) vdig
+// e is the bias enable behind its level shifter, which the guard's hold forces off while
+// vin_ok is low: e' = step([en_bias vdig_ok fast_ok oke] - 1/2) - e over tau_ls (a latch,
+// as the shifter is); so a trip clears e, and e stays off until the slow latch is set
+// again, even with en_bias held high.
+//
 // Stage 1, the error amplifier (a degenerated 5T on fb and vref), drives the
 // pass gate with a current limited to the tail current:
 //   i1 = islew tanh(gm1 vd / islew) + (vsg - vsg_m) / ro1 - (islew / 2) (1 - tanh(vsg / vdm))
@@ -27,6 +39,8 @@ module ldo(vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok);
   electrical vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok;
   electrical gate, cz, xb, vd;  // pass gate, Rz-Cc midpoint, bias state (0 off .. 1 running),
                                // the amplifier's input after its own pole
+  electrical sok, eb;           // the guard's slow latch (0 .. 1), the bias enable behind its
+                               // level shifter (0 .. 1)
 
   // stage 1: error amplifier
   parameter real gm1     = 55.2e-6  from (0:inf);  // transconductance at balance, S
@@ -54,23 +68,37 @@ module ldo(vin, vss, vdig, vref, fb, out, en_bias, en_amp, boost, vin_ok);
   parameter real vsg_pre = 0.606    from (0:inf);  // pre-charge level of the gate below vin, V
   parameter real vbs     = 0.516    from (0:inf);  // softness of the boost's clamp, V
   parameter real rpu     = 541      from (0:inf);  // gate pull-up while the bias is off, Ohm
-  // guard
-  parameter real vok_th  = 2.4;                    // VIN above which vin_ok rises, V
-  parameter real vok_w   = 0.02     from (0:inf);  // width of that edge, V
+  // guard (ip/guard.sp: the drawn guard's figures at tt, CI run at 16879b4)
+  parameter real vok_up  = 2.22;                   // release: VIN above which the slow part sets vin_ok, V
+  parameter real vok_dn  = 2.0;                    // the slow part's own falling threshold (bias off), V
+  parameter real vok_fast = 1.92;                  // the fast part's trip while the bias is enabled, V
+  parameter real vok_w   = 0.02     from (0:inf);  // width of those edges, V
+  parameter real tau_ok  = 20e-9    from (0:inf);  // the guard's response time, s
+  parameter real tau_ls  = 5e-9     from (0:inf);  // the level shifter's delay, s
   parameter real vdig_on = 0.6;                    // vdig under which everything is held off, V
   parameter real rok     = 1e3      from (0:inf);  // vin_ok's output resistance, Ohm
   parameter real vlog    = 0.05     from (0:inf);  // width of a logic input's threshold, V
 
-  real ok_vin, ok, on_bias, on_amp, on_boost, run, vsg, vds, x, sp, i_pass, i1;
+  real vdig_ok, fast_ok, oke, ok, vth_s, on_bias, on_amp, on_boost, run, vsg, vds, x, sp, i_pass, i1;
 
   analog begin
-    // guard: VIN in range and vdig present; each enable at half vdig
-    ok_vin   = 0.5 * (1 + tanh((V(vin, vss) - vok_th) / vok_w));
-    ok       = ok_vin * 0.5 * (1 + tanh((V(vdig, vss) - vdig_on) / vlog));
-    on_bias  = ok * 0.5 * (1 + tanh((V(en_bias, vss) - 0.5 * V(vdig, vss)) / vlog));
+    // guard: the slow latch, the fast trip while the bias is enabled, vdig present
+    vdig_ok  = 0.5 * (1 + tanh((V(vdig, vss) - vdig_on) / vlog));
+    fast_ok  = 1 - V(eb, vss) * 0.5 * (1 - tanh((V(vin, vss) - vok_fast) / vok_w));
+    vth_s    = vok_up - V(sok, vss) * (vok_up - vok_dn);
+    I(sok, vss) <+ 1e-6 * (V(sok, vss)
+                   - vdig_ok * fast_ok * 0.5 * (1 + tanh((V(vin, vss) - vth_s) / vok_w)));
+    I(sok, vss) <+ ddt(1e-6 * tau_ok * V(sok, vss));
+    oke      = 1 - (1 - V(sok, vss)) * (1 - V(eb, vss));
+    ok       = vdig_ok * fast_ok * oke;
+    I(eb, vss) <+ 1e-6 * (V(eb, vss) - 0.5 * (1 + tanh((ok * 0.5
+                  * (1 + tanh((V(en_bias, vss) - 0.5 * V(vdig, vss)) / vlog)) - 0.5) / 0.05)));
+    I(eb, vss) <+ ddt(1e-6 * tau_ls * V(eb, vss));
+    // each enable at half vdig, passed while the guard is ok
+    on_bias  = ok * V(eb, vss);
     on_amp   = ok * 0.5 * (1 + tanh((V(en_amp, vss)  - 0.5 * V(vdig, vss)) / vlog));
     on_boost = ok * 0.5 * (1 + tanh((V(boost, vss)   - 0.5 * V(vdig, vss)) / vlog));
-    I(vin_ok, vss) <+ (V(vin_ok, vss) - ok_vin * V(vdig, vss)) / rok;
+    I(vin_ok, vss) <+ (V(vin_ok, vss) - ok * V(vdig, vss)) / rok;
 
     // bias: first-order start-up towards on_bias; every mirror scales with it
     I(xb, vss) <+ 1e-6 * (V(xb, vss) - on_bias);

@@ -226,7 +226,7 @@ def run(root, run_dir, header, netlist, pdk_root, vdd, temp):
              f"note: the same step's transient analysis: model {t_model:.3g} s, transistors "
              f"{t_tr:.3g} s; whole ngspice runs (with reading the kit): {wall_model:.3g} s and "
              f"{wall_tr:.3g} s",
-             "note: not fitted (ldo.va's values): ioff, vok_th, vok_w, vdig_on, rok, vlog"]
+             "note: not fitted (ldo.va's values): ioff, vok_up, vok_dn, vok_fast, vok_w, tau_ok, tau_ls, vdig_on, rok, vlog"]
     return figures, notes
 
 

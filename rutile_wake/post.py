@@ -7,7 +7,7 @@ FILE defaults to $SIGNOFF_DIR/loop.txt (step.txt, wake.txt). Prints 'note: ...' 
 cannot be measured; 2 on a wrong command line.
 
     loop  frequency, T (complex)            pm_deg, gm_db, f_unity_hz
-    step  time, v(out), i_step              undershoot_mv [, overshoot_mv]
+    step  time, v(out), i_step              undershoot_mv [, overshoot_mv, release_peak_v]
     wake  time, v(en), v(out), v(ready)     t_settle_us, vout_max_v [, t_ready_us, ready_late_us]
 """
 

@@ -12,6 +12,7 @@ Load step (time t, output v, step current i in one unit throughout):
     v_before      = time mean of v over [t_rise - 1 us, t_rise]
     undershoot_mv = 1000 (v_before - min v over [t_rise, t_fall])
     overshoot_mv  = 1000 (max v over [t_fall, end] - v_before)      only if the step falls
+    release_peak_v = max v over [t_fall, end]                       only if the step falls
 
 Wake (time t, en, v(out), ready):
 
@@ -72,7 +73,8 @@ def _time_mean(t, y, t0, t1):
 
 
 def undershoot(t, v, i):
-    """Return ({'undershoot_mv'[, 'overshoot_mv']}, notes) for one load step applied once."""
+    """Return ({'undershoot_mv'[, 'overshoot_mv', 'release_peak_v']}, notes) for one load step
+    applied once."""
     t, v, i = _check(t, v, i)
     i0 = i[0]
     swing = i.max() - i0
@@ -99,7 +101,9 @@ def undershoot(t, v, i):
     v_before = _time_mean(t, v, t_rise - PRE_WINDOW_S, t_rise)
     figures = {"undershoot_mv": 1000.0 * (v_before - _window(t, v, t_rise, t_fall)[1].min())}
     if falls:
-        figures["overshoot_mv"] = 1000.0 * (_window(t, v, t_fall, t[-1])[1].max() - v_before)
+        peak = float(_window(t, v, t_fall, t[-1])[1].max())
+        figures["overshoot_mv"] = 1000.0 * (peak - v_before)
+        figures["release_peak_v"] = peak
     return figures, []
 
 

@@ -69,6 +69,19 @@ def test_step_that_falls_again_gives_overshoot():
     figures, _ = undershoot(t, v, up_and_down(t, t_up, t_down))
     assert figures["undershoot_mv"] == pytest.approx(80, abs=0.05)
     assert figures["overshoot_mv"] == pytest.approx(57, abs=0.05)
+    assert figures["release_peak_v"] == pytest.approx(1.257, abs=5e-5)
+
+
+def test_release_peak_is_the_highest_out_after_the_falling_edge_not_before():
+    # a 90 mV bump before the falling edge (during the high load) is no release peak; the
+    # 40 mV one after it is, on a 1.19 V level: 1.23 V and 40 mV
+    t_up, t_down = 2 * US, 8 * US
+    t = uneven_time(14 * US, [t_up, t_down])
+    v = (1.19 - dip(t, t_up + 0.05 * US, 0.06, 0.3 * US) + dip(t, t_up + 2 * US, 0.09, 0.3 * US)
+         + dip(t, t_down + 0.05 * US, 0.04, 0.3 * US))
+    figures, _ = undershoot(t, v, up_and_down(t, t_up, t_down))
+    assert figures["release_peak_v"] == pytest.approx(1.23, abs=5e-5)
+    assert figures["overshoot_mv"] == pytest.approx(40, abs=0.05)
 
 
 def test_dip_after_the_falling_edge_is_not_undershoot():
