@@ -1,7 +1,8 @@
 # The kit's facts shared by the drawn cells (layout/*.py: the leaves and the macro): IHP
-# SG13G2 layers, the SG13_dev PCell call, a tie row, the via pads, the gate contact that the
-# MOS PCells leave out, a channel of Metal2 tracks, the port label, and the writing of each
-# cell's GDS and picture.
+# SG13G2 layers, the SG13_dev PCell call, a tie row, the via pads (and the macro's square-pad
+# stack), the gate contact that the MOS PCells leave out, a channel of Metal2 tracks, the port
+# label, the reading of a drawn cell's GDS with its port labels, and the writing of each cell's
+# GDS and picture.
 # Coordinates are in um. A cell script imports this module and ends with kit.write(...).
 import os
 
@@ -68,6 +69,40 @@ def via_stack(top, x, y, lo, hi):
                     rect(top, m, x - 0.105, y - 0.145, x + 0.105, y + 0.145)  # V1.c 0.01, V1.c1 0.05
                 else:
                     rect(top, m, x - 0.10, y - 0.36, x + 0.10, y + 0.36)      # Mn.d 0.144 um^2
+
+
+PAD = 0.38               # square via pad: 0.1444 um^2 (Mn.d 0.144), 0.095 around a 0.19 cut
+
+
+def pad_stack(cell, p, lo, hi, bare=()):
+    """Vias at the point p from Metal lo up to Metal hi, a square PAD on each metal but those
+    in bare (a track that already encloses the cut)."""
+    x, y = p
+    for m in range(lo, hi + 1):
+        if m not in bare:
+            rect(cell, "Metal%d" % m, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    for m in range(lo, hi):
+        rect(cell, "Via%d" % m, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def read_leaf(ly, folder, name):
+    """Read a drawn cell's GDS from folder into ly (its PCell sub-cells kept apart from other
+    cells' by renaming), note its port labels {net: (metal, x, y)} on the Metal1..Metal5 text
+    layers and remove them from the cell. Returns (cell, pins)."""
+    opt = pya.LoadLayoutOptions()
+    opt.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
+    ly.read(os.path.join(folder, name + ".gds"), opt)
+    cell = ly.cell(name)
+    pins = {}
+    for m in range(1, 6):
+        li = ly.find_layer(*LAYERS["Metal%d.text" % m])
+        if li is None:
+            continue
+        for s in cell.shapes(li).each():
+            p = s.dtext.trans.disp
+            pins[s.dtext.string] = (m, p.x, p.y)
+        cell.shapes(li).clear()
+    return cell, pins
 
 
 def hwire(cell, m, x1, x2, y, w=0.3):

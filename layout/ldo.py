@@ -37,33 +37,12 @@ SRC = globals().get("src", "build/layout")     # the leaves' GDS, built by their
 RING = 2.0               # vss ring: Metal1 band over a ptap1 row at the edge
 GAP = 4.0                # ring to leaf and leaf to leaf (TGO.e, NBL.c 3.2 between wells)
 W_WIRE = 0.3             # signal wires, Metal2..Metal5
-PAD = 0.38               # via pads: 0.1444 um^2 (Mn.d 0.144), 0.095 around a 0.19 cut
-TEXT = {m: kit.LAYERS["Metal%d.text" % m] for m in range(1, 6)}   # the leaves' labels
 
 ly = kit.new_layout()
 top = ly.create_cell("ldo")
 
 
-def read_leaf(name):
-    """Read a leaf's GDS (its PCell sub-cells kept apart from other leaves' by renaming),
-    note its port labels {net: (metal, x, y)} and remove them from the leaf."""
-    opt = pya.LoadLayoutOptions()
-    opt.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
-    ly.read(os.path.join(SRC, name + ".gds"), opt)
-    cell = ly.cell(name)
-    pins = {}
-    for m, (lay, dt) in TEXT.items():
-        li = ly.find_layer(lay, dt)
-        if li is None:
-            continue
-        for s in cell.shapes(li).each():
-            p = s.dtext.trans.disp
-            pins[s.dtext.string] = (m, p.x, p.y)
-        cell.shapes(li).clear()
-    return cell, pins
-
-
-LEAVES = {n: read_leaf(n) for n in
+LEAVES = {n: kit.read_leaf(ly, SRC, n) for n in
           ("ls", "guard", "bias", "ea", "linefwd", "comp", "pass", "boost")}
 
 
@@ -124,17 +103,6 @@ def wire(m, *pts, w=W_WIRE):
              max(xa, xb) + w / 2, max(ya, yb) + w / 2)
 
 
-def stack(p, lo, hi, bare=()):
-    """Vias at p from Metal lo up to Metal hi, a square pad on each metal but those in bare
-    (a leaf's track that already encloses the cut)."""
-    x, y = p
-    for m in range(lo, hi + 1):
-        if m not in bare:
-            rect(top, "Metal%d" % m, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-    for m in range(lo, hi):
-        rect(top, "Via%d" % m, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
 def track(m, p, x_end, w=0.26):
     """A leaf's edge track (Metal m, width w) continued along x from its label to x_end, with
     0.2 um beyond a via there (Vn.c1)."""
@@ -176,9 +144,9 @@ for x in (52.0, 60.0, 68.0):                       # comp's tie row up to the gu
     (px, py), (_, gy) = cmp.at(x, 72.0), grd.at(0, -1.4)
     rect(top, "Metal1", px - 0.5, py, px + 0.5, gy)
 p = ea.at(2.0, 1.0)                                # ea: Metal5 down to the ring
-stack(p, 1, 5)
+kit.pad_stack(top, p, 1, 5)
 wire(5, p, (p[0], 1.0))
-stack((p[0], 1.0), 1, 5)
+kit.pad_stack(top, (p[0], 1.0), 1, 5)
 
 # --- vin: the pass device's strap out to the right edge, a Metal5 trunk to the rest -------
 _, v1 = pas.at(0, 9.62)
@@ -186,22 +154,22 @@ _, v2 = pas.at(0, 12.62)
 vy = (v1 + v2) / 2
 lv = lff.pin("vin")                                # linefwd's tie row stub, under the strap
 rect(top, "Metal3", lv[0] - 0.5, v1, W - RING, v2)
-stack(lv, 1, 3, bare=(3,))
+kit.pad_stack(top, lv, 1, 3, bare=(3,))
 for x in (22.0, 30.0, 38.0):                       # the boost's tie row, under the strap
-    stack(bst.at(x, 24.45), 1, 3, bare=(3,))
+    kit.pad_stack(top, bst.at(x, 24.45), 1, 3, bare=(3,))
 pin("vin", 3, W - RING, v1, W, v2)
 xv = ea.at(30.0, 0)[0]
 yt = ls_amp.at(0, 11.9)[1]                         # the shifters' and guard's top tie rows
-stack((xv, vy), 3, 5, bare=(3,))
+kit.pad_stack(top, (xv, vy), 3, 5, bare=(3,))
 wire(5, (xv, vy), (xv, yt))
-stack(ea.at(30.0, 55.5), 1, 5)
-stack((xv, yt), 1, 5)                              # guard's top tie row
+kit.pad_stack(top, ea.at(30.0, 55.5), 1, 5)
+kit.pad_stack(top, (xv, yt), 1, 5)                              # guard's top tie row
 wire(5, (xv, yt), ls_amp.at(-2.0, 11.9))
 for s in (ls_amp, ls_bst, ls_bia):
-    stack(s.at(-2.0, 11.9), 1, 5)
+    kit.pad_stack(top, s.at(-2.0, 11.9), 1, 5)
 bv = bia.at(43.0, 11.8)
 wire(5, (xv, bv[1]), bv)
-stack(bv, 1, 5)
+kit.pad_stack(top, bv, 1, 5)
 
 # --- gate: linefwd -> bus (left end), boost -> bus (right end), riser to ea and comp ------
 gl = pas.at(-0.62, -0.52)                          # the pass device's gate bus, left end
@@ -210,19 +178,19 @@ g_lff = lff.pin("gate")
 xg1 = gl[0] - 1.5
 track(2, g_lff, xg1, 0.3)
 wire(2, (xg1, g_lff[1]), (xg1, gl[1]))
-stack((xg1, gl[1]), 1, 2)
+kit.pad_stack(top, (xg1, gl[1]), 1, 2)
 rect(top, "Metal1", xg1, gl[1] - 0.28, gl[0] + 0.1, gl[1] + 0.28)
 xg2 = pas.box.right + 0.65
 rect(top, "Metal1", gr[0] - 0.1, gr[1] - 0.28, xg2 + 0.19, gr[1] + 0.28)
-stack((xg2, gr[1]), 1, 4)
+kit.pad_stack(top, (xg2, gr[1]), 1, 4)
 g_bst = bst.pin("gate")
 wire(2, (xg2, gr[1]), (xg2, g_bst[1]), g_bst)
 g_ea = ea.pin("gate")
 ye = ea.at(0, 19.25)[1]                            # ea's gate trunk, near its lower end
 wire(4, (xg2, gr[1]), (xg2, ye), (g_ea[0], ye))
-stack((g_ea[0], ye), 3, 4, bare=(3,))
+kit.pad_stack(top, (g_ea[0], ye), 3, 4, bare=(3,))
 g_cmp = cmp.pin("gate")
-stack(g_cmp, 1, 4, bare=(1,))
+kit.pad_stack(top, g_cmp, 1, 4, bare=(1,))
 wire(4, g_cmp, (xg2, g_cmp[1]))
 
 # --- out: the pass device's strap down to the bottom edge; comp's plate on Metal5 --------
@@ -233,21 +201,21 @@ pin("out", 3, ox1, 0, ox2, RING)
 co = cmp.at(26.0, -0.6)                            # the plate's lower edge, clear of TopMetal1
 po = pas.at(14.0, 0.6)                             # on the pass device's out strap
 wire(5, (co[0], co[1] + 1.0), (co[0], po[1]), po, w=1.0)
-stack(po, 3, 5, bare=(3,))
+kit.pad_stack(top, po, 3, 5, bare=(3,))
 
 # --- fb and vref: ea's left edge down the gap beside linefwd to the bottom edge ----------
 for net, x in (("fb", X_FB), ("ref", X_REF)):
     p = ea.pin(net)
     track(2, p, x, 0.3)
-    stack((x, p[1]), 2, 5, bare=(2,))
+    kit.pad_stack(top, (x, p[1]), 2, 5, bare=(2,))
     wire(5, (x, p[1]), (x, RING))
     pin("vref" if net == "ref" else "fb", 5, x - 0.25, 0, x + 0.25, RING)
 lr = lff.pin("ref")
 xlr = lff.box.left - 0.5
 track(2, lr, xlr)
-stack((xlr, lr[1]), 2, 4, bare=(2,))
+kit.pad_stack(top, (xlr, lr[1]), 2, 4, bare=(2,))
 wire(4, (xlr, lr[1]), (X_REF, lr[1]))
-stack((X_REF, lr[1]), 4, 5)
+kit.pad_stack(top, (X_REF, lr[1]), 4, 5)
 
 # --- nb: Metal5 trunk from bias down over ea; Metal4 branches. linefwd's nb track and the
 # boost's nb band (Metal1 over its mirror's gate pads, layout/boost.py) are tapped at their
@@ -258,23 +226,23 @@ n_bia = bia.at(44.6, 7.0)
 n_lff = lff.at(24.8, 7.7)
 n_bst = bst.at(31.5, 2.85)
 wire(5, (xn, n_bia[1]), (xn, n_bst[1]))
-stack(n_ea, 1, 5)
-stack(n_bia, 2, 4, bare=(2,))
+kit.pad_stack(top, n_ea, 1, 5)
+kit.pad_stack(top, n_bia, 2, 4, bare=(2,))
 wire(4, n_bia, (xn, n_bia[1]))
-stack((xn, n_bia[1]), 4, 5)
-stack(n_lff, 2, 4, bare=(2,))
+kit.pad_stack(top, (xn, n_bia[1]), 4, 5)
+kit.pad_stack(top, n_lff, 2, 4, bare=(2,))
 wire(4, n_lff, (xn, n_lff[1]))
-stack((xn, n_lff[1]), 4, 5)
-stack(n_bst, 1, 4)
+kit.pad_stack(top, (xn, n_lff[1]), 4, 5)
+kit.pad_stack(top, n_bst, 1, 4)
 wire(4, (xn, n_bst[1]), n_bst)
-stack((xn, n_bst[1]), 4, 5)
+kit.pad_stack(top, (xn, n_bst[1]), 4, 5)
 
 # --- the guard's edge tracks (Metal3) out into the channel, one via column each ----------
 gx = {"vin_ok": X_G - 0.8, "vdig": X_G - 2.8, "hold": X_G - 4.8, "nb": xn, "en": X_EB}
 for net, x in gx.items():
     track(3, grd.pin(net), x)
     if net != "en":
-        stack((x, grd.pin(net)[1]), 3, 5 if net == "nb" else 4, bare=(3,))
+        kit.pad_stack(top, (x, grd.pin(net)[1]), 3, 5 if net == "nb" else 4, bare=(3,))
 for net in ("vin_ok", "vdig"):                     # straight up to their pins
     x, y = gx[net], grd.pin(net)[1]
     wire(4, (x, y), (x, H - RING))
@@ -283,26 +251,26 @@ for net in ("vin_ok", "vdig"):                     # straight up to their pins
 # --- eb: ls_bias.y -> bias.en -> Metal3 riser (guard.en joins it) -> pass.en ---------------
 e_b = bia.at(51.2, 4.0)
 e_ls = (e_b[0], ls_bia.pin("y")[1])
-stack(e_ls, 2, 3, bare=(2,))
+kit.pad_stack(top, e_ls, 2, 3, bare=(2,))
 wire(3, e_ls, e_b)
-stack(e_b, 2, 4, bare=(2,))
+kit.pad_stack(top, e_b, 2, 4, bare=(2,))
 wire(4, e_b, (X_EB, e_b[1]))
-stack((X_EB, e_b[1]), 3, 4)
+kit.pad_stack(top, (X_EB, e_b[1]), 3, 4)
 ye3 = v2 + 2.3                                      # over the vin strap
 wire(3, (X_EB, e_b[1]), (X_EB, ye3))
-stack((X_EB, ye3), 3, 4)
+kit.pad_stack(top, (X_EB, ye3), 3, 4)
 ye4 = v1 - 2.0                                      # under it
 wire(4, (X_EB, ye3), (X_EB, ye4))
-stack((X_EB, ye4), 2, 4)
+kit.pad_stack(top, (X_EB, ye4), 2, 4)
 p_en = pas.pin("en")
 wire(2, (X_EB, ye4), (X_EB, p_en[1]), p_en)
 
 # --- ebb: ls_bias.yb straight down to bias.enb ---------------------------------------------
 b_b = bia.at(46.5, 3.5)
 b_ls = (b_b[0], ls_bia.pin("yb")[1])
-stack(b_ls, 2, 3, bare=(2,))
+kit.pad_stack(top, b_ls, 2, 3, bare=(2,))
 wire(3, b_ls, b_b)
-stack(b_b, 2, 3, bare=(2,))
+kit.pad_stack(top, b_b, 2, 3, bare=(2,))
 
 # --- hold: guard -> Metal4 under the shifters -> each shifter's hold track -----------------
 yh = (bia.box.top + ls_amp.box.bottom) / 2
@@ -310,22 +278,22 @@ hy = grd.pin("hold")[1]
 wire(4, (gx["hold"], hy), (gx["hold"], yh), (ls_amp.at(-5.5, 0)[0], yh))
 for s in (ls_amp, ls_bst, ls_bia):
     p = s.at(-5.5, 5.2)
-    stack((p[0], yh), 3, 4)
+    kit.pad_stack(top, (p[0], yh), 3, 4)
     wire(3, (p[0], yh), p)
-    stack(p, 2, 3, bare=(2,))
+    kit.pad_stack(top, p, 2, 3, bare=(2,))
 
 # --- vdig: each shifter's vdig tie row and the guard, on Metal4 ---------------------------
 yd = ls_amp.at(0, 10.4)[1]
 for s in (ls_amp, ls_bst, ls_bia):
     p = s.at(7.44, 11.9)
-    stack(p, 1, 4)
+    kit.pad_stack(top, p, 1, 4)
     wire(4, p, (p[0], yd))
 wire(4, (ls_amp.at(7.44, 0)[0], yd), (gx["vdig"], yd))
 
 # --- en_amp, boost, en_bias: each shifter's input track up to the top edge -----------------
 for s, net in ((ls_amp, "en_amp"), (ls_bst, "boost"), (ls_bia, "en_bias")):
     p = s.at(6.5, 6.7)
-    stack(p, 2, 3, bare=(2,))
+    kit.pad_stack(top, p, 2, 3, bare=(2,))
     wire(3, p, (p[0], H - RING))
     pin(net, 3, p[0] - 0.15, H - RING, p[0] + 0.15, H)
 
@@ -333,21 +301,21 @@ for s, net in ((ls_amp, "en_amp"), (ls_bst, "boost"), (ls_bia, "en_bias")):
 for net, lsn, y, xl in (("en", "y", Y_MID + 9.5, lff.box.left - 1.5),
                         ("enb", "yb", Y_MID + 8.5, lff.box.left - 2.5)):
     p = ls_amp.at(3.5 if lsn == "y" else -3.5, ls_amp.pins[lsn][2])
-    stack(p, 2, 5, bare=(2,))
+    kit.pad_stack(top, p, 2, 5, bare=(2,))
     wire(5, p, (p[0], y))
-    stack((p[0], y), 4, 5)
+    kit.pad_stack(top, (p[0], y), 4, 5)
     q = ea.pin(net)
     if net == "en":                                 # ea's en trunk (Metal3)
         q = ea.at(20.5, 52.25)
-        stack(q, 3, 4, bare=(3,))
+        kit.pad_stack(top, q, 3, 4, bare=(3,))
     else:                                           # ea's enb pad (Metal1)
-        stack(q, 1, 4, bare=(1,))
+        kit.pad_stack(top, q, 1, 4, bare=(1,))
     wire(4, (xl, y), (q[0], y), q)
     r = lff.pin(net)                                # linefwd's left edge
     track(2, r, xl)
-    stack((xl, r[1]), 2, 3, bare=(2,))
+    kit.pad_stack(top, (xl, r[1]), 2, 3, bare=(2,))
     wire(3, (xl, r[1]), (xl, y))
-    stack((xl, y), 3, 4)
+    kit.pad_stack(top, (xl, y), 3, 4)
 
 # --- bo, boostb: ls_boost -> Metal5 down over bias -> Metal4 -> Metal3 in the ea-comp gap ->
 # Metal4 to the boost's far edge ------------------------------------------------------------
@@ -355,17 +323,17 @@ X_C = ea.box.right                       # the ea-comp gap
 for lsn, pn, y, xc, yl, dx, m in (("y", "boost", Y_MID + 14.5, X_C + 2.25, v2 + 3.3, 3.5, 1),
                                   ("yb", "boostb", Y_MID + 13.5, X_C + 1.25, v2 + 2.3, 2.5, 2)):
     p = ls_bst.at(3.5 if lsn == "y" else -3.5, ls_bst.pins[lsn][2])
-    stack(p, 2, 5, bare=(2,))
+    kit.pad_stack(top, p, 2, 5, bare=(2,))
     wire(5, p, (p[0], y))
-    stack((p[0], y), 4, 5)
+    kit.pad_stack(top, (p[0], y), 4, 5)
     wire(4, (p[0], y), (xc, y))
-    stack((xc, y), 3, 4)
+    kit.pad_stack(top, (xc, y), 3, 4)
     wire(3, (xc, y), (xc, yl))
-    stack((xc, yl), 3, 4)
+    kit.pad_stack(top, (xc, yl), 3, 4)
     q = bst.pin(pn)                                 # boost: Metal1, boostb: Metal2
     xr = q[0] + dx
     wire(4, (xc, yl), (xr, yl), (xr, q[1]))
-    stack((xr, q[1]), m, 4)
+    kit.pad_stack(top, (xr, q[1]), m, 4)
     wire(m, q, (xr, q[1]))
 
 
