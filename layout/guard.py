@@ -10,7 +10,7 @@
 # fingers stacked one above the other in columns ("stacks"), so that a ratio is a column of
 # equal units. Bottom to top: the vss tie row, the NMOS band (stacks; the logic row under a
 # second tie row, over the shorter stacks B and C; the capacitors over both, just under the
-# channel), a channel of Metal3 tracks (one a net; a and okb each between two VIN tracks),
+# channel), a channel of Metal3 tracks (one a net; a, okb and nb each between two VIN tracks),
 # the PMOS band (VIN n-well: stacks and logic; the vdig n-well for XDp1, XDp2), a VIN tie
 # row, the two 100 um PMOS, the top VIN tie row. The two long-channel PMOS set the width.
 #   Stack A (NMOS, 0.6u/20u units, all gates on h): D B C B K A C B C B D: the pair M3 (A, 1
@@ -46,7 +46,11 @@ PORTS_LEFT = ["hold", "vin_ok", "en", "nb", "vdig"]   # on Metal3 at the left ed
 # a and okb follow VIN through Ca and Co on a fast VIN edge (vdig absent): their tracks run
 # at the top of the channel, each between two VIN tracks, so that their wiring capacitance
 # is to VIN as theirs is (on 0.5 um pitch to other nets, 32 fF on a held it at half VIN)
-SHIELDED = ["a", "okb"]
+# nb (the fast comparison's bias, a gate node of the bias cell's mirror) had its port track
+# beside en's and vin_ok's: 10.6 fF to each in this cell's extraction; en's rise at the bias's
+# enable kicked nb about 100 mV over its start-up peak and doubled its settling (DESIGN.md,
+# "Couplings in the macro"). It runs between two VIN tracks as well.
+SHIELDED = ["a", "okb", "nb"]
 BOTTOM = "ab"            # on the channel's lowest track: its NMOS riser beside a's is short
 LOCAL = {"m1a", "m1b", "m1c", "m2a", "m2b", "m2c", "nn", "g1p", "okep"}
 
@@ -301,7 +305,7 @@ def cap(c, x, y, s, plus, minus, cols):
 
 def channel(pins, x_left):
     """Left-edge packing of the nets' spans into Metal3 tracks: {net: track index}; above
-    them, from the top: vin, a, vin, okb, vin, the VIN tracks spanning all five."""
+    them, from the top: vin, a, vin, okb, vin, nb, vin, the VIN tracks spanning all seven."""
     span = {}
     for net, x, _, _ in pins:
         a, b = span.get(net, (x, x))
@@ -325,9 +329,9 @@ def channel(pins, x_left):
             ends.append(b)
             track[net] = len(ends) - 1
     k = len(ends)
-    track.update({"okb": k + 1, "a": k + 3, "vin": k + 4})
+    track.update({"nb": k + 1, "okb": k + 3, "a": k + 5, "vin": k + 6})
     span["vin"] = shield
-    return track, span, k + 5, [k, k + 2, k + 4]
+    return track, span, k + 7, [k, k + 2, k + 4, k + 6]
 
 
 def draw(top, ntracks):
