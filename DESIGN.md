@@ -254,7 +254,8 @@ The other four leaves are drawn the same way, each signed off alone with one row
   ratio devices as one-finger units in columns, common centroid on M3 (D B C B K A C B C B D:
   M3, M4's four units, Mk1 and Mk2's three on h) and on M5 (the mirror's column D C B A C B A B
   C D); the vdig inverters in an n-well of their own; a and okb, which must follow VIN on a fast
-  edge through 20 fF, routed between VIN tracks. Row: the release threshold, at most 2.7 V.
+  edge through 20 fF, routed between VIN tracks, and nb between VIN tracks too (below, "Couplings
+  in the macro"; the cell is now 58.7 um high). Row: the release threshold, at most 2.7 V.
 
 The macro (`layout/ldo.py`, 185.7 x 181.6 um, inside the 250 x 250 um target) reads the eight
 leaves' GDS, places them in a floorplan typed in the script and joins them with straight typed
@@ -299,6 +300,36 @@ run at 16879b4), at the three corners; every row is still met:
   isolated by a run).
 - PSRR at 100 kHz, ss_cold, 3 mA: 54.6 to 60.1 dB; vdig lost while on, out 20 us later: a few
   uV to under 2 uV.
+
+## Couplings in the macro
+
+The review of the drawn regulator listed four couplings onto bias and control nodes in the
+macro's extraction. Each was measured by a copy of a bench with probes added (a copy of
+benches/wake.sp measuring nb after eb's rise, bo's edge and the amplifier's enable; a copy of
+benches/vinlow.sp's 1 V/us run measuring nb around the trip and the release), run with
+`signoff sim` on the extracted macro and, for comparison, with `--schematic`:
+
+- **nb against vin_ok (11 fF) and against eb (13 fF).** Both lay inside the guard cell, not in
+  the macro's wires: the guard's own extraction had nb's port track beside en's (10.6 fF) and
+  vin_ok's (10.7 fF). vin_ok moves only at a trip, where the sequencer shuts the bias (nb falls
+  to 0 within 0.3 us after vin_ok, tt), and at the release, with the bias off (nb kicked 9.8 mV
+  from 0): no effect. eb rises at the bias's enable: nb's start-up peaked at 1.047 / 0.990 V
+  (ss_cold / ff_hot; 0.944 / 0.857 V in the schematic) and came within 10 mV of its final value
+  213 / 195 ns after eb (103 / 92 ns in the schematic), with the amplifier enabled 300 ns after
+  eb. Fix: nb's track in the guard runs between two VIN tracks (0.02 fF to en and to vin_ok,
+  21.5 fF to VIN; eb is at VIN whenever nb is live). Then: peak 1.029 / 0.966 V, 212 / 193 ns.
+  The rest of the extracted start-up's difference is nb's own load (117 fF of wiring, 55 fF of
+  it to vss, 8.7 fF to the bias cell's pb), not a coupling; 88 ns of margin remain before the
+  amplifier's enable at ss_cold. PSRR at 1 kHz, ff_hot, 0.1 mA: 49.43 dB before and after.
+- **hold against vin_ok (8.1 fF, inside the guard).** Both are the guard's outputs and switch at
+  the same events in opposite directions; left as drawn: in the 1 V/us run the trip latched
+  (vin_ok stayed low until the release) and the guard's rows hold.
+- **bo against bob (13.7 fF, about 190 um of the macro's wires side by side).** The boost
+  shifter's complementary outputs; bo's rise against eb's, both raised by the sequencer at once:
+  -0.37 / -0.52 ns extracted, -0.36 / -0.28 ns in the schematic (ss_cold / ff_hot): under
+  0.3 ns on a 1.2 us wake. Left as drawn.
+- The guard's nA nodes (e, h, pb, 5 to 10 fF from their neighbours) are inside the guard cell,
+  whose rows (its bench on its own extraction, 30 mismatch samples) carry them; left as drawn.
 
 ## Over the corners
 
