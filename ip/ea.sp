@@ -49,24 +49,33 @@ XRS2b r2a r2b  vss rppd w=2u l=19u b=0 ; matched unit
 XRS2c r2b r2c  vss rppd w=2u l=19u b=0 ; matched unit
 XRS2d r2c tail vss rppd w=2u l=19u b=0 ; matched unit
 
-* PMOS mirror load, 4 units a side of 2u/4u (8u/4u a side): l=4u for output
-* resistance, W*L = 32 um^2 a side for matching. Its Vsg is 1.31 / 1.38 / 1.48 V at
-* ss_cold / tt / ff_hot (10 / 14 / 20 uA a side; vout bench, extracted), more than the
-* pass device's Vsg at 0.1 mA (0.56 to 0.81 V): there the output side leaves saturation,
-* which sets out up to 16 mV above ref at ff_hot (DESIGN.md, "Systematic offset at light
-* load")
-XMP1a d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1
-XMP1b d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
-XMP1c d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
-XMP1d d1   d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; unit of XMP1a
-XMP2a gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched to XMP1a, same unit
-XMP2b gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched unit
-XMP2c gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched unit
-XMP2d gate d1 hd vin sg13_hv_pmos w=2u l=4u ng=1 ; matched unit
-* Head switch, on (enb = 0) while enabled: 10u/0.45u drops ~10 mV at 30 uA, common
-* to both mirror halves. Off, it cuts every path from VIN through the amplifier, so
-* the disabled amplifier neither sources into nor sinks from the gate
-XMHD hd   enb vin vin sg13_hv_pmos w=10u l=0.45u ng=1
+* PMOS mirror load, 4 units a side of 8u/4u, each two 4u fingers (32u/4u a side, W/L 8
+* a side): l=4u for output resistance, W*L = 128 um^2 a side for matching (four times the
+* former 2u/4u units' area: half their Vt sigma). The width sets the cell's systematic
+* offset. The output side's load sits at the pass device's Vsg (0.56 V at ff_hot, 0.1 mA,
+* down to 0.81 V at ss_cold), the diode side at the load's own Vsg; the 2u/4u units needed
+* 1.31 / 1.38 / 1.48 V at ss_cold / tt / ff_hot (10 / 14 / 20 uA a side), more than that
+* Vsd plus a threshold, so the output side left saturation at light load and out sat
+* +16.9 mV above ref at ff_hot, 0.1 mA (ea_offset bench, schematic). Four times the width
+* brings the overdrive down by about half: Vsg 1.03 V at ff_hot and tt (ea_offset bench,
+* schematic), the output side stays in saturation, and what is left is the two sides'
+* Vds difference (0.47 V) through the pair's and the loads' output conductance: +3.0 mV at
+* ff_hot, 0.1 mA. Twice as wide again (16u/4u) gave +2.1 mV and 0.5 dB more PSRR at 1 kHz
+* for twice the area; a longer L at the same W/L (12u/6u, 16u/8u) gave the same offset and
+* PSRR within 0.5 mV and 0.5 dB (hand runs, schematic, ff_hot).
+XMP1a d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2
+XMP1b d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; unit of XMP1a
+XMP1c d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; unit of XMP1a
+XMP1d d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; unit of XMP1a
+XMP2a gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched to XMP1a, same unit
+XMP2b gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
+XMP2c gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
+XMP2d gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
+* Head switch, on (enb = 0) while enabled: 12u/0.45u in three 4u fingers (the loads'
+* finger, so that it stands in their row) drops under 10 mV at 40 uA, common to both
+* mirror halves. Off, it cuts every path from VIN through the amplifier, so the disabled
+* amplifier neither sources into nor sinks from the gate
+XMHD hd   enb vin vin sg13_hv_pmos w=12u l=0.45u ng=3
 * Off state: en = 0 ties the mirror gate to VIN (no float); minimum size, off
 * (gate at VIN) while enabled. The tail node is left to float when off: tying it
 * to vss would let the ref-side device sink current from the gate

@@ -170,68 +170,127 @@ def draw(top):
     vwire(top, 3, T["s1"], PY[0] + track["s1"] - 0.15, ht[1] + 0.15)
     vwire(top, 3, T["s2"], hb[0] - 0.15, PY[1] + track["s2"] + 0.15)
 
-    # PMOS mirror loads: 4 + 4 units of 2u/4u, two rows crossed (row 0 BAAB, row 1 ABBA),
-    # dummies at the row ends; A = XMP1 (drain d1), B = XMP2 (drain gate); every gate is
-    # d1, cut in the channel under one Metal1 bar. Above them the head switch XMHD (turned
-    # on its side) and XMOFF; n-well ties top and bottom, all in one well at vin.
-    MX, MP, MY = 1.0, 5.4, (45.5, 49.0)
+    # PMOS mirror loads: 4 + 4 units of 8u/4u, each two 4u fingers (source, drain, source),
+    # in two rows crossed (row 0 BAAB, row 1 ABBA) with a one-finger dummy (4u/4u) at each
+    # row end; A = XMP1 (drain d1), B = XMP2 (drain gate); every gate is d1, cut in the
+    # channel between the rows under one Metal1 bar. At the right end of the rows, in the same
+    # n-well at vin: the head switch XMHD (three 4u fingers, row 0's height) and XMOFF (row 1).
+    # n-well ties top and bottom; the top one holds the macro's vin stack (layout/ldo.py,
+    # (30, 55.5)), and the en trunk reaches (20.5, 52.25), where the macro meets it.
+    W_F, L_F = 4.0, 4.0                                     # finger of every load unit
+    P_F = L_F + 0.38                                        # the PCell's finger pitch
+    A_D, A_U = L_F + 0.68, 2 * P_F + 0.30                  # Activ widths: dummy, unit
+    GAP_X = 0.72                                            # Activ to Activ along a row
+    MY = (44.9, 50.4)                                       # rows' Activ bottoms
     rows = ("DBAABD", "DABBAD")
+    xs_col, x = [], 1.0
+    for t in rows[0]:
+        xs_col.append(x)
+        x += (A_D if t == "D" else A_U) + GAP_X
+    x_end = xs_col[-1] + A_D                                # right end of the rows' Activ
     mtrack = ({"hd": 0.45, "gate": 1.35}, {"gate": 0.65, "hd": 1.55})
-    tie_row(top, "ntap1", 1.0, 43.5, 31.68)
-    tie_row(top, "ntap1", 1.0, 55.0, 31.68)
-    label(top, 1, 3.0, 44.0, "vin")
-    bar = (47.75, 48.75)
+    tie_top, tie_bot = 55.0, 43.3
+    bar = (MY[0] + W_F + 0.25, MY[1] - 0.25)                # d1 bar over the gate pads
+    XH = x_end + 0.8                                        # XMHD and XMOFF's column
+    x_well = XH + 3.6                                       # right end of the n-well's ties
+    tie_row(top, "ntap1", 1.0, tie_bot, x_well - 1.0)
+    tie_row(top, "ntap1", 1.0, tie_top, x_well - 1.0)
+    label(top, 1, 3.0, tie_bot + 0.5, "vin")
     mspan = {}
-
-    def load_unit(r, c, t, x0, edge, s, xl, xr):
-        gate_contact(top, x0 + 0.34, x0 + 4.34, edge, s, x0 + 2.34)
-        if t == "D":                         # dummy: gate pad only (strapped after the rows)
-            return
-        xs_, xd = (xl, xr) if c <= 2 else (xr, xl)
-        via(top, xs_, MY[r] + mtrack[r]["hd"], 1, 2)
-        mspan.setdefault((r, "hd"), []).append(xs_)
-        if t == "A":                         # drain into the d1 bar
-            vwire(top, 1, xd, edge if r == 0 else bar[1] - 0.1,
-                  bar[0] + 0.1 if r == 0 else edge, 0.16)
-        else:
-            via(top, xd, MY[r] + mtrack[r]["gate"], 1, 2)
-            mspan.setdefault((r, "gate"), []).append(xd)
-
-    crossed_rows(top, "pmosHV", MX, MP, MY, rows, 2, 4, ((44.2, 45.5), (51.0, 55.3)), load_unit)
-    rect(top, "Metal1", MX + MP, bar[0], MX + MP * 4 + 4.68, bar[1])          # d1 bar
-    rect(top, "Metal1", MX + 0.07, MY[0] + 2.0, MX + 2.6, MY[1])               # dummy, col 0
-    rect(top, "Metal1", MX + MP * 5 + 2.08, MY[0] + 2.0, MX + MP * 5 + 4.61, MY[1])
+    for r, pattern in enumerate(rows):
+        y0 = MY[r]
+        edge, s = (y0 + W_F, 1) if r == 0 else (y0, -1)
+        for c, t in enumerate(pattern):
+            x0 = xs_col[c]
+            if t == "D":                     # shorted dummy: S and D to the tie row
+                pcell(top, "pmosHV", x0, y0, w="%gu" % W_F, l="%gu" % L_F, ng="1")
+                gate_contact(top, x0 + 0.34, x0 + 0.34 + L_F, edge, s, x0 + 2.34)
+                for xd in (x0 + 0.15, x0 + L_F + 0.53):
+                    if r == 0:
+                        vwire(top, 1, xd, tie_bot + 0.7, y0, 0.16)
+                    else:
+                        vwire(top, 1, xd, y0 + W_F, tie_top + 0.3, 0.16)
+                continue
+            pcell(top, "pmosHV", x0, y0, w="%gu" % (2 * W_F), l="%gu" % L_F, ng="2")
+            gate_contact(top, x0 + 0.34, x0 + 0.34 + P_F + L_F, edge, s, x0 + 2.34)
+            xsrc = (x0 + 0.15, x0 + 0.15 + 2 * P_F)
+            xd = x0 + 0.15 + P_F
+            for xs_ in xsrc:                 # sources: hd track
+                via(top, xs_, y0 + mtrack[r]["hd"], 1, 2)
+                mspan.setdefault((r, "hd"), []).append(xs_)
+            if t == "A":                     # drain into the d1 bar
+                vwire(top, 1, xd, edge if r == 0 else bar[1] - 0.1,
+                      bar[0] + 0.1 if r == 0 else edge, 0.16)
+            else:
+                via(top, xd, y0 + mtrack[r]["gate"], 1, 2)
+                mspan.setdefault((r, "gate"), []).append(xd)
+    rect(top, "Metal1", xs_col[1], bar[0], xs_col[4] + A_U, bar[1])           # d1 bar
+    # dummies' gates: strap across the channel to the outer strip (vin)
+    x0 = xs_col[0]
+    rect(top, "Metal1", x0 + 0.07, MY[0] + W_F, x0 + 2.6, MY[1])
+    x0 = xs_col[5]
+    rect(top, "Metal1", x0 + 2.08, MY[0] + W_F, x0 + L_F + 0.61, MY[1])
     for r in (0, 1):
-        y = MY[r] + mtrack[r]["hd"]
-        hwire(top, 2, 0.0, max(mspan[(r, "hd")]) + 0.15, y)
         y = MY[r] + mtrack[r]["gate"]
-        hwire(top, 2, min(mspan[(r, "gate")]) - 0.15, T["gate"] + 0.15, y)
+        xg = mspan[(r, "gate")] + [T["gate"]]
+        hwire(top, 2, min(xg) - 0.15, max(xg) + 0.15, y)
         via(top, T["gate"], y, 2, 3)
     vwire(top, 3, T["gate"], PY[0] + track["gate"] - 0.15, MY[1] + mtrack[1]["gate"] + 0.15)
     label(top, 3, T["gate"], 41.0, "gate")
     via(top, T["d1"], sum(bar) / 2, 1, 3)
-    # XMHD 10u/0.45u on its side: drain (lower strip) hd, source (upper strip) vin
-    pcell(top, "pmosHV", 17.0, 52.5, rot=1, w="10u", l="0.45u", ng="1")
-    via(top, 7.3, 52.65, 1, 2)
-    hwire(top, 2, 0.0, 7.45, 52.65)
-    vwire(top, 2, 0.15, MY[0] + 0.3, 52.8)                  # hd strap
-    for x in (8.0, 12.0, 16.0):
-        vwire(top, 1, x, 53.4, 55.1)
-    gx, gy = gate_contact(top, 52.84, 53.29, 17.0, 1, 53.065, pad=0.32, vertical=False)
-    label(top, 1, gx, gy, "enb")
-    # XMOFF 0.5u/0.45u: source vin up to the tie, drain d1 on its trunk, gate en
-    pcell(top, "pmosHV", 21.22, 52.5, w="0.5u", l="0.45u", ng="1")
-    vwire(top, 1, 21.37, 53.0, 55.1, 0.16)
-    via(top, T["d1"], 52.75, 1, 3)
-    ex, ey = gate_contact(top, 21.56, 22.01, 53.0, 1, 21.805, pad=0.3)
+    vwire(top, 3, T["d1"], PY[0] + track["d1"] - 0.15, sum(bar) / 2 + 0.15)
+
+    # XMHD 12u/0.45u, three 4u fingers in row 0's band: strips vin, hd, vin, hd; its gate
+    # cut in the channel on the third finger (clear of XMOFF's drain line), labelled enb
+    pcell(top, "pmosHV", XH, MY[0], w="12u", l="0.45u", ng="3")
+    ph = 0.45 + 0.38
+    for k in range(4):
+        xk = XH + 0.15 + k * ph
+        if k % 2 == 0:                       # source: down to the tie row
+            vwire(top, 1, xk, tie_bot + 0.7, MY[0], 0.16)
+        else:                                # drain: hd track of row 0
+            via(top, xk, MY[0] + mtrack[0]["hd"], 1, 2)
+            mspan[(0, "hd")].append(xk)
+    gx, gy = gate_contact(top, XH + 0.34, XH + 0.34 + 2 * ph + 0.45, MY[0] + W_F, 1,
+                          XH + 0.34 + 2 * ph + 0.225)
+    # enb's pin stays left of the en trunk, where the macro's enb wire comes down (its en wire
+    # comes down on the trunk): Metal3 up from the gate pad, Metal2 across row 1 above en's
+    # track, a Metal1 pad at the pin
+    yb, xb = tie_top - 1.3, 17.4
+    via(top, gx, gy, 1, 3)
+    vwire(top, 3, gx, gy - 0.15, yb + 0.15)
+    via(top, gx, yb, 2, 3)
+    hwire(top, 2, xb - 0.15, gx + 0.15, yb)
+    via(top, xb, yb, 1, 2)
+    rect(top, "Metal1", xb - 0.16, yb - 0.25, xb + 0.16, yb + 0.25)   # M1.d 0.09 um^2
+    label(top, 1, xb, yb, "enb")
+    # hd: both rows' tracks out to a Metal2 riser right of the devices
+    xr = XH + 0.15 + 3 * ph + 0.6
+    for r in (0, 1):
+        y = MY[r] + mtrack[r]["hd"]
+        hwire(top, 2, min(mspan[(r, "hd")]) - 0.15, xr + 0.15, y)
+    vwire(top, 2, xr, MY[0] + mtrack[0]["hd"] - 0.15, MY[1] + mtrack[1]["hd"] + 0.15)
+
+    # XMOFF 0.5u/0.45u near the top tie: source vin up to the tie, drain d1 down its own
+    # Metal1 line into the channel and along Metal2 to the bar's right end, gate en from the
+    # en trunk on Metal2 across row 1 (over its tracks)
+    yo = tie_top - 1.6
+    pcell(top, "pmosHV", XH, yo, w="0.5u", l="0.45u", ng="1")
+    vwire(top, 1, XH + 0.15, yo + 0.5, tie_top + 0.3, 0.16)
+    xdo = XH + 0.98
+    ymid = sum(bar) / 2
+    vwire(top, 1, xdo, ymid - 0.15, yo, 0.16)
+    via(top, xdo, ymid, 1, 2)
+    hwire(top, 2, xs_col[4] + A_U - 0.4, xdo + 0.15, ymid)
+    via(top, xs_col[4] + A_U - 0.4, ymid, 1, 2)
+    ex, ey = gate_contact(top, XH + 0.34, XH + 0.79, yo, -1, XH + 0.52, pad=0.3)
     via(top, ex, ey, 1, 2)
     hwire(top, 2, T["en"] - 0.15, ex + 0.15, ey)
     via(top, T["en"], ey, 2, 3)
     vwire(top, 3, T["en"], 12.25, ey + 0.15)
     label(top, 3, T["en"], 30.0, "en")
-    vwire(top, 3, T["d1"], PY[0] + track["d1"] - 0.15, 52.9)
-    rect(top, "NWell", 0.3, 42.8, 33.4, 56.7)
-    rect(top, "ThickGateOx", 0.3, 42.8, 33.4, 56.7)
+    rect(top, "NWell", 0.3, 42.6, x_well + 0.7, 56.7)
+    rect(top, "ThickGateOx", 0.3, 42.6, x_well + 0.7, 56.7)
 
 
 ly = kit.new_layout()
