@@ -60,7 +60,9 @@ XRS2d r2c tail vss rppd w=2u l=19u b=0 ; matched unit
 * brings the overdrive down by about half: Vsg 1.03 V at ff_hot and tt (ea_offset bench,
 * schematic), the output side stays in saturation, and what is left is the two sides'
 * Vds difference (0.47 V) through the pair's and the loads' output conductance: +3.0 mV at
-* ff_hot, 0.1 mA. Twice as wide again (16u/4u) gave +2.1 mV and 0.5 dB more PSRR at 1 kHz
+* ff_hot, 0.1 mA (schematic); drawn and extracted, +2.9 / +1.7 / +1.2 mV at 0.1 mA and
+* -0.7 / -1.0 / -1.4 mV at 3 mA at ff_hot / tt / ss_cold (signoff run signoff/ea.toml,
+* rows offset_light and offset_heavy). Twice as wide again (16u/4u) gave +2.1 mV and 0.5 dB more PSRR at 1 kHz
 * for twice the area; a longer L at the same W/L (12u/6u, 16u/8u) gave the same offset and
 * PSRR within 0.5 mV and 0.5 dB (hand runs, schematic, ff_hot).
 XMP1a d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2
@@ -72,8 +74,8 @@ XMP2b gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
 XMP2c gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
 XMP2d gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
 * Head switch, on (enb = 0) while enabled: 12u/0.45u in three 4u fingers (the loads'
-* finger, so that it stands in their row) drops under 10 mV at 40 uA, common to both
-* mirror halves. Off, it cuts every path from VIN through the amplifier, so the disabled
+* finger, so that it stands in their row), a little wider than the former 10u/0.45u, which
+* dropped about 10 mV at 30 uA; common to both mirror halves. Off, it cuts every path from VIN through the amplifier, so the disabled
 * amplifier neither sources into nor sinks from the gate
 XMHD hd   enb vin vin sg13_hv_pmos w=12u l=0.45u ng=3
 * Off state: en = 0 ties the mirror gate to VIN (no float); minimum size, off
