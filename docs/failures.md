@@ -398,3 +398,24 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   also ran it), and 90 of 90 samples at the three corners.
 - **The datasheet's lower-right wake title clipped.** Too long for a half-width subplot at 8 pt.
   Fix: a shorter title, and a test that keeps every title inside the figure.
+
+## Margins (the drawn regulator's review, R-12 to R-14)
+
+- **Systematic offset at light load, +16.9 mV at ff_hot, 0.1 mA (ea_offset, schematic), and out
+  at 1.326 to 1.338 V before the trip (vinlow, ff_hot, 3 mA).** Cause: ea's 2u/4u mirror loads
+  needed 1.31 to 1.48 V of Vsg, more than the pass device's 0.56 to 0.81 V at light load, so the
+  output-side load left saturation; the same Vsg held d1 low enough that the fb-side input
+  device went into triode near VIN 2.0 V. Fix: loads 8u/4u a unit (four units a side, two 4u
+  fingers each), Vsg about 1.03 V: offset +2.9 / +1.7 / +1.2 mV at 0.1 mA and -0.7 / -1.0 /
+  -1.4 mV at 3 mA (ff_hot / tt / ss_cold, `signoff run signoff/ea.toml`, extracted); the top of
+  the band before the trip 1.199 V at every corner (`signoff sim signoff/ldo.toml vinlow`). A
+  first cut at 12u/6u gave the same offset within 0.2 mV for more area and was dropped.
+- **PSRR at 1 kHz, ff_hot, 0.1 mA, VIN 3.6 V: 55.1 dB against the 56 dB design target** (49.4
+  dB before; the row is 45 dB). Attempts, each a hand run of the psrr bench on the schematic at
+  that point: (1) wider loads at L = 4u: 6 / 8 / 12 / 16u a unit gave up to 56.2 dB at 16u, at
+  the cost of phase margin (63.7 against 66.0 deg) and a cell about 90 um wide; (2) longer loads
+  at the same W/L (12u/6u, 16u/8u, 8u/6u): 54.7 to 55.1 dB; (3) a longer input pair (l = 3u,
+  or 20u/4u): 54.6 and 55.1 dB; (4) as an attribution test only, the line feed-forward
+  disconnected from the gate: 56.9 dB, so that cell costs about 1.9 dB. Above the loop's
+  dominant pole (about 0.6 kHz at light load) PSRR at 1 kHz follows the loop's bandwidth, not
+  the amplifier's gain. Left at 8u/4u: the target stays unmet at ff_hot, light load.
