@@ -49,4 +49,18 @@ XMd   x nr vss vss sg13_hv_nmos w=1u l=2u ng=1     ; copy of Q1: 1 uA once runni
 XMs   pb x xs vss sg13_hv_nmos w=0.3u l=4u ng=1    ; injector: pulls pb to about 1 V for about 15 ns, so M3..M5 kick tens of uA into the core and nb
 XMse  xs en vss vss sg13_hv_nmos w=1u l=0.5u ng=1  ; breaks the injector's path while en = 0 (x is precharged high then)
 
+* --- en held low while VIN ramps with vdig absent ---
+* en is also the pass cell's gate pull-up enable (ip/ldo.sp: eb). Below VIN ~1 V at ss, -40 C the
+* guard's hold and this enable's shifter are subthreshold and leave en undriven; its capacitance
+* to VIN (about 19 fF, 12 fF of it the pull-up's own gate over its n-well) lifted en to 0.26 VIN
+* on a 1 us VIN ramp, above the pass gate (held near out by Cc), so the 20x wider pass device
+* out-conducted its pull-up: out reached 57.8 mV (`signoff sim signoff/crossings.toml power
+* --corner ss_cold_bcs`, macro extracted). With 150 fF to vss, en stays under 0.1 VIN: 19.5 mV
+* there, the worst of the crossings (same command at each). Hand runs of the bench's 1 us half
+* on the macro's netlist at ss_cold_bcs: en tied to vss 10.7 mV (the rest is Cc's kick as the gate
+* catches up), 100 fF 25.7 mV, 200 fF 14.5 mV, a 40u pull-up alone 59.4 mV (more gate over VIN).
+* cmim, linear; drawn over free substrate inside the cell's outline. It slows en's rise from the
+* shifter's 1u/1u latch PMOS by a few ns (the bias starts hundreds of ns later)
+XCen  en vss cap_cmim w=10u l=10u
+
 .ends bias

@@ -154,6 +154,20 @@ def draw(top):
     rect(top, "ThickGateOx", -1.3, VSS_Y[0] - 0.3, max(nmos_x1, pmos_x1 + 0.4) + 0.9,
          VIN_Y[1] + 0.7)
 
+    # XCen (10u x 10u cmim, en to vss): in the free corner right of R1 and under the NMOS row's
+    # rail, over nothing but substrate, inside the cell's outline. MIM x 34..44, y -13..-3; its
+    # Metal5 bottom plate (MINUS, vss) 0.6 beyond, up on Metal5 to a stack on the vss rail; its
+    # TopMetal1 top plate (PLUS, en) by a TopMetal1 strip from a stack on the en track (the
+    # stack clear of the channel's Metal3 risers and, in the macro, of the Metal3/Metal4 wires
+    # that tap en and enb right of x 44, and of the Metal5 wires left of x 32)
+    pcell(top, "cmim", 34.0, -13.0, w="10u", l="10u")
+    xs_c, ye_c = 39.0, track_y("en")
+    via_stack(top, xs_c, sum(VSS_Y) / 2, 0, 4)
+    rect(top, "Metal5", xs_c - 0.31, -2.4, xs_c + 0.31, sum(VSS_Y) / 2 + 0.36)
+    xe_c = 41.0
+    via_stack(top, xe_c, ye_c, 1, 5)
+    rect(top, "TopMetal1", xe_c - 0.82, -4.0, xe_c + 0.82, ye_c + 0.82)
+
     # the channel's tracks, each 0.2 beyond its outer vias
     for net, xsv in on_track.items():
         yt = track_y(net)
