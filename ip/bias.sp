@@ -60,7 +60,8 @@ XMse  xs en vss vss sg13_hv_nmos w=1u l=0.5u ng=1  ; breaks the injector's path 
 * on the macro's netlist at ss_cold_bcs: en tied to vss 10.7 mV (the rest is Cc's kick as the gate
 * catches up), 100 fF 25.7 mV, 200 fF 14.5 mV, a 40u pull-up alone 59.4 mV (more gate over VIN).
 * cmim, linear; drawn over free substrate inside the cell's outline. It slows en's rise from the
-* shifter's 1u/1u latch PMOS by a few ns (the bias starts hundreds of ns later)
+* shifter's 1u/1u latch PMOS: en_bias to en at half VIN 2.7 ns without it, 6.4 ns with it (the
+* wake bench's deck at ss_cold, macro extracted, run with and without this capacitor)
 XCen  en vss cap_cmim w=10u l=10u
 
 .ends bias
