@@ -11,6 +11,9 @@ XMPASS out gate vin vin sg13_hv_pmos w=200u l=0.45u ng=20
 * Gate pull-up while disabled: on at en = 0 with its gate at 0 (Vsg = VIN), so it
 * holds the gate at VIN while VIN ramps; 1u let the gate lag a 1 us VIN ramp and
 * out rose to 170 mV, 4u to 57 mV, 10u to 33 mV (power bench, tt, no guard yet);
-* off (gate at VIN) when enabled; its drain adds ~10 fF to the gate node
+* off (gate at VIN) when enabled; its drain adds ~10 fF to the gate node. Wider does not
+* help while en is undriven (VIN below ~1 V at ss, -40 C): its own gate over the n-well (12 fF)
+* lifts en with VIN, and 40u gave 59.4 mV against 57.6 mV (hand runs of the power bench's 1 us
+* half on the macro's netlist, ss_cold_bcs); en is held down by 150 fF in ip/bias.sp instead
 XMPU   gate en  vin vin sg13_hv_pmos w=10u l=0.45u ng=1
 .ends pass
