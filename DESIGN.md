@@ -279,12 +279,13 @@ and comp extracted, the other cells schematic with estimated wire loads) to the 
 run at 16879b4), at the three corners; every row is still met:
 
 - VIN first with vdig absent, out: 12 / 11 / 13 mV to 38 / 49 / 25 mV at tt / ss_cold / ff_hot
-  (row 60 mV; 57.8 mV at the ss_cold_bcs crossing). The pass gate must follow VIN through the
-  pull-up, whose gate is eb, held low by the bias's shifter; in the macro eb runs beside the
-  guard's start-up node xs (8.9 fF), which rises on that ramp, and nb (12.6 fF). The likely
-  cause is eb lifted by xs, the pull-up weakened and the gate lagging VIN, with Cc carrying out
-  up; read from the extracted netlist's coupling, not isolated by a run. The input current on
-  the same ramp rose 13 to 19 % (23 / 16 nA).
+  (row 60 mV; 57.8 mV at the ss_cold_bcs crossing). A probed run isolated the cause: below VIN
+  of about 1 V nothing drives eb, the pass gate pull-up's gate (hold and the bias shifter are
+  still subthreshold), and its 19 fF to VIN (12 fF of it the pull-up's own gate) lift it to
+  0.26 VIN while Cc holds the gate near out, so the pass device conducts; eb's 8.9 fF to the
+  guard's xs, suspected before, made no difference. Fixed by a 150 fF cmim from eb to vss in the
+  bias cell: 11.8 to 19.5 mV at every corner and crossing (docs/failures.md). The input current
+  on the same ramp rose 13 to 19 % (23 / 16 nA).
 - The fast trip's lag at 1 V/us against 1 V/ms: 30 to 33 mV to 49 to 59 mV (row 100 mV): the
   comparison's PMOS is now 5u (it was resized on the macro, above), whose drain moves ef more
   slowly, and ef's wire.

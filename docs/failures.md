@@ -419,3 +419,32 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   disconnected from the gate: 56.9 dB, so that cell costs about 1.9 dB. Above the loop's
   dominant pole (about 0.6 kHz at light load) PSRR at 1 kHz follows the loop's bandwidth, not
   the amplifier's gain. Left at 8u/4u: the target stays unmet at ff_hot, light load.
+- **VIN first with vdig absent, out 57.8 mV at ss_cold_bcs against the 60 mV row** (the design
+  note had blamed eb's 8.9 fF to the guard's xs, by reading). Isolated by a probed copy of the
+  power bench's 1 us half at ss_cold_bcs: below VIN of about 1 V, hold sits at 0.17 VIN and the
+  bias shifter's latch is undecided, so eb, the pass gate pull-up's gate, is not driven; about
+  19 fF to VIN (11.9 fF the pull-up's own gate over its n-well, 3.3 fF of wire) lift it to 0.26
+  to 0.29 VIN while Cc holds the pass gate near out, and the pass device conducts: out 57.6 mV
+  at 0.37 us, as hold snaps high. eb tied to vss: 10.7 mV; the eb-xs coupling removed: 57.6 mV
+  (no effect); the pull-up 40u wide: 59.4 mV (worse). Fix: a 150 fF cmim from en to vss in the
+  bias cell (eb is its en), drawn inside its outline: 11.8 to 19.5 mV at every crossing and
+  corner (`signoff sim signoff/crossings.toml power --corner X`, and signoff/ldo.toml at tt,
+  ss_cold, ff_hot); en_bias to eb at half VIN 2.7 to 6.4 ns at ss_cold.
+- **The boost's pre-charge margin over mismatch (DR-1), thin but not failing.** 30 samples of
+  the wake at 0.1 mA, ss_cold (a copy of signoff/ldo.toml with the wake rows at 30 samples,
+  `signoff sim ... wake --corner ss_cold --samples 30 --at rload=12000`): least margin 4.1 mV,
+  mean 12.9 mV, sigma 4.4 mV (mean - 3 sigma -0.3 mV), highest out 1.2063 V; ff_hot: least
+  64.7 mV, highest out 1.2243 V. No sample overshot, so the boost is unchanged; the margin is
+  about 3 sigma at ss_cold.
+- **Iq at most 50 uA at every crossing (design target): not met, 57.2 uA at ff_hot_2v7** (58.1 at
+  ff_hot; the 60 uA row is met). Where it goes at ff_hot, 0.1 mA (a copy of the iq bench with an
+  ammeter in each block's VIN lead): amplifier 40.0, line feed-forward 11.0, bias 5.5, guard
+  1.7 uA. All follow nb, whose unit current spreads 1.94 times from ss_cold to ff_hot (1.46 from
+  temperature, 1.36 from rppd's sheet, almost none from the MOS corner); keeping the tail's
+  18 uA at ss_cold under 50 uA needs 1.85 at most. Attempts on the bias cell alone: (1) rhigh in
+  place of rppd: 5.03; (2) the core 4 or 16 times wider, towards weak inversion: 1.96 / 2.14;
+  (3) a resistor across the core's diode (1.5 / 3 / 6 MOhm): 1.95 with the current halved,
+  11.7, 2.40; (4) a second, Vgs/R branch summed into nb: 1.68 / 1.53 with 4600 / 2300 squares of
+  rppd (about 46 uA at ff_hot with the ss_cold tail kept), 1.96 with rhigh. Only (4) on rppd
+  works, and it needs 1 to 2 MOhm of rppd, several times the bias cell's area, its own start-up
+  and a new floorplan: left for the modes' bias (architecture section 9), recorded here.
