@@ -468,14 +468,17 @@ def step_plot(run, corners, out, foot):
     cur = ax.twinx()
     for c in corners:
         t, s = columns(folder(run, "step", c) / "step.txt", "time", ["v(out)", "istep"])
-        us = transient.undershoot(t, s["v(out)"], s["istep"])[0]["undershoot_mv"]
+        fig_s = transient.undershoot(t, s["v(out)"], s["istep"])[0]
         dv = 1000 * (s["v(out)"] - step_level(t, s["v(out)"], s["istep"]))
-        ax.plot(t * 1e6, dv, color=COLOURS.get(c), label=f"{c}: undershoot {us:.1f} mV")
+        ax.plot(t * 1e6, dv, color=COLOURS.get(c),
+                label=f"{c}: undershoot {fig_s['undershoot_mv']:.1f} mV, release "
+                      f"{fig_s['overshoot_mv']:.1f} mV (peak {fig_s['release_peak_v']:.3f} V)")
         if c == "tt":
             cur.plot(t * 1e6, s["istep"] * 1e3, color="0.6", lw=0.9)
-    ax.axhline(-250, color="k", ls="--", lw=0.8, label="limit: 250 mV below the level before")
+    ax.axhline(-250, color="k", ls="--", lw=0.8, label="limits: 250 mV from the level before")
+    ax.axhline(250, color="k", ls="--", lw=0.8)
     ax.set_xlim(8, 30)
-    ax.set_ylim(-280, 120)
+    ax.set_ylim(-280, 280)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("out less its level before the step (mV)")
     cur.set_ylabel("step current, grey (mA)")
