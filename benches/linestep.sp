@@ -1,23 +1,33 @@
 rutile-wake linestep bench: VIN steps inside the working range while the regulator runs
 * en is high from the start, vdig present, sequencer acting (clock, reset, bridges and
 * kit buffers as in the dip bench). VIN rises 0 -> {vfrom} in 1 us (0.5 to 1.5 us); the
-* regulator wakes; at {tstep} VIN steps to {vto} in 1 us and stays there. Four runs
-* (alterparam and reset), at the load {rload} (400 Ohm: 3 mA; 12 kOhm: 0.1 mA), 100 pF:
-*   run 1: 2.7 -> 3.6 V at 25 us after power-up (the guard's nA nodes still moving)
-*   run 2: 3.6 -> 2.7 V at 25 us
-*   run 3: 2.7 -> 3.6 V at 1 ms, every slow node of the supervision at its final value
-*   run 4: 3.6 -> 2.7 V at 1 ms
-* Prints, worst over the four runs, from 3 us before the step to 10 us after it:
+* regulator wakes; at {tstep} VIN steps to {vto} in {trn} ns and, at {tback}, back to
+* {vfrom} in {trn} ns. Seven runs (alterparam and reset), at the load {rload} (400 Ohm:
+* 3 mA; 12 kOhm: 0.1 mA), 100 pF:
+*   run 1: 2.7 -> 3.6 V in 1 us at 25 us after power-up (the guard's nA nodes still moving)
+*   run 2: 3.6 -> 2.7 V in 1 us at 25 us
+*   run 3: 2.7 -> 3.6 V in 1 us at 1 ms, every slow node of the supervision at its final value
+*   run 4: 3.6 -> 2.7 V in 1 us at 1 ms
+*   run 5: 2.7 -> 3.6 V in 600 ns at 25 us and back in 600 ns at 40 us (1.5 V/us)
+*   run 6: the same with 300 ns edges (3 V/us)
+*   run 7: the same with 100 ns edges (9 V/us), past what the line feed-forward must follow
+* Prints, worst over runs 1 to 4, from 3 us before the step to 10 us after it:
 *   out_max_v    highest out
 *   out_min_v    lowest out
 *   ok_min       least vin_ok, as a fraction of vdig (1: vin_ok never fell)
 *   ready_min    least ready, as a fraction of vdig (1: ready stayed high)
 *   and, for each run k = 1..4, out_max_k_v, out_min_k_v, ok_min_k, ready_min_k.
+* For runs 5, 6 and 7 (E = 600, 300, 100: the edge in ns), from 3 us before the rise to
+* 5 us after the fall:
+*   fE_out_max_v, fE_out_min_v, fE_ok_min, fE_ready_min  as above
+*   fE_late_max_v, fE_late_min_v  highest and lowest out from 2 us after the end of each
+*                edge to the next edge (the rise) or to the run's end (the fall)
 .include ../ip/ldo.sp
 
-.param vfrom=2.7 vto=3.6 tstep=25u rload=400
+.param vfrom=2.7 vto=3.6 tstep=25u trn=1000 tback=1 rload=400
 
-Vvin vin 0 pwl(0 0 0.5u 0 1.5u {vfrom} {tstep} {vfrom} {tstep+1u} {vto})
+Vvin vin 0 pwl(0 0 0.5u 0 1.5u {vfrom} {tstep} {vfrom} {tstep+trn*1n} {vto} {tback} {vto}
++ {tback+trn*1n} {vfrom})
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
@@ -114,10 +124,47 @@ let okr = v(vin_ok)/vd
 let rdr = v(ready)/vd
 meas tran k4 min okr from=0.997m to=1.01m
 meas tran r4 min rdr from=0.997m to=1.01m
-let out_max_v = max(max($so1, $so2), max($so3, o4))
-let out_min_v = min(min($su1, $su2), min($su3, u4))
-let ok_min = min(min($sk1, $sk2), min($sk3, k4))
-let ready_min = min(min($sr1, $sr2), min($sr3, r4))
+set so4 = "$&o4"
+set su4 = "$&u4"
+set sk4 = "$&k4"
+set sr4 = "$&r4"
+* runs 5, 6, 7: rise at 25 us and fall at 40 us, edges of 600, 300 and 100 ns
+alterparam vfrom=2.7
+alterparam vto=3.6
+alterparam tstep=25u
+alterparam tback=40u
+foreach e 600 300 100
+alterparam trn=$e
+reset
+* time step at most a tenth of the edge (40 ns as in runs 1 to 4 for the slower edges)
+let tm = min(40n, $e*0.1n)
+tran 10n 48u 0 $&tm
+meas tran fo max v(out) from=22u to=45u
+meas tran fu min v(out) from=22u to=45u
+meas tran vd max v(vdig)
+let okr = v(vin_ok)/vd
+let rdr = v(ready)/vd
+meas tran fk min okr from=22u to=45u
+meas tran fr min rdr from=22u to=45u
+let t1 = 27u + $e*1n
+let t2 = 42u + $e*1n
+meas tran la max v(out) from=$&t1 to=40u
+meas tran lb max v(out) from=$&t2 to=48u
+meas tran lc min v(out) from=$&t1 to=40u
+meas tran ld min v(out) from=$&t2 to=48u
+let fl = max(la, lb)
+let fm = min(lc, ld)
+echo "f{$e}_out_max_v = $&fo"
+echo "f{$e}_out_min_v = $&fu"
+echo "f{$e}_ok_min = $&fk"
+echo "f{$e}_ready_min = $&fr"
+echo "f{$e}_late_max_v = $&fl"
+echo "f{$e}_late_min_v = $&fm"
+end
+let out_max_v = max(max($so1, $so2), max($so3, $so4))
+let out_min_v = min(min($su1, $su2), min($su3, $su4))
+let ok_min = min(min($sk1, $sk2), min($sk3, $sk4))
+let ready_min = min(min($sr1, $sr2), min($sr3, $sr4))
 echo "out_max_v = $&out_max_v"
 echo "out_min_v = $&out_min_v"
 echo "ok_min = $&ok_min"
@@ -134,9 +181,9 @@ echo "out_max_3_v = $so3"
 echo "out_min_3_v = $su3"
 echo "ok_min_3 = $sk3"
 echo "ready_min_3 = $sr3"
-echo "out_max_4_v = $&o4"
-echo "out_min_4_v = $&u4"
-echo "ok_min_4 = $&k4"
-echo "ready_min_4 = $&r4"
+echo "out_max_4_v = $so4"
+echo "out_min_4_v = $su4"
+echo "ok_min_4 = $sk4"
+echo "ready_min_4 = $sr4"
 .endc
 .end
