@@ -142,6 +142,8 @@ def draw(top):
         yt = track_y(net)
         if net == "ref":
             xs = [0.2]
+        if net == "nb":                      # the macro taps nb from above at x = 24.8
+            xs = xs + [24.8]
         a, b = min(xs) - 0.2, max(xs) + 0.2
         if net in ("ref", "en", "enb", "nb"):
             a = -0.6
