@@ -21,7 +21,7 @@
 * I(XMF) = I(XMSF), so the return and XMF cancel whatever the bias. The bias is set by a
 * translinear loop: vg = Vgs(XMFR) + Vgs(XMAR), a one-finger replica of each, at I_r from
 * nb, so that XMF and XMSF carry 2 I_r. At the enable nf rises from vss to Vgs(XMSF),
-* about 0.7 V, while the boost still holds the gate.
+* about 0.7 V, while the boost still holds the gate (vg is kicked up by XMKG from en).
 .subckt linefwd vin vss gate ref nb en enb
 * Cf = Cc + the pass device's Cgd and the gate wire (3.5 + ~0.1 pF): 49u x 49u cmim;
 * PLUS (top plate) on VIN, MINUS (the larger substrate capacitance) on nf, a low-impedance
@@ -62,6 +62,13 @@ XMPB pb   pb   vin  vin sg13_hv_pmos w=2u l=2u ng=1  ; PMOS diode of I_r
 XMPV vg   pb   vin  vin sg13_hv_pmos w=2u l=2u ng=1  ; copy of XMPB: I_r into the replica stack
 XMFR vg   vg   nr   vss sg13_hv_nmos w=4u l=1u ng=1  ; replica of one XMF finger, diode
 XMAR nr   nr   vss  vss sg13_hv_nmos w=5u l=4u ng=1  ; replica of one XMSF finger, diode
+* XMKG: a MOS capacitor from en to vg (channel on while enabled), one finger of XMF's size
+* (the common-gate row's right end, where a dummy stood). en's edge (0 to VIN in ns) puts vg
+* near its level at once, where I_r alone took ~100 ns, so that nf rises to Vgs(XMSF) while
+* the boost still holds the gate. Without it the wake at 0.1 mA, ss_cold, overshot to
+* 1.2357 V (wake bench, extracted macro; 1.203 V with it, 4u/1u to 5u/4u alike); any excess
+* on vg bleeds through the XMFR/XMAR diodes
+XMKG vg   en   vg   vss sg13_hv_nmos w=4u l=1u ng=1
 * pb to VIN while disabled (XMPV off, no current into vg); minimum size, off while enabled
 XMPBO pb  en   vin  vin sg13_hv_pmos w=0.5u l=0.45u ng=1
 * Disabled: vg to vss (XMF and XMCD off, so no current from the gate, which the pass cell

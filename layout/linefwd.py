@@ -1,5 +1,5 @@
 # rutile-wake linefwd: the line feed-forward into the pass gate (ip/linefwd.sp, `linefwd vin vss
-# gate ref nb en enb`: a 49u x 49u cap_cmim and 16 sg13_hv devices), drawn from the IHP SG13_dev
+# gate ref nb en enb`: a 49u x 49u cap_cmim and 17 sg13_hv devices), drawn from the IHP SG13_dev
 # PCells one at a time with straight wires typed here, ports labelled on metal at the cell's
 # edges; the kit's facts are in layout/kit.py.
 #
@@ -11,10 +11,11 @@
 # nr shares ref's line and pb enb's, each on its own stretch), the PMOS row (straps below) in
 # one n-well on vin with its tie row, then XCF. NMOS, left to right: the enable switches
 # XMFGD, XMNF, XMNDO and the bias sink XMSB; the diode and its copies as one-finger units of
-# 5u/4u, XMAR XMSF XMSD XMSF D; the common-gate pair, units of 4u/1u, XMFR XMF XMCD XMF D.
+# 5u/4u, XMAR XMSF XMSD XMSF D; the common-gate pair, units of 4u/1u, XMFR XMF XMCD XMF XMKG.
 # PMOS: at the left, XMPBO and the bias pair XMPB XMPV; at the right XMPDO, then the return,
 # units of 10u/2u, D XMPF XMPD XMPF D. Each copy's unit sits between the two fingers of its
-# main device, the stack's replica (XMAR, XMFR) at the left of it, every unit in the PCell's
+# main device, the stack's replica (XMAR, XMFR) at the left of it and the kick capacitor XMKG
+# at the right of XMF, every unit in the PCell's
 # orientation with its source on the left; dummies are shorted to their rail. NMOS terminals
 # reach their tracks on Metal1, PMOS terminals on Metal3. The PMOS at the left stay left of
 # the nf riser, and no Metal3 comes down between x = 24 and 25.6, where the macro
@@ -67,7 +68,7 @@ def draw(top):
                ("D", 5, 4, "vss", "vss", "vss")]
     nunits += [("XMFR", 4, 1, "nr", "vg", "vg"), ("XMF", 4, 1, "nf", "gate", "vg"),
                ("XMCD", 4, 1, "nd", "pd", "vg"), ("XMF", 4, 1, "nf", "gate", "vg"),
-               ("D", 4, 1, "vss", "vss", "vss")]
+               ("XMKG", 4, 1, "vg", "vg", "en")]
     x = 0.0
     for name, w, l, src, drn, g in nunits:
         d = mos(top, "nmosHV", x, 0.0, w, l, 1, "top", 0)
