@@ -5,8 +5,9 @@ linefwd_ramp: the line feed-forward alone, its current into the gate on a VIN ra
 * VIN - 1.0 V, a typical pass-gate level, that follows VIN. VIN: 2.7 V, then 2.7 -> 3.6 V in
 * 1 us (0.9 V/us, the linestep bench's edge, the whole working range) from 5 us, 3.6 V, then
 * 3.6 -> 2.7 V in 1 us from 11 us. The corner's vdd is not used.
-* The cell's job: while VIN ramps, Cf dVIN/dt enters nf and XMF passes it on to the gate as
-* that much less sink, the current that Cc needs while the gate follows VIN. The figure is
+* The cell's job: while VIN ramps, Cf dVIN/dt enters nf and comes out into the gate, as less
+* sink in XMF and more return through XMSF's copy (class AB, ip/linefwd.sp), the current
+* that Cc needs while the gate follows VIN. The figure is
 * that extra current into the gate against Cf dVIN/dt, read from an instrument: a replica of
 * XCF (cap_cmim 49u x 49u, the kit's model at the corner) from VIN into a 0 V source.
 * i_gate: the current the cell gives into the gate (read in the holding source), averaged over
