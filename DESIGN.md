@@ -41,8 +41,9 @@ gm1 ~ 1/(Rs + 1/gm), so GBW = gm1/(2 pi Cc) follows R and C and not the tail cur
 then be sized for slewing at ss_cold without raising the GBW (DR-3: 16 units, measured in the
 regulator by the iq bench at its own Vds: 19.9 / 28.7 / 39.8 uA at ss_cold / tt / ff_hot, 3 mA,
 schematic; 14 units gave 17 uA at ss_cold, R-3). The pair (10u/2u), the degeneration
-resistors (rppd 2u x 19u) and the PMOS loads (2u/4u) are four equal units a side, so that the
-drawn cell places them in two rows crossed around one centre (R-4).
+resistors (rppd 2u x 19u) and the PMOS loads (8u/4u, two 4u fingers; 2u/4u at first, below:
+"Systematic offset at light load") are four equal units a side, so that the drawn cell places
+them in two rows crossed around one centre (R-4).
 
 **The second stage is the pass device.** 200u/0.45u in 20 fingers: at least 5 mA at ss_cold with
 the gate at the amplifier's lowest level, 9 mS at 3 mA for the stage-2 gain that PSRR needs, and
@@ -157,18 +158,28 @@ about 58 mV (+51 to +76 mV on the rise, -48 to -76 mV on the fall over the corne
 transient made the shallow dip's overshoot). A line feed-forward (`ip/linefwd.sp`, a cell beside
 the drawn amplifier, on the amplifier's own ports) supplies it instead: a 3.6 pF cmim (Cc plus the
 pass device's Cgd and the wire) from VIN into the source of a common-gate NMOS whose drain is the
-pass gate, so that Cf dVIN/dt reaches the gate as that much less sink, with no input error. Its
-bias (XMSF, two 5u/4u fingers from nb: 3.7 / 5.3 / 7.5 uA at ss_cold / tt / ff_hot) stays above
-the 3.2 uA that a 0.9 V/us ramp draws, and the DC it takes from the gate is returned by a half
-replica of the branch (one finger of each of its two) at the same Vds through a 1:2 PMOS mirror,
-outside the 5T's mirror (through it, the extra current pushed the output-side load further out
-of saturation: +42 mV at ff_hot, 0.1 mA). Costs: about 7 uA of Iq at tt (41.8 uA, row 60 uA;
-58.1 uA at ff_hot and 57.2 uA at the fast and hot crossings, which hold 60 uA too), PSRR at 1 kHz
-about 1 dB lower at ff_hot, 0.1 mA (49.4 dB), and the cmim's 2400 um2. A first sizing (W/L 3 and a
-whole replica) drew 12.8 uA at tt and 65.5 uA at the fast and hot crossings. On the schematic it
-keeps out within 1.190 to 1.222 V through the line steps, with PM and the wake-up unchanged (hand
-runs of the linestep, wake, loop, step, iq, psrr, dip, run, vinlow benches at tt, ss_cold and
-ff_hot and vout at ff_hot, 30 samples: 1.195 to 1.226 V at 3 sigma; recorded in docs/failures.md); the CI run's figures are in README.md.
+pass gate, so that Cf dVIN/dt reaches the gate as that much less sink, with no input error. The
+first cell (class A: XMSF a fixed sink of 3.7 / 5.3 / 7.5 uA from nb at ss_cold / tt / ff_hot,
+its DC returned by a half replica through a 1:2 PMOS mirror outside the 5T's) kept out within
+1.190 to 1.222 V on the 1 us steps, but its capacity was its bias: past Cf dVIN/dt = XMSF's
+current (about 1.0 V/us at ss_cold, 1.5 at tt) XMF cut off, nf rode up with VIN, and after the
+edge the return pushed into the gate while XMSF pulled nf back (R-12: 1.122 to 1.428 V at 3 mA,
+tt, 100 ns edges). The cell is now class AB. nf is held by the common-gate XMF and the diode
+XMSF, and XMSF's current returns into the gate through its half copy XMSD and the 1:2 PMOS
+mirror, so the gate receives XMSF's current less XMF's, which at nf is exactly what Cf feeds in,
+at any slope: on a fast rise XMF turns off and the whole Cf dVIN/dt comes back through the
+return; on a fast fall XMF carries it; nf moves only by the Vgs that XMSF needs and returns
+within about 100 ns, and at DC the return and XMF cancel whatever their bias. XMF's gate comes
+from a replica stack (one finger each of XMF and XMSF at I_r, 5/8 of an nb unit, through XMSB),
+kicked by a 4u/1u MOS capacitor from en so that nf charges while the boost still holds the gate
+(without it, out reached 1.2357 V in the wake at ss_cold, 0.1 mA). On the drawn macro out stays
+within 1.164 to 1.236 V up to 4.5 / 3 / 3 V/us at tt / ss_cold / ff_hot (the linestep deck with
+200, 250 and 300 ns edges, hand runs; at ff_hot, 0.1 mA the band's top limits, 1.2388 V at
+250 ns), so its capacity is at least twice the 1.5 V/us that the rows ask; with 100 ns edges out
+stays within 1.123 to 1.270 V and is back within 2 % 2 us after each edge (rows
+`linestep_fast_*` and `linestep_edge_*`). The cell draws 5 I_r: Iq 55.55 uA at ff_hot_2v7
+against 57.2 uA with the class-A cell (`signoff sim signoff/crossings.toml iq --corner
+ff_hot_2v7`). The figures of the whole CI run are in README.md.
 
 ## The original's two checks, on this kit
 
@@ -207,7 +218,8 @@ PCells one at a time, wires typed in the script, the kit's layers, vias, ties an
 in `layout/kit.py`), draws ea, bias and comp, each its own GDS (`make layout`; pictures
 docs/layout_*.png).
 In ea the input pair sits in two rows crossed, BAAB over ABBA, with a shorted dummy at each
-row end; the PMOS loads and the degeneration resistors are interleaved the same way; substrate
+row end; the PMOS loads (with the head switch and the off switch at the rows' right end) and the
+degeneration resistors are interleaved the same way; substrate
 tie rows border each NMOS group. In bias, Q2's eight fingers are two halves around Q1 and Md.
 comp is the MIM beside the 16 rsil bars with substrate ties on both sides. Each cell has a
 configuration of kind analog (signoff/ea.toml, bias.toml, comp.toml: zero DRC errors, LVS
@@ -248,8 +260,10 @@ The other four leaves are drawn the same way, each signed off alone with one row
   device's current at the end of the boost window, 10 to 50 uA (26 to 30 uA).
 - **linefwd** (`layout/linefwd.py`, 50.9 x 77.9 um): the 49 x 49 um cmim (top plate on VIN) over
   three device rows, each a replica between the halves of its main device (XMSF-XMSD-XMSF,
-  XMF-XMCD-XMF, XMPF-XMPD-XMPF) with dummies. Row: the current it takes from the gate on a 0.9
-  V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33 (0.98).
+  XMF-XMCD-XMF, XMPF-XMPD-XMPF), the class-AB cell's replica stack (XMAR, XMFR) in the left
+  dummy places and the kick capacitor XMKG in the right one, with a PMOS group for its bias.
+  Row: the current it takes from the gate on a 0.9 V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33
+  (0.984 at each corner).
 - **guard** (`layout/guard.py`, 103.2 x 58.2 um, its width set by the two 100 um devices): the
   ratio devices as one-finger units in columns, common centroid on M3 (D B C B K A C B C B D:
   M3, M4's four units, Mk1 and Mk2's three on h) and on M5 (the mirror's column D C B A C B A B
@@ -257,7 +271,8 @@ The other four leaves are drawn the same way, each signed off alone with one row
   edge through 20 fF, routed between VIN tracks, and nb between VIN tracks too (below, "Couplings
   in the macro"; the cell is now 58.7 um high). Row: the release threshold, at most 2.7 V.
 
-The macro (`layout/ldo.py`, 185.7 x 181.6 um, inside the 250 x 250 um target) reads the eight
+The macro (`layout/ldo.py`, 201.4 x 182.1 um, inside the 250 x 250 um target; 185.7 x 181.6 um
+before ea's wider loads) reads the eight
 leaves' GDS, places them in a floorplan typed in the script and joins them with straight typed
 wires: linefwd at the left, the pass device right of it with the boost mirrored against its
 right edge (MG's replica fingers level with the pass device's), ea above the pass device and
@@ -380,7 +395,8 @@ whole run are in docs/datasheet.md and README.md.
 
 ## Systematic offset at light load
 
-At ff_hot and 0.1 mA out sits 16.3 mV above vref (1.2163 V at VIN 3.6 V, 1.2160 V at 2.7 V),
+With the first ea (2u/4u loads), at ff_hot and 0.1 mA out sat 16.3 mV above vref (1.2163 V at
+VIN 3.6 V, 1.2160 V at 2.7 V),
 against 1.7 to 2.1 mV at 3 mA; at 0.1 mA tt gives 3.9 to 4.1 mV and ss_cold 2.4 to 2.6 mV (vout
 bench, nominal, no mismatch, ea, bias and comp extracted: `signoff sim signoff/ldo.toml vout
 --samples 0 --at iload=1e-4,3e-3 --at vdd=2.7,3.6`; with `--schematic` ff_hot gives the same
@@ -409,14 +425,18 @@ ss_cold are milder: the pass device needs more Vsg there (0.68 to 0.69 V and 0.8
 load, at 14 and 10 uA a side, less (1.38 and 1.31 V). ff_hot has both the pass device's lowest
 threshold and the largest tail current (40 uA).
 
-No cheap cure leaves ea as drawn. The offset follows the gap between the load's Vsg (1.3 to
-1.5 V) and the pass device's light-load Vsg (0.56 to 0.81 V). The pass cell cannot close it: a
-pass device that needed 1 V at 0.1 mA would not give 5 mA at ss_cold, 2.7 V. A bleed on out would
-need milliamperes. A level shift between the amplifier and the pass gate, which is what the
-ideal source above stands for, is a new stage in the loop, with a pole, a current and the boost
-and pull-up on its far side. The cure is in ea: loads with less Vsg at the tail current (wider
-at the same L, whose overdrive falls as 1/sqrt(W) in strong inversion), or a cascoded output
-side. That is a change of the drawn cell (layout, LVS, the rows again), not made here. The offset
-stays within the ±3 % row (1.197 to 1.225 V, mean ± 3 sigma, at ff_hot in the CI run of README.md).
-It misses only the 5 mV systematic line of the accuracy budget and the ±2 % design target, both
-at ff_hot, 0.1 mA.
+No cheap cure left ea as drawn: the pass cell cannot close the gap (a pass device that needed
+1 V at 0.1 mA would not give 5 mA at ss_cold, 2.7 V), a bleed on out would need milliamperes, and
+a level shift between the amplifier and the pass gate is a new stage in the loop. The cure is in
+ea: its PMOS loads went from 2u/4u to 8u/4u a unit (two 4u fingers, four units a side), which
+brings their Vsg from 1.31 to 1.48 V to about 1.03 V, so the output-side load stays saturated at
+the pass device's 0.56 V light-load Vsg. What remains is the two sides' Vds difference through
+the output conductances: +2.9 / +1.7 / +1.2 mV at 0.1 mA and -0.7 / -1.0 / -1.4 mV at 3 mA at
+ff_hot / tt / ss_cold (ea_offset bench, rows `offset_light` and `offset_heavy`, `signoff run
+signoff/ea.toml`, extracted). In the regulator on the macro, out is 1.1984 to 1.2032 V over
+corners, line and load (vout bench, nominal) and 1.1915 to 1.2106 V at mean ± 3 sigma of 30
+samples (about ±0.9 %). The higher d1 (VIN - 1.03 V) keeps the fb-side input device saturated
+down to the trip, so out stays within 1.196 to 1.204 V until vin_ok falls at every corner and
+slope (R-14; rows `guard_trip_top_*`, vinlow bench). The costs: the drawn ea is 55.1 x 57.65 um
+(the macro 201.4 x 182.1 um), and the light-load phase margin at ff_hot is 66.3 deg (was 73.3),
+since the mirror now copies fully. The table above is the old cell's.
