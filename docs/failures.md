@@ -448,3 +448,25 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   rppd (about 46 uA at ff_hot with the ss_cold tail kept), 1.96 with rhigh. Only (4) on rppd
   works, and it needs 1 to 2 MOhm of rppd, several times the bias cell's area, its own start-up
   and a new floorplan: left for the modes' bias (architecture section 9), recorded here.
+- **The line feed-forward cut off on fast VIN edges (R-12).** With 100 ns edges (tt, 3 mA) out
+  went to 1.122 to 1.428 V: Cf dVIN/dt exceeded XMSF's fixed sink (3.7 / 5.3 / 7.5 uA at
+  ss_cold / tt / ff_hot), XMF cut off, nf rode up with VIN and, after the edge, the DC return
+  pushed into the gate while XMSF pulled nf back. Cause: a class-A sink carries at most its
+  bias. Fix: class AB, XMSF a diode on nf whose half copy returns its current into the gate, so
+  the gate gets what Cf feeds in at any slope (DESIGN.md, "Line transients"): 1.148 to 1.296 V on
+  the schematic at 100 ns, tt, 3 mA (hand run), and on the macro 1.123 to 1.270 V over the
+  corners at 100 ns, back within 2 % 2 us after each edge (`signoff sim signoff/ldo.toml
+  linestep --corner X`).
+- **The macro's nb split in two after linefwd's redraw** (LVS, and a V2.c1 error at the macro's
+  nb tap). Once XMSF no longer took nb, linefwd's nb track ended at its last tap, short of
+  x = 24.8 where the macro taps it. Fix: the track runs to 24.8 (`signoff run
+  signoff/macro.toml --only drc,lvs`).
+- **Wake overshoot to 1.2357 V at ss_cold, 0.1 mA, with the class-AB cell on the macro** (1.203 V
+  on the schematic). XMF's gate rose only at I_r, so nf charged about 3 pC from the gate after
+  the boost let go. Fix: a 4u/1u MOS capacitor from en to XMF's gate (XMKG), 1.2030 V (hand runs
+  of the wake deck; 2u/2u to 5u/4u behave alike).
+- **The feed-forward's bias sized against Iq and the 300 ns target.** XMSB at 1.5u/2u drew 0.6 uA
+  more than the class-A cell at ff_hot (schematic iq 58.71 against 58.13 uA); at 1u/2u the
+  300 ns run at ss_cold, 0.1 mA left the band (1.174 to 1.238 V, schematic hand run). 1.25u/2u
+  kept: Iq 55.55 uA at ff_hot_2v7 (57.2 before), the 300 ns run in the band by 0.45 mV at
+  ss_cold, 0.1 mA.
