@@ -317,6 +317,25 @@ run at 16879b4), at the three corners; every row is still met:
 - PSRR at 100 kHz, ss_cold, 3 mA: 54.6 to 60.1 dB; vdig lost while on, out 20 us later: a few
   uV to under 2 uV.
 
+## The load release
+
+On the release, 3 -> 0.1 mA with a 1 us edge (the step bench's falling edge, row `release`), out
+rises 75.7 / 81.1 / 70.3 mV over its level before the step and peaks at 1.277 / 1.282 / 1.273 V
+at tt / ss_cold / ff_hot (`signoff sim signoff/ldo.toml step --corner X`, the drawn macro with
+the wider ea loads and the class-AB feed-forward): within the 250 mV transient allowance, above
+the 1.236 V design target (row `release_peak`, stretch) by 37 to 46 mV. The peak sits at the end
+of the edge, not after it: out climbs while the load falls, as the pass device still gives the
+current it gave at the start of the edge. The gate must rise by the difference of the pass
+device's Vsg at 3 and 0.1 mA within the edge, and the amplifier gives the current that this
+needs through Cc and the gate's capacitance only from an error of that current over gm1, which
+the degeneration resistors set (the same limit as the line transient before the feed-forward).
+By reading, not isolated by a run: neither ea's loads (75.1 -> 75.7 mV at tt) nor the
+feed-forward changed it. A smaller error needs a larger gm1 (tail current, against the current
+budget below) or a path that acts on out's rise itself, a sink on out above the band that takes
+the excess for the edge's length; that path belongs with the discharge mode of architecture
+section 9, and is not built here. The undershoot and the release are both in the datasheet's
+load-step plot and table.
+
 ## Couplings in the macro
 
 The review of the drawn regulator listed four couplings onto bias and control nodes in the
