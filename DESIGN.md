@@ -336,6 +336,23 @@ the excess for the edge's length; that path belongs with the discharge mode of a
 section 9, and is not built here. The undershoot and the release are both in the datasheet's
 load-step plot and table.
 
+## The current budget
+
+Iq at 0.1 mA on the drawn macro: 41.2 / 28.7 / 57.0 uA at tt / ss_cold / ff_hot, and 55.55 uA at
+the fast and hot crossing ff_hot_2v7 (`signoff sim signoff/ldo.toml iq --corner X`; `signoff sim
+signoff/crossings.toml iq --corner ff_hot_2v7`), against the 60 uA row; the class-AB feed-forward
+took 1.6 uA off the crossing's 57.2 uA. Where it goes at ff_hot (a copy of the iq bench with an
+ammeter in each block's VIN lead, schematic, with the class-A feed-forward): the amplifier 40.0,
+the feed-forward 11.0, the bias 5.5, the guard 1.7 uA, the shifters and the boost nothing. Every
+block follows nb, whose unit current spreads 1.94 times from ss_cold to ff_hot (1.46 from
+temperature, 1.36 from rppd's sheet, almost none from the MOS corner), and the amplifier's tail
+must keep its 18 uA at ss_cold (undershoot, wake-up), so the design target of 50 uA at every
+corner and crossing needs a spread of at most 1.85. Four changes to the bias cell were tried
+(docs/failures.md): only a second, Vgs/R branch on rppd summed into nb brings it down (1.53 to
+1.68, about 46 uA at ff_hot), and it needs 1 to 2 MOhm of rppd, several times the bias cell's
+area, and its own start-up. The target is not met in this mode; the modes' bias (architecture
+section 9) is where that branch belongs.
+
 ## Couplings in the macro
 
 The review of the drawn regulator listed four couplings onto bias and control nodes in the
