@@ -16,9 +16,9 @@ T = -v(out)/v(fb) (benches/loop.sp, rutile_wake.loop).
 
 | load | v(out) V | v(gate) V | gm1 uS | Cc pF | gm1/(2 pi Cc) MHz | GBW MHz | GBW / gm1/(2 pi Cc) |
 |---|---|---|---|---|---|---|---|
-| 0.1 mA | 1.204 | 2.614 | 55 | 3.46 | 2.53 | 1.97 | 0.781 |
-| 1 mA | 1.202 | 2.33 | 55.1 | 3.46 | 2.53 | 2.8 | 1.11 |
-| 3 mA | 1.201 | 2.053 | 55.1 | 3.46 | 2.53 | 2.45 | 0.965 |
+| 0.1 mA | 1.202 | 2.614 | 55.2 | 3.46 | 2.54 | 1.98 | 0.78 |
+| 1 mA | 1.2 | 2.33 | 55.3 | 3.46 | 2.54 | 2.78 | 1.09 |
+| 3 mA | 1.199 | 2.054 | 55.3 | 3.46 | 2.54 | 2.44 | 0.959 |
 
 ## 2. Phase margin at three Cc
 
@@ -26,16 +26,16 @@ Only the Miller cap_cmim's w = l is changed; Rz and every other device are as in
 
 | Cc (cap_cmim w = l) | Cc pF | load | PM deg | GM dB | f_unity MHz |
 |---|---|---|---|---|---|
-| 3.5 pF (48u, the design) | 3.46 | 0.1 mA | 71.6 | 33 | 1.97 |
-| 3.5 pF (48u, the design) | 3.46 | 3 mA | 116 | 18.9 | 2.45 |
-| 6 pF (64u) | 6.15 | 0.1 mA | 90.7 | 33.2 | 1.41 |
-| 6 pF (64u) | 6.15 | 3 mA | 122 | 18.8 | 1.42 |
-| 8 pF (73u) | 8.01 | 0.1 mA | 98.7 | 33.2 | 1.18 |
-| 8 pF (73u) | 8.01 | 3 mA | 124 | 18.8 | 1.1 |
+| 3.5 pF (48u, the design) | 3.46 | 0.1 mA | 69.5 | 35.2 | 1.98 |
+| 3.5 pF (48u, the design) | 3.46 | 3 mA | 113 | 22.1 | 2.44 |
+| 6 pF (64u) | 6.15 | 0.1 mA | 89.2 | 35.6 | 1.42 |
+| 6 pF (64u) | 6.15 | 3 mA | 121 | 22.1 | 1.42 |
+| 8 pF (73u) | 8.01 | 0.1 mA | 97.5 | 35.6 | 1.19 |
+| 8 pF (73u) | 8.01 | 3 mA | 123 | 22.1 | 1.11 |
 
 ## Runs
 
-Leaf cells included: ip/bias.sp, ip/boost.sp, ip/comp.sp, ip/ea.sp, ip/guard.sp, ip/ls.sp, ip/pass.sp.
+Leaf cells included: ip/bias.sp, ip/boost.sp, ip/comp.sp, ip/ea.sp, ip/guard.sp, ip/linefwd.sp, ip/ls.sp, ip/pass.sp.
 
 What ngspice reported:
 
