@@ -56,23 +56,26 @@ XRS2d r2c tail vss rppd w=2u l=19u b=0 ; matched unit
 * down to 0.81 V at ss_cold), the diode side at the load's own Vsg; the 2u/4u units needed
 * 1.31 / 1.38 / 1.48 V at ss_cold / tt / ff_hot (10 / 14 / 20 uA a side), more than that
 * Vsd plus a threshold, so the output side left saturation at light load and out sat
-* +16.9 mV above ref at ff_hot, 0.1 mA (ea_offset bench, schematic). Four times the width
-* brings the overdrive down by about half: Vsg 1.03 V at ff_hot and tt (ea_offset bench,
-* schematic), the output side stays in saturation, and what is left is the two sides'
-* Vds difference (0.47 V) through the pair's and the loads' output conductance: +3.0 mV at
-* ff_hot, 0.1 mA (schematic); drawn and extracted, +2.9 / +1.7 / +1.2 mV at 0.1 mA and
-* -0.7 / -1.0 / -1.4 mV at 3 mA at ff_hot / tt / ss_cold (signoff run signoff/ea.toml,
-* rows offset_light and offset_heavy). Twice as wide again (16u/4u) gave +2.1 mV and 0.5 dB more PSRR at 1 kHz
-* for twice the area; a longer L at the same W/L (12u/6u, 16u/8u) gave the same offset and
-* PSRR within 0.5 mV and 0.5 dB (hand runs, schematic, ff_hot).
-XMP1a d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2
-XMP1b d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; unit of XMP1a
-XMP1c d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; unit of XMP1a
-XMP1d d1   d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; unit of XMP1a
-XMP2a gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched to XMP1a, same unit
-XMP2b gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
-XMP2c gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
-XMP2d gate d1 hd vin sg13_hv_pmos w=8u l=4u ng=2 ; matched unit
+* +16.9 mV above ref at ff_hot, 0.1 mA (ea_offset bench, schematic). Units of 8u/2u (two 4u
+* fingers at L = 2u, W/L 4 where it was 0.5) bring the load's overdrive down: the output side
+* stays in saturation, and what is left is the two sides' Vds difference through the pair's
+* and the loads' output conductance: +2.3 / +1.3 / +0.8 mV at 0.1 mA and -1.7 / -1.7 / -2.0 mV
+* at 3 mA at ff_hot / tt / ss_cold (ea_offset bench, schematic; the drawn cell's figures are
+* signoff/ea.toml's rows offset_light and offset_heavy). L is 2u, not 4u: the d1 node's gate
+* area sets how fast the mirror turns on when out first reaches ref in the wake-up (the diode
+* side carries nothing until then, with d1 at VIN); 8u/4u units (four times the first area)
+* let out overshoot to 1.257 V at the ss_cold_bcs crossing, 0.1 mA, where 6u/3u gave 1.206 V,
+* 8u/3u 1.220 V and 8u/2u 1.204 V (wake bench, schematic); 8u/2u also gave the most PSRR at
+* 1 kHz, ff_hot, 0.1 mA: 58.1 dB against 56.6 dB (psrr bench, schematic). Longer units at the
+* same W/L (12u/6u, 16u/8u) gave the same offset within 0.5 mV (hand runs, ff_hot).
+XMP1a d1   d1 hd vin sg13_hv_pmos w=8u l=2u ng=2
+XMP1b d1   d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; unit of XMP1a
+XMP1c d1   d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; unit of XMP1a
+XMP1d d1   d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; unit of XMP1a
+XMP2a gate d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; matched to XMP1a, same unit
+XMP2b gate d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; matched unit
+XMP2c gate d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; matched unit
+XMP2d gate d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; matched unit
 * Head switch, on (enb = 0) while enabled: 12u/0.45u in three 4u fingers (the loads'
 * finger, so that it stands in their row), a little wider than the former 10u/0.45u, which
 * dropped about 10 mV at 30 uA; common to both mirror halves. Off, it cuts every path from VIN through the amplifier, so the disabled

@@ -170,15 +170,16 @@ def draw(top):
     vwire(top, 3, T["s1"], PY[0] + track["s1"] - 0.15, ht[1] + 0.15)
     vwire(top, 3, T["s2"], hb[0] - 0.15, PY[1] + track["s2"] + 0.15)
 
-    # PMOS mirror loads: 4 + 4 units of 8u/4u, each two 4u fingers (source, drain, source),
-    # in two rows crossed (row 0 BAAB, row 1 ABBA) with a one-finger dummy (4u/4u) at each
+    # PMOS mirror loads: 4 + 4 units of 8u/2u, each two 4u fingers (source, drain, source),
+    # in two rows crossed (row 0 BAAB, row 1 ABBA) with a one-finger dummy (4u/2u) at each
     # row end; A = XMP1 (drain d1), B = XMP2 (drain gate); every gate is d1, cut in the
     # channel between the rows under one Metal1 bar. At the right end of the rows, in the same
     # n-well at vin: the head switch XMHD (three 4u fingers, row 0's height) and XMOFF (row 1).
     # n-well ties top and bottom; the top one holds the macro's vin stack (layout/ldo.py,
     # (30, 55.5)), and the en trunk reaches (20.5, 52.25), where the macro meets it.
-    W_F, L_F = 4.0, 4.0                                     # finger of every load unit
+    W_F, L_F = 4.0, 2.0                                     # finger of every load unit
     P_F = L_F + 0.38                                        # the PCell's finger pitch
+    XC = 0.34 + L_F / 2                                     # gate contact: first finger's middle
     A_D, A_U = L_F + 0.68, 2 * P_F + 0.30                  # Activ widths: dummy, unit
     GAP_X = 0.72                                            # Activ to Activ along a row
     MY = (44.9, 50.4)                                       # rows' Activ bottoms
@@ -204,7 +205,7 @@ def draw(top):
             x0 = xs_col[c]
             if t == "D":                     # shorted dummy: S and D to the tie row
                 pcell(top, "pmosHV", x0, y0, w="%gu" % W_F, l="%gu" % L_F, ng="1")
-                gate_contact(top, x0 + 0.34, x0 + 0.34 + L_F, edge, s, x0 + 2.34)
+                gate_contact(top, x0 + 0.34, x0 + 0.34 + L_F, edge, s, x0 + XC)
                 for xd in (x0 + 0.15, x0 + L_F + 0.53):
                     if r == 0:
                         vwire(top, 1, xd, tie_bot + 0.7, y0, 0.16)
@@ -212,7 +213,7 @@ def draw(top):
                         vwire(top, 1, xd, y0 + W_F, tie_top + 0.3, 0.16)
                 continue
             pcell(top, "pmosHV", x0, y0, w="%gu" % (2 * W_F), l="%gu" % L_F, ng="2")
-            gate_contact(top, x0 + 0.34, x0 + 0.34 + P_F + L_F, edge, s, x0 + 2.34)
+            gate_contact(top, x0 + 0.34, x0 + 0.34 + P_F + L_F, edge, s, x0 + XC)
             xsrc = (x0 + 0.15, x0 + 0.15 + 2 * P_F)
             xd = x0 + 0.15 + P_F
             for xs_ in xsrc:                 # sources: hd track
@@ -227,9 +228,9 @@ def draw(top):
     rect(top, "Metal1", xs_col[1], bar[0], xs_col[4] + A_U, bar[1])           # d1 bar
     # dummies' gates: strap across the channel to the outer strip (vin)
     x0 = xs_col[0]
-    rect(top, "Metal1", x0 + 0.07, MY[0] + W_F, x0 + 2.6, MY[1])
+    rect(top, "Metal1", x0 + 0.07, MY[0] + W_F, x0 + XC + 0.26, MY[1])
     x0 = xs_col[5]
-    rect(top, "Metal1", x0 + 2.08, MY[0] + W_F, x0 + L_F + 0.61, MY[1])
+    rect(top, "Metal1", x0 + XC - 0.26, MY[0] + W_F, x0 + L_F + 0.61, MY[1])
     for r in (0, 1):
         y = MY[r] + mtrack[r]["gate"]
         xg = mspan[(r, "gate")] + [T["gate"]]
