@@ -16,42 +16,48 @@ seq_tb: the wake-up sequencer (Verilator, d_cosim) around the regulator's model,
 *   clean       en up te(5), down te(45): ready at cycle 24, held to cycle 39
 *   falls       en up te(a), down te(a + c + 1): the sequence reaches cycle c, c = 0 .. 24,
 *               then en stays low for 4 edges (2 after c = 6; 1 after c = 12 and c = 20)
-*   vin_ok      en up te(470); VIN 3.3 -> 2.0 V at te(483) (cycle 10) for 3 edges, and
+*   vin_ok      en up te(470); VIN 3.3 -> 1.3 V at te(483) (cycle 10) for 3 edges, and
 *               at te(516) (after ready) for 2 edges; en down te(550)
 *   rst_n       en up te(560); rst_n low tq(570) .. tq(572) (cycle 7), tq(603) .. tq(604)
 *               (after ready), and a 60 ns pulse that spans no clock edge, 10 ns after
 *               edge 635 (after ready); en down te(668)
-*   trips       vin_ok pulses that span no clock edge (a short guard trip: VIN dips to 2.0 V
-*               with 5 ns edges, vin_ok below vdig/2 for about 3, 5 or 15 ns); each must
+*   trips       vin_ok pulses that span no clock edge (a short guard trip: VIN dips to 1.3 V
+*               with 5 ns edges, vin_ok below vdig/2 for about 3, 5 or 15 ns while the bias
+*               runs, through the guard's fast part; with the bias off only the slow part,
+*               whose 20 ns response (tau_ok) leaves a dip of under 20 ns above vdig/2,
+*               decides, so those dips last 30 ns at 1.3 V, vin_ok low about 30 ns); each must
 *               clear every output at once and restart the sequence from cycle 0 with the
-*               boost. en up te(680); pulses at te(681) (in the synchroniser, 15 ns),
+*               boost. en up te(680); pulses at te(681) (in the synchroniser, bias off),
 *               te(685) + 40 ns (cycle 1, before en_amp, clock low, 5 ns), te(691)
 *               (cycle 3: en_amp on, boost on; 15 ns), te(704) (cycle 10, between the
 *               boost's release and ready; 3 ns), te(737) (cycle 30, after ready; 5 ns);
-*               en down te(770); a pulse with en low at te(775) (5 ns)
+*               en down te(770); a pulse with en low at te(775) (bias off)
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vdig=1.2 vdd=3.3 vlow=2.0 tr=2n tvin=20n tdip=5n
+.param vdig=1.2 vdd=3.3 vlow=1.3 tr=2n tvin=20n tdip=5n
 .func te(k) {k*100n+80n}
 .func tq(k) {k*100n+90n}
 .temp 27
 
 vvdig vdig 0 {vdig}
 
-* VIN: 20 ns edges down to 2.0 V, below the guard's 2.4 V, so that vin_ok falls; then
-* dips with 5 ns edges (vin_ok low from 3.5 ns into the fall to 1.5 ns into the rise)
+* VIN: 20 ns edges down to 1.3 V, below the model's guard both ways (its fast trip at
+* 1.92 V while the bias is enabled, its slow part's 2.0 V while it is off), so that vin_ok
+* falls; then dips with 5 ns edges, which cross 1.92 V 3.45 ns into the fall and 1.55 ns into
+* the rise (2.0 V: 3.25 and 1.75 ns), so vin_ok is low for about as long as the dips to
+* 2.0 V gave against the model's former single 2.4 V threshold
 vvin vin 0 pwl(0 {vdd}
 + {te(483)} {vdd} {te(483)+tvin} {vlow} {te(486)} {vlow} {te(486)+tvin} {vdd}
 + {te(516)} {vdd} {te(516)+tvin} {vlow} {te(518)} {vlow} {te(518)+tvin} {vdd}
-+ {te(681)} {vdd} {te(681)+tdip} {vlow} {te(681)+17n} {vlow} {te(681)+17n+tdip} {vdd}
++ {te(681)} {vdd} {te(681)+tdip} {vlow} {te(681)+35n} {vlow} {te(681)+35n+tdip} {vdd}
 + {te(685)+40n} {vdd} {te(685)+40n+tdip} {vlow} {te(685)+47n} {vlow} {te(685)+47n+tdip} {vdd}
 + {te(691)} {vdd} {te(691)+tdip} {vlow} {te(691)+17n} {vlow} {te(691)+17n+tdip} {vdd}
 + {te(704)} {vdd} {te(704)+tdip} {vlow} {te(704)+2*tdip} {vdd}
 + {te(737)} {vdd} {te(737)+tdip} {vlow} {te(737)+7n} {vlow} {te(737)+7n+tdip} {vdd}
-+ {te(775)} {vdd} {te(775)+tdip} {vlow} {te(775)+7n} {vlow} {te(775)+7n+tdip} {vdd})
++ {te(775)} {vdd} {te(775)+tdip} {vlow} {te(775)+35n} {vlow} {te(775)+35n+tdip} {vdd})
 
 * the reference through 1 kOhm and its 1 pF, as in the regulator's benches
 vref vrs 0 1.2
