@@ -1,7 +1,9 @@
 rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample a run
-* Everything starts off; the enables rise in the sequencer's order (bias and boost,
-* then the amplifier, then boost off) through the kit buffers and the shifters, with
-* 0.2 ns edges (no sequencer: DR-8 keeps this row short). Resistive load for {iload} at
+* Everything starts off, VIN at 0: VIN rises to {vdd} from 0.5 to 1.5 us with vdig present,
+* so that the guard releases vin_ok as it does at power-up; then the enables rise in the
+* sequencer's order (bias and boost at 2.5 us, the amplifier at 3.1 us, boost off at 3.3 us)
+* through the kit buffers and the shifters, with 0.2 ns edges (no sequencer: DR-8 keeps this
+* row short). Resistive load for {iload} at
 * 1.2 V. vout_v is the mean of out over 8 to 10 us, in regulation. A DC operating
 * point with the enables held on (the plan's first form) did not converge in 110 of
 * 120 runs without ngspice's transient fallback, and that fallback left out at 0 V or
@@ -9,7 +11,7 @@ rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample
 * stuck at zero current still shows as a wrong output and fails the row loudly.
 .include ../ip/ldo.sp
 
-Vvin vin 0 {vdd}
+Vvin vin 0 pwl(0 0 0.5u 0 1.5u {vdd})
 Vvdig vdig 0 {vdig}
 Vref vrs 0 {vref}
 Rref vrs vref 1k
@@ -21,9 +23,9 @@ XCref vref 0 cap_cmim w=26u l=26u
 * and boost switched inside one step of about 1 ns, that step's Newton iteration failed,
 * and no shorter step recovered. A sharp edge puts the switching inside the short steps
 * that follow the edge's start (0 of 10).
-Vsb sb 0 pwl(0 0 0.2u 0 0.2002u {vdig})
-Vsa sa 0 pwl(0 0 0.8u 0 0.8002u {vdig})
-Vsc sc 0 pwl(0 0 0.2u 0 0.2002u {vdig} 1.0u {vdig} 1.0002u 0)
+Vsb sb 0 pwl(0 0 2.5u 0 2.5002u {vdig})
+Vsa sa 0 pwl(0 0 3.1u 0 3.1002u {vdig})
+Vsc sc 0 pwl(0 0 2.5u 0 2.5002u {vdig} 3.3u {vdig} 3.3002u 0)
 Rsb sb ab 1k
 Rsa sa aa 1k
 Rsc sc ac 1k
@@ -54,7 +56,13 @@ Rload out 0 {1.2/iload}
 * stopped ("Transient op failed", 0.1 mA) or settled in a state from which the regulator
 * never started (out 9 nV at 3 mA, R-1's trap). optran keeps the three steps and ramps
 * the supplies over 1 us in the fallback only: 1.2065, 1.2033 and 1.2018 V, and all 360
-* runs measured (ea, bias and comp extracted).
+* runs measured (ea, bias and comp extracted). With VIN at its full value from t = 0 the
+* operating point still chose the guard's state: in the CI run at 469b5bf, tt, VIN 2.7 V,
+* sample 18 converged with the slow latch tripped (vin_ok 0, hold at VIN, 157 nA from VIN
+* at the operating point), and out read 0.90 V at 3 mA and 0.95 V at 0.1 mA over 8 to 10 us
+* (the 30 samples' 3 sigma then spanned 1.03 to 1.35 V). The first
+* operating point is now at VIN = 0, where the guard has one state, and VIN rises through
+* the release as at power-up.
 .control
 set num_threads=1
 optran 1 1 1 10n 20u 1u
