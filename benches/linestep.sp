@@ -2,21 +2,21 @@ rutile-wake linestep bench: VIN steps inside the working range while the regulat
 * en is high from the start, vdig present, sequencer acting (clock, reset, bridges and
 * kit buffers as in the dip bench). VIN rises 0 -> {vfrom} in 1 us (0.5 to 1.5 us); the
 * regulator wakes; at {tstep} VIN steps to {vto} in {trn} ns and, at {tback}, back to
-* {vfrom} in {trn} ns. Seven runs (alterparam and reset), at the load {rload} (400 Ohm:
+* {vfrom} in {trn} ns. Five runs (alterparam and reset), at the load {rload} (400 Ohm:
 * 3 mA; 12 kOhm: 0.1 mA), 100 pF:
 *   run 1: 2.7 -> 3.6 V in 1 us at 25 us after power-up (the guard's nA nodes still moving)
 *   run 2: 3.6 -> 2.7 V in 1 us at 25 us
-*   run 3: 2.7 -> 3.6 V in 1 us at 1 ms, every slow node of the supervision at its final value
-*   run 4: 3.6 -> 2.7 V in 1 us at 1 ms
 *   run 5: 2.7 -> 3.6 V in 600 ns at 25 us and back in 600 ns at 40 us (1.5 V/us)
 *   run 6: the same with 300 ns edges (3 V/us)
 *   run 7: the same with 100 ns edges (9 V/us), past what the line feed-forward must follow
-* Prints, worst over runs 1 to 4, from 3 us before the step to 10 us after it:
+* Runs 3 and 4, the same 1 us steps at 1 ms, every slow node of the supervision at its final
+* value, are benches/linestep_slow.sp, a run each, so that they run beside the others.
+* Prints, worst over runs 1 and 2, from 3 us before the step to 10 us after it:
 *   out_max_v    highest out
 *   out_min_v    lowest out
 *   ok_min       least vin_ok, as a fraction of vdig (1: vin_ok never fell)
 *   ready_min    least ready, as a fraction of vdig (1: ready stayed high)
-*   and, for each run k = 1..4, out_max_k_v, out_min_k_v, ok_min_k, ready_min_k.
+*   and, for each run k = 1, 2, out_max_k_v, out_min_k_v, ok_min_k, ready_min_k.
 * For runs 5, 6 and 7 (E = 600, 300, 100: the edge in ns), from 3 us before the rise to
 * 5 us after the fall:
 *   fE_out_max_v, fE_out_min_v, fE_ok_min, fE_ready_min  as above
@@ -95,39 +95,6 @@ set so2 = "$&o2"
 set su2 = "$&u2"
 set sk2 = "$&k2"
 set sr2 = "$&r2"
-* run 3
-alterparam vfrom=2.7
-alterparam vto=3.6
-alterparam tstep=1m
-reset
-tran 10n 1.01m 0 40n
-meas tran o3 max v(out) from=0.997m to=1.01m
-meas tran u3 min v(out) from=0.997m to=1.01m
-meas tran vd max v(vdig)
-let okr = v(vin_ok)/vd
-let rdr = v(ready)/vd
-meas tran k3 min okr from=0.997m to=1.01m
-meas tran r3 min rdr from=0.997m to=1.01m
-set so3 = "$&o3"
-set su3 = "$&u3"
-set sk3 = "$&k3"
-set sr3 = "$&r3"
-* run 4
-alterparam vfrom=3.6
-alterparam vto=2.7
-reset
-tran 10n 1.01m 0 40n
-meas tran o4 max v(out) from=0.997m to=1.01m
-meas tran u4 min v(out) from=0.997m to=1.01m
-meas tran vd max v(vdig)
-let okr = v(vin_ok)/vd
-let rdr = v(ready)/vd
-meas tran k4 min okr from=0.997m to=1.01m
-meas tran r4 min rdr from=0.997m to=1.01m
-set so4 = "$&o4"
-set su4 = "$&u4"
-set sk4 = "$&k4"
-set sr4 = "$&r4"
 * runs 5, 6, 7: rise at 25 us and fall at 40 us, edges of 600, 300 and 100 ns
 alterparam vfrom=2.7
 alterparam vto=3.6
@@ -161,10 +128,10 @@ echo "f{$e}_ready_min = $&fr"
 echo "f{$e}_late_max_v = $&fl"
 echo "f{$e}_late_min_v = $&fm"
 end
-let out_max_v = max(max($so1, $so2), max($so3, $so4))
-let out_min_v = min(min($su1, $su2), min($su3, $su4))
-let ok_min = min(min($sk1, $sk2), min($sk3, $sk4))
-let ready_min = min(min($sr1, $sr2), min($sr3, $sr4))
+let out_max_v = max($so1, $so2)
+let out_min_v = min($su1, $su2)
+let ok_min = min($sk1, $sk2)
+let ready_min = min($sr1, $sr2)
 echo "out_max_v = $&out_max_v"
 echo "out_min_v = $&out_min_v"
 echo "ok_min = $&ok_min"
@@ -177,13 +144,5 @@ echo "out_max_2_v = $so2"
 echo "out_min_2_v = $su2"
 echo "ok_min_2 = $sk2"
 echo "ready_min_2 = $sr2"
-echo "out_max_3_v = $so3"
-echo "out_min_3_v = $su3"
-echo "ok_min_3 = $sk3"
-echo "ready_min_3 = $sr3"
-echo "out_max_4_v = $so4"
-echo "out_min_4_v = $su4"
-echo "ok_min_4 = $sk4"
-echo "ready_min_4 = $sr4"
 .endc
 .end
