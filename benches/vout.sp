@@ -4,7 +4,10 @@ rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample
 * sequencer's order (bias and boost at 2.5 us, the amplifier at 3.1 us, boost off at 3.3 us)
 * through the kit buffers and the shifters, with 0.2 ns edges (no sequencer: DR-8 keeps this
 * row short). Resistive load for {iload} at
-* 1.2 V. vout_v is the mean of out over 8 to 10 us, in regulation. A DC operating
+* 1.2 V. vout_v is the mean of out over 6 to 7 us, in regulation, 2.9 us after the
+* amplifier's enable: against the mean over 8 to 10 us it differs by 7 uV at most (10 samples
+* at each load and VIN at ss_cold and ff_hot, a copy of this deck printing both), and the
+* shorter transient takes 30 % off the 360 runs of the row. A DC operating
 * point with the enables held on (the plan's first form) did not converge in 110 of
 * 120 runs without ngspice's transient fallback, and that fallback left out at 0 V or
 * failed in 5 of them: this short transient from the off state replaces it. A bias
@@ -66,8 +69,8 @@ Rload out 0 {1.2/iload}
 .control
 set num_threads=1
 optran 1 1 1 10n 20u 1u
-tran 5n 10u 0 10n
-meas tran vout_v avg v(out) from=8u to=10u
+tran 5n 7u 0 10n
+meas tran vout_v avg v(out) from=6u to=7u
 print vout_v
 .endc
 .end
