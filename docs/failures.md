@@ -470,3 +470,37 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   300 ns run at ss_cold, 0.1 mA left the band (1.174 to 1.238 V, schematic hand run). 1.25u/2u
   kept: Iq 55.55 uA at ff_hot_2v7 (57.2 before), the 300 ns run in the band by 0.45 mV at
   ss_cold, 0.1 mA.
+- **Wake overshoot at the ss_cold_bcs crossing with the 8u/4u loads: 1.268 V at 0.1 mA** (CI run
+  at 469b5bf, row wake_light_overshoot, 1.236 V; 1.257 V on the schematic). Attributed by runs of
+  the wake bench on the schematic at that crossing: ea's 8u/4u loads alone 1.231 V, the class-AB
+  feed-forward alone 1.207 V, the bias's en capacitor alone 1.207 V, all three 1.257 V. Probed
+  (a copy of the wake deck printing d1, the gate and out): while out is below ref the diode side
+  carries nothing and d1 sits at VIN; when out first reaches ref, d1 must fall about 1.2 V
+  before the mirror pulls the gate up, and four times the first gate area on d1 made that late,
+  so out ran on to 1.251 V within 0.25 us of the amplifier's enable. Fix: 8u/2u units, the same
+  W/L 4 times larger than the first, a quarter of the 8u/4u area: 1.204 V on the schematic
+  (6u/3u 1.206 V, 8u/3u 1.220 V, 4u/2u 1.205 V) and 1.218 V on the extracted macro at
+  ss_cold_bcs, at most 1.203 V at the other crossings and corners (`signoff sim ... wake`);
+  offset +2.3 / +1.3 / +0.8 mV at 0.1 mA (ff_hot / tt / ss_cold), ea back to 39.15 um wide.
+- **seq_bench failed 6 checks in the same CI run, and so the planted fault seq_ready_early could
+  catch nothing.** The model's vin_ok had been brought to the two-part guard (fast trip at
+  1.92 V while the bias runs, slow part 2.0 V): the bench's VIN dips to 2.0 V, made for the
+  model's former 2.4 V threshold, no longer tripped it (32 cases instead of 38). Fix: the dips
+  go to 1.3 V, and the two with the bias off last 30 ns, over the slow part's 20 ns response:
+  38 cases, 6315 checks, 0 failures (`signoff sim signoff/ldo.toml seq_tb --corner tt`).
+- **vout's 3 sigma spanned 1.03 to 1.35 V at tt, VIN 2.7 V in the same CI run.** Sample 18's
+  first operating point, with VIN at its full value from t = 0, held the guard's slow latch
+  tripped (vin_ok 0, hold at VIN, 157 nA from VIN), and out read 0.90 V at 3 mA: the operating
+  point, not the circuit, chose the guard's state (the bench's notes had met the same sample
+  before). Fix: VIN rises from 0 (0.5 to 1.5 us) before the enables, so the guard releases as
+  at power-up: 360 of 360 runs, mean +- 3 sigma 1.1923 to 1.2080 V.
+- **CI took 38.8 minutes with the configurations side by side** (CI run at 469b5bf; 31.6 and
+  35.0 minutes serially before). The run folders' times show why: the two heavy configurations
+  are bound by their simulations' total (the runs' times summed, halved for two runs a core:
+  about 240 core-minutes, 30 minutes on 8 cores), and the sign-off starts a configuration's
+  runs in the order of its rows, so the six linestep runs (two 1 ms transients each) started
+  at 27.5 minutes, after the locked rows' 360 vout runs and the mismatch samples, and ran alone
+  to 37.1 minutes. Fix: the two 1 ms runs become their own bench, a run for each load and
+  direction (rows linestep_slow_*), the line-step rows lead ldo.toml's own rows and the power
+  and brownout rows lead crossings.toml's, and vout's runs end at 7 us (its mean over 6 to 7
+  us is within 7 uV of 8 to 10 us); the figure after is in README.md.
