@@ -409,7 +409,8 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   fingers each), Vsg about 1.03 V: offset +2.9 / +1.7 / +1.2 mV at 0.1 mA and -0.7 / -1.0 /
   -1.4 mV at 3 mA (ff_hot / tt / ss_cold, `signoff run signoff/ea.toml`, extracted); the top of
   the band before the trip 1.199 V at every corner (`signoff sim signoff/ldo.toml vinlow`). A
-  first cut at 12u/6u gave the same offset within 0.2 mV for more area and was dropped.
+  first cut at 12u/6u gave the same offset within 0.2 mV for more area and was dropped. The
+  8u/4u loads then let the wake-up overshoot at one crossing and became 8u/2u (below).
 - **PSRR at 1 kHz, ff_hot, 0.1 mA, VIN 3.6 V: 55.1 dB against the 56 dB design target** (49.4
   dB before; the row is 45 dB). Attempts, each a hand run of the psrr bench on the schematic at
   that point: (1) wider loads at L = 4u: 6 / 8 / 12 / 16u a unit gave up to 56.2 dB at 16u, at
