@@ -7,7 +7,7 @@ regulation within 3 us of its enable. Its loop is a two-stage Miller OTA whose s
 hv PMOS pass device; a wake-up boost pre-charges the pass gate while the bias starts, and a
 SystemVerilog sequencer (10 MHz, 1.2 V domain) orders bias, amplifier and boost. Every analog
 device is sg13_hv; resistors and capacitors are the kit's. Every cell is drawn, one KLayout
-script a cell under `layout/`, and the regulator itself is one drawn macro, `ldo` (185.7 x 181.6
+script a cell under `layout/`, and the regulator itself is one drawn macro, `ldo` (185.5 x 182.1
 um, `layout/ldo.py`, with a LEF for placement): every row of the regulator runs on the macro's
 extraction, the wires between the cells included. A two-part supply guard (an always-on nA part that sets
 the release, a fast VIN-low comparison biased from the bias while the regulator runs) keeps the
@@ -47,66 +47,75 @@ the sequencer's self-checking bench runs around it (`benches/seq_tb.sp`).
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone beside a copy of shared/, empty
-HOME, 2026-12-25, at commit 16879b4 (31.6 minutes in all: `signoff run signoff/ldo.toml` 17.5,
-the crossings 12.1, the eleven other configurations 1.1 together). Every configuration's verdict
-is `SIGNOFF PASS`; signoff/pending is empty. **Every regulator row is simulated on the drawn
-macro `ldo`, extracted whole** (Magic, capacitance: the eight leaves and the wires between them,
-build/signoff/ldo/netlists/); the benches of one block (bias, guard, shift, the model's block
-runs) on that leaf's extraction; the enables' kit buffers on the kit's own layout. The sign-off
-labels such runs "configured netlists" (its table says "met"). Corners: tt (3.3 V, 27 C), ss_cold
-(2.7 V, -40 C, vdig 1.08 V, passives wcs), ff_hot (3.6 V, 85 C, vdig 1.32 V, passives bcs).
-Where a row runs at several loads or supplies, the worst of them is given (both ends for a
-two-sided row). The four planted faults (two circuit slips, drawn as well as written; one
-layout slip; one logic slip) are caught. The datasheet, made from the same run, has every row
-at each corner.
+HOME, 2026-12-26, at commit da0b4e0 (35.4 minutes in all; the configurations side by side:
+`signoff run signoff/ldo.toml` 34.4, the crossings 26.2, the nine other configurations 0.6 to 1.4
+each). The verdict of all eleven is `SIGNOFF PASS`; signoff/pending is empty. **Every
+regulator row is simulated on the drawn macro `ldo`, extracted whole** (Magic, capacitance: the
+eight leaves and the wires between them, build/signoff/ldo/netlists/); the benches of one block
+(bias, guard, shift, the model's block runs) on that leaf's extraction; the enables' kit buffers
+on the kit's own layout. The sign-off labels such runs "configured netlists" (its table says
+"met"). Corners: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, vdig 1.08 V, passives wcs), ff_hot
+(3.6 V, 85 C, vdig 1.32 V, passives bcs). Where a row runs at several loads or supplies, the
+worst of them is given (both ends for a two-sided row). The four planted faults (two circuit
+slips, drawn as well as written; one layout slip; one logic slip) are caught. The datasheet,
+made from the same run, has every row at each corner.
+
+**CI time.** Clean-clone runs of `.ci/run` on this machine's 8 cores: 35.0 minutes at f6fa1ad
+(configurations one after another: ldo 19.3, crossings 13.4), 31.6 at 16879b4 (ldo 17.5,
+crossings 12.1), 38.8 at 469b5bf (configurations side by side, the faster line edges' runs
+added; ldo 37.9, crossings 29.4), and 35.4 at da0b4e0 (the linestep bench's 1 ms runs split into
+their own bench, the long benches' rows first, vout's runs 30 % shorter). The 30-minute aim is
+not met: the two heavy configurations are bound by the total of their simulations, about 240
+core-minutes, and the sign-off starts a configuration's runs in the order of its rows, the
+locked rows first (docs/failures.md, "CI took 38.8 minutes").
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Phase margin, 0.1 to 3 mA, 100 pF | >= 50 deg | 72.3 | 73.8 | 73.3 |
-| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.094 | 1.21 | 1.004 |
-| Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 66.4 | 70 | 72.2 |
-| Active quiescent current (tt) | <= 60 uA | 41.9 |  |  |
-| Power-down input current (ff_hot) | <= 300 nA |  |  | 43.1 |
-| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.196 to 1.21 | 1.196 to 1.208 | 1.197 to 1.228 |
-| PSRR at 1 kHz | >= 45 dB | 75.7 | 62.8 | 49.4 |
-| Stretch: PSRR at 100 kHz | >= 25 dB | 61.4 | 60.1 | 46.2 |
-| Stretch: enable to regulation | <= 1.5 us | 1.094 | 1.21 | 1.004 |
-| Whole circuit, sequencer acting: worst settled error (tt) | <= 3 % | 0.325 |  |  |
-| Whole circuit, every corner: worst settled error | <= 3 % | 0.325 | 0.221 | 1.387 |
-| Gain margin | >= 10 dB | 20.1 | 22 | 18.8 |
-| Bias start-up | <= 500 ns | 188.9 | 216.3 | 175.3 |
-| Model against the transistors, load-step undershoot | <= 15 % | 0.852 | 0.331 | 3.805 |
+| Phase margin, 0.1 to 3 mA, 100 pF | >= 50 deg | 72.72 | 74.22 | 69.59 |
+| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.055 | 1.075 | 0.9909 |
+| Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 65.89 | 69.7 | 63.39 |
+| Active quiescent current (tt) | <= 60 uA | 41.22 |  |  |
+| Power-down input current (ff_hot) | <= 300 nA |  |  | 43.36 |
+| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.192 to 1.207 | 1.192 to 1.206 | 1.192 to 1.208 |
+| PSRR at 1 kHz | >= 45 dB | 75.24 | 63.58 | 58.05 |
+| Stretch: PSRR at 100 kHz | >= 25 dB | 61.74 | 58.85 | 56.35 |
+| Stretch: enable to regulation | <= 1.5 us | 1.055 | 1.075 | 0.9909 |
+| Whole circuit, sequencer acting: worst settled error (tt) | <= 3 % | 0.1583 |  |  |
+| Whole circuit, every corner: worst settled error | <= 3 % | 0.1583 | 0.1789 | 0.1968 |
+| Gain margin | >= 10 dB | 20.07 | 21.75 | 18.88 |
+| Bias start-up | <= 500 ns | 189.1 | 216.6 | 175.5 |
+| Model against the transistors, load-step undershoot | <= 15 % | 0.7644 | 0.385 | 0.2959 |
 | Sequencer's bench around the model: failed checks | <= 0 | 0 |  |  |
 | Sequencer's reset test in Icarus: unknown outputs | <= 0 | 0 |  |  |
 | Sequencer through the OpenROAD flow: DRC, unrouted, antenna | <= 0 | 0 |  |  |
 | Sequencer: setup slack, slow Liberty, 5 % derate | >= 0 ns | 4.032 |  |  |
 | Sequencer: hold slack, fast Liberty, 5 % derate | >= 0 ns | 0.125 |  |  |
 
-The sequencer's bench ran 38 cases (6303 checks; the short vin_ok pulses of R-10 among them).
-Targets of the design (architecture): PM >= 55 deg on the drawn layout at every corner (72.3 deg
-at worst, tt 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.21 us at worst), and
-output within ±2 % at 3 sigma: missed at ff_hot (0.1 mA, VIN 3.6 V: up to 1.228 V, 2.3 %; tt and
-ss_cold within 0.9 %; the amplifier's systematic offset at light load, DESIGN.md). Both stretch
-rows are met at every corner. The model's targets: within 5 % of the transistors on undershoot
-(0.9 / 0.3 / 3.8 %: 65.7 against 66.2, 70.1 against 69.9, 69.3 against 72.0 mV; its
-transistors are the extracted leaves with 50 fF of gate wire, model/amp.sp) and at least 20
-times faster on the same step (its transient analysis 627 / 591 / 653 times shorter).
+The sequencer's bench ran 38 cases (6315 checks; the short vin_ok pulses of R-10 among them).
+Targets of the design (architecture): PM >= 55 deg on the drawn layout at every corner (69.6 deg
+at worst, ff_hot 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.075 us at worst), and
+output within ±2 % at 3 sigma: met at every corner (1.192 to 1.208 V, within 0.7 %; the
+amplifier's systematic offset within 2.3 mV, DESIGN.md). Both stretch rows are met at every
+corner. The model's targets: within 5 % of the transistors on undershoot (0.8 / 0.4 / 0.3 %:
+65.2 against 65.7, 69.8 against 69.5, 63.4 against 63.2 mV) and at least 20 times faster on the
+same step (its transient analysis 406 / 1199 / 646 times shorter).
 
-Rows of the project's own (same run). The supply events (R-7 to R-11): the guard's release over
-mismatch, its trip in the running regulator at 1 V/ms and 1 V/us, the line steps (VIN 2.7 <->
-3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting) and the VIN dips;
-the rule script on every drawn cell and on the macro:
+Rows of the project's own (same run). The supply events (R-7 to R-11, R-14): the guard's release
+over mismatch, its trip in the running regulator at 1 V/ms, 10 V/ms and 1 V/us and out's highest
+and lowest value before it, the line steps (VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after
+power-up; in 600, 300 and 100 ns, R-12; 3 and 0.1 mA, sequencer acting), the load release (R-13)
+and the VIN dips; the rule script on every drawn cell and on the macro:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.205 | 1.203 | 1.218 |
-| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.048 | 0.0161 | 0.0803 |
-| The same at 0.1 mA | >= 0 V | 0.0427 | 0.0139 | 0.0724 |
-| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.53 | 1.414 | 1.62 |
-| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.733 | 1.653 | 1.783 |
-| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 7.973 | 14.2 | 5.966 |
-| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 38.5 | 48.6 | 25.2 |
-| VIN first, vdig absent: input current (DR-5) | <= 300 nA | 23.2 | 15.9 | 33 |
+| Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.202 | 1.201 | 1.203 |
+| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.04706 | 0.01497 | 0.07957 |
+| The same at 0.1 mA | >= 0 V | 0.04192 | 0.01278 | 0.07186 |
+| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.569 | 1.549 | 1.633 |
+| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.763 | 1.79 | 1.803 |
+| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 12.95 | 19.74 | 10.68 |
+| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 17.86 | 17.72 | 16.16 |
+| VIN first, vdig absent: input current (DR-5) | <= 300 nA | 23.19 | 15.89 | 32.99 |
 | Shifter rise delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 8.083 |  |
 | Shifter fall delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 5.849 |  |
 | hold forces the shifter off | >= 1 | 1 | 1 | 1 |
@@ -115,28 +124,50 @@ the rule script on every drawn cell and on the macro:
 | Guard: hold high, VIN in 1 ms, vdig absent (DR-5) | >= 1 | 1 | 1 | 1 |
 | Guard: release once vdig arrives | >= 1 | 1 | 1 | 1 |
 | Guard: vin_ok release VIN | <= 2.7 V | 2.219 | 2.111 | 2.307 |
-| Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 34.3 |
-| en high before VIN: highest out (DR-6) | <= 1.236 V | 1.201 | 1.2 | 1.202 |
-| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.527 | 1.405 | 1.625 |
-| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.5e-08 | 4.83e-09 | 1.18e-06 |
-| vdig lost while on: input current (DR-5) | <= 300 nA | 23.4 | 16.5 | 33.2 |
-| VIN dip to 1.5 V for 5 us: highest out (R-11) | <= 1.236 V | 1.213 | 1.211 | 1.219 |
+| Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 34.34 |
+| en high before VIN: highest out (DR-6) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
+| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.558 | 1.534 | 1.624 |
+| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.5e-08 | 4.75e-09 | 1.18e-06 |
+| vdig lost while on: input current (DR-5) | <= 300 nA | 23.4 | 16.46 | 33.2 |
+| VIN dip to 1.5 V for 5 us: highest out (R-11) | <= 1.236 V | 1.198 | 1.198 | 1.199 |
 | VIN dip to 1.5 V: ready falls | >= 1 | 1 | 1 | 1 |
-| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.536 | 1.419 | 1.629 |
-| VIN dip to 2.4 V for 5 us: highest out | <= 1.236 V | 1.206 | 1.206 | 1.207 |
-| VIN dip to 2.4 V: error from 3 us after VIN's return | <= 2 % | 0.0371 | 0.0187 | 0.118 |
-| Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 215.0 | 259.5 | 196.5 |
-| Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.316 | 2.202 | 2.407 |
-| Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.349 | 2.23 | 2.443 |
-| vin_ok falls above dropout: out at the trip, 1 V/ms (R-11) | >= 1.164 V | 1.2 | 1.199 | 1.201 |
-| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.309 | 0.24 | 0.363 |
-| Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.432 | 1.464 | 1.398 |
-| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.0533 | 0.0586 | 0.0492 |
-| Release after a trip, in the regulator | <= 2.7 V | 2.23 | 2.135 | 2.315 |
-| Line steps 2.7 <-> 3.6 V in 1 us: highest out (R-7) | <= 1.236 V | 1.209 | 1.21 | 1.222 |
-| Line steps: lowest out (R-7) | >= 1.164 V | 1.195 | 1.19 | 1.196 |
-| Line steps: least vin_ok, fraction of vdig (R-7) | >= 0.9 | 0.945 | 0.954 | 0.968 |
+| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.561 | 1.522 | 1.629 |
+| VIN dip to 2.4 V for 5 us: highest out | <= 1.236 V | 1.202 | 1.206 | 1.2 |
+| VIN dip to 2.4 V: error from 3 us after VIN's return | <= 2 % | 0.158 | 0.1579 | 0.1545 |
+| Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 210.9 | 252.0 | 194.0 |
+| Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.282 | 2.172 | 2.372 |
+| Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.324 | 2.208 | 2.416 |
+| vin_ok falls above dropout: out at the trip, 1 V/ms (R-11) | >= 1.164 V | 1.196 | 1.196 | 1.197 |
+| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.3091 | 0.2406 | 0.3635 |
+| Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.433 | 1.466 | 1.399 |
+| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.05435 | 0.06028 | 0.05003 |
+| Release after a trip, in the regulator | <= 2.7 V | 2.231 | 2.135 | 2.315 |
+| Highest out before the trip, 1 V/ms (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
+| Highest out before the trip, 10 V/ms (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
+| Lowest out before the trip, 10 V/ms (R-14) | >= 1.164 V | 1.196 | 1.195 | 1.197 |
+| Highest out before the trip, 1 V/us (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
+| Line steps 2.7 <-> 3.6 V in 1 us, 25 us after power-up: highest out (R-7) | <= 1.236 V | 1.206 | 1.21 | 1.205 |
+| Line steps: lowest out (R-7) | >= 1.164 V | 1.195 | 1.192 | 1.196 |
+| Line steps: least vin_ok, fraction of vdig (R-7) | >= 0.9 | 0.946 | 0.9547 | 0.9685 |
 | Line steps: least ready, fraction of vdig (R-7) | >= 0.9 | 1 | 1 | 1 |
+| Line steps in 1 us 1 ms after power-up: highest out (R-7) | <= 1.236 V | 1.206 | 1.21 | 1.205 |
+| Line steps 1 ms after power-up: lowest out (R-7) | >= 1.164 V | 1.195 | 1.192 | 1.196 |
+| Line steps 1 ms after power-up: least vin_ok, fraction of vdig | >= 0.9 | 0.9999 | 0.9999 | 0.9999 |
+| Line steps 1 ms after power-up: least ready, fraction of vdig | >= 0.9 | 1 | 1 | 1 |
+| Line steps in 600 ns (1.5 V/us): highest out (R-12) | <= 1.236 V | 1.21 | 1.217 | 1.207 |
+| Line steps in 600 ns: lowest out (R-12) | >= 1.164 V | 1.192 | 1.187 | 1.195 |
+| Line steps in 600 ns: least vin_ok, fraction of vdig | >= 0.9 | 0.944 | 0.9547 | 0.9687 |
+| Line steps in 600 ns: least ready, fraction of vdig | >= 0.9 | 1 | 1 | 1 |
+| Line steps in 100 ns (9 V/us): highest out (R-12) | <= 1.45 V | 1.25 | 1.265 | 1.239 |
+| Line steps in 100 ns: lowest out (R-12) | >= 0.95 V | 1.137 | 1.123 | 1.15 |
+| Line steps in 100 ns: least vin_ok, fraction of vdig | >= 0.9 | 0.9442 | 0.9547 | 0.9688 |
+| Line steps in 100 ns: least ready, fraction of vdig | >= 0.9 | 1 | 1 | 1 |
+| Line steps in 100 ns: highest out from 2 us after each edge | <= 1.224 V | 1.201 | 1.201 | 1.202 |
+| Line steps in 100 ns: lowest out from 2 us after each edge | >= 1.176 V | 1.198 | 1.198 | 1.198 |
+| Stretch: line steps in 300 ns: highest out | <= 1.236 V | 1.221 | 1.233 | 1.214 |
+| Stretch: line steps in 300 ns: lowest out | >= 1.164 V | 1.187 | 1.176 | 1.19 |
+| Load release, 3 to 0.1 mA in 1 us: overshoot (R-13) | <= 250 mV | 74.84 | 80.27 | 69.38 |
+| Stretch: load release, highest out (R-13) | <= 1.236 V | 1.276 | 1.281 | 1.271 |
 | LU.b on the drawn ea (rule script) | <= 20 um | 11 |  |  |
 | LU.b on the drawn bias | <= 20 um | 2.82 |  |  |
 | Wide-metal space margin, ea | >= 0 um | 0.1 |  |  |
@@ -150,19 +181,21 @@ the rule script on every drawn cell and on the macro:
 | Wide-metal space margin, boost | >= 0 um | 0.15 |  |  |
 | LU.b on the drawn macro | <= 20 um | 11 |  |  |
 | Wide-metal space margin, macro | >= 0 um | 0.1 |  |  |
-| Loop and psrr operating points: out (R-1) | 1.164 to 1.236 V | 1.2 to 1.204 | 1.2 to 1.203 | 1.201 to 1.217 |
-| Pass gate below VIN at those points (R-1) | >= 0.3 V | 0.686 | 0.813 | 0.56 |
-| PM at ff_hot, VIN 2.7 V (R-1) | >= 50 deg |  |  | 72.9 |
-| PSRR at 1 kHz, ff_hot, VIN 2.7 V (R-1) | >= 45 dB |  |  | 59.9 |
-| PM at ss_cold, VIN 3.6 V (R-1) | >= 50 deg |  | 73.9 |  |
-| Amplifier tail current in the regulator (R-3) | >= 18 uA |  | 19.9 |  |
-| Model's gate capacitance over Cc (Miller split) | <= 0.333 | 0.113 | 0.105 | 0.125 |
+| Loop and psrr operating points: out (R-1) | 1.164 to 1.236 V | 1.198 to 1.201 | 1.198 to 1.201 | 1.198 to 1.202 |
+| Pass gate below VIN at those points (R-1) | >= 0.3 V | 0.6859 | 0.8127 | 0.5593 |
+| PM at ff_hot, VIN 2.7 V (R-1) | >= 50 deg |  |  | 69.42 |
+| PSRR at 1 kHz, ff_hot, VIN 2.7 V (R-1) | >= 45 dB |  |  | 65.81 |
+| PM at ss_cold, VIN 3.6 V (R-1) | >= 50 deg |  | 74.31 |  |
+| Amplifier tail current in the regulator (R-3) | >= 18 uA |  | 19.88 |  |
+| Model's gate capacitance over Cc (Miller split) | <= 0.333 | 0.1154 | 0.1071 | 0.127 |
 
 The crossings (`signoff run signoff/crossings.toml` in the same CI run; the macro extracted; 11
 crossings of process, temperature, passives, VIN and vdig): 28 of 28 rows met at every
 crossing, `SIGNOFF PASS` (docs/crossings.md: that run's table, written by tools/crossings_doc.py;
-`make crossings` makes it anew). The closest: VIN first with vdig absent, out 57.8 mV at
-ss_cold_bcs against 60 mV (DESIGN.md, "The drawn leaves and the macro").
+`make crossings` makes it anew). The closest: Iq 55.5 uA at ff_hot_2v7_vdiglo against 60 uA
+(the 50 uA design target is not met: DESIGN.md, "The current budget"), and the wake at 0.1 mA,
+out 1.218 V at ss_cold_bcs against 1.236 V; VIN first with vdig absent now reaches 22.2 mV (57.8
+mV before the bias cell's capacitor on eb) against 60 mV.
 
 The drawn cells and the macro, each signed off on its own in the same CI (its own
 configuration: zero DRC errors, LVS match, extracted, one row on the cell alone; the macro also
@@ -170,15 +203,15 @@ its LEF, size, pins and obstructions, by the sign-off's lef check):
 
 | cell | size | row on the cell alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ldo (macro) | 185.7 x 181.6 um | PM at 0.1 mA, 100 pF, >= 55 deg | 72.3 | 73.8 | 73.3 |
-| ea | 39.4 x 57.7 um | DC gain into the pass gate, >= 40 dB | 45.8 | 45.3 | 44.4 |
-| bias | 57.8 x 27.1 um | start-up into its mirrors, <= 500 ns | 188.9 | 216.3 | 175.3 |
+| ldo (macro) | 185.5 x 182.1 um | PM at 0.1 mA, 100 pF, >= 55 deg | 72.7 | 74.2 | 69.6 |
+| ea | 39.2 x 57.7 um | DC gain into the pass gate, >= 40 dB; systematic offset at 0.1 and 3 mA, within ±5 mV | 45.6; 1.3, -1.7 | 44.8; 0.8, -2.0 | 45.1; 2.3, -1.7 |
+| bias | 57.8 x 27.1 um | start-up into its mirrors, <= 500 ns | 189.1 | 216.6 | 175.5 |
 | comp | 71.4 x 75.6 um | zero of Rz and Cc, 1.5 to 4 MHz | 3.01 | 3.03 | 3.28 |
 | ls | 17.2 x 15.0 um | delay, the larger of rise and fall, 0.2 pF on y and yb, <= 20 ns (at ss_cold only, VIN 2.7 / 3.6 V) | | 8.39 / 8.08 | |
 | pass | 19.8 x 13.5 um | drop at 3 mA, gate at the amplifier's floor, VIN 2.7 V, <= 0.2 V (at ss_cold only) | | 0.112 | |
 | boost | 45.8 x 27.8 um | the pass device's current at the end of the boost window, 10 to 50 uA | 28.9 | 26.1 | 29.8 |
-| linefwd | 50.9 x 77.9 um | current taken from the gate on a 0.9 V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33 | 0.980 | 0.975 | 0.983 |
-| guard | 103.2 x 58.2 um | release threshold, <= 2.7 V | 2.22 | 2.11 | 2.31 |
+| linefwd | 50.9 x 77.9 um | current taken from the gate on a 0.9 V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33 | 0.984 | 0.983 | 0.985 |
+| guard | 103.2 x 58.7 um | release threshold, <= 2.7 V | 2.22 | 2.11 | 2.31 |
 
 ![ldo macro](docs/layout_ldo.png)
 
@@ -248,7 +281,7 @@ cases and fail them. The sign-off runs it as the `rules` bench, with rows of the
 | `rtl/` | the wake-up sequencer, its d_cosim wrapper and its Icarus reset test |
 | `model/` | the regulator's Verilog-A model (`ldo.va`) and the block decks it is fitted from |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow (`run.sh`, config.mk, the SDC) |
-| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, vinlow, linestep, shift, guard), the drawn cells' own (ea_gain, comp_zero, ls_delay, pass_drop, boost_pre, linefwd_ramp; bias and guard serve their drawn cells too; loop serves the macro), and the sequencer's (seq_tb) |
+| `benches/` | one plain ngspice deck per row (loop, wake, step, iq, ioff, vout, psrr, run, bias), the project's own (power, brownout, dip, vinlow, linestep, linestep_slow, shift, guard), the drawn cells' own (ea_gain, ea_offset, comp_zero, ls_delay, pass_drop, boost_pre, linefwd_ramp; bias and guard serve their drawn cells too; loop serves the macro), and the sequencer's (seq_tb) |
 | `rutile_wake/` | measurements: phase and gain margin, undershoot, settling (numpy), run after the benches; the drawing-rule script; the model's fit and bench (numpy, scipy); the sequencer's checker and bench; the flow's report |
 | `signoff/` | the sign-off configuration of the regulator (ldo.toml), the locked limits, the crossings' configuration (crossings.toml, its own 11 corners), the drawn cells' configurations (ea, bias, comp, ls, pass, boost, linefwd, guard) and the macro's (macro.toml), the pending list |
 | `tests/` | pytest tests; `tests/faults/` the planted faults (deliberate test bugs: two circuit slips, a layout slip, a logic slip) |
