@@ -41,7 +41,7 @@ gm1 ~ 1/(Rs + 1/gm), so GBW = gm1/(2 pi Cc) follows R and C and not the tail cur
 then be sized for slewing at ss_cold without raising the GBW (DR-3: 16 units, measured in the
 regulator by the iq bench at its own Vds: 19.9 / 28.7 / 39.8 uA at ss_cold / tt / ff_hot, 3 mA,
 schematic; 14 units gave 17 uA at ss_cold, R-3). The pair (10u/2u), the degeneration
-resistors (rppd 2u x 19u) and the PMOS loads (8u/4u, two 4u fingers; 2u/4u at first, below:
+resistors (rppd 2u x 19u) and the PMOS loads (8u/2u, two 4u fingers; 2u/4u at first, below:
 "Systematic offset at light load") are four equal units a side, so that the drawn cell places
 them in two rows crossed around one centre (R-4).
 
@@ -174,9 +174,10 @@ from a replica stack (one finger each of XMF and XMSF at I_r, 5/8 of an nb unit,
 kicked by a 4u/1u MOS capacitor from en so that nf charges while the boost still holds the gate
 (without it, out reached 1.2357 V in the wake at ss_cold, 0.1 mA). On the drawn macro out stays
 within 1.164 to 1.236 V up to 4.5 / 3 / 3 V/us at tt / ss_cold / ff_hot (the linestep deck with
-200, 250 and 300 ns edges, hand runs; at ff_hot, 0.1 mA the band's top limits, 1.2388 V at
-250 ns), so its capacity is at least twice the 1.5 V/us that the rows ask; with 100 ns edges out
-stays within 1.123 to 1.270 V and is back within 2 % 2 us after each edge (rows
+200, 250 and 300 ns edges, hand runs with the first ea; at ff_hot, 0.1 mA the band's top
+limits, 1.2388 V at 250 ns), so its capacity is at least twice the 1.5 V/us that the rows ask
+(with the final ea the 300 ns rows read 1.176 to 1.233 V at the three corners in the CI run); with 100 ns edges out
+stays within 1.123 to 1.265 V and is back within 2 % 2 us after each edge (CI run; rows
 `linestep_fast_*` and `linestep_edge_*`). The cell draws 5 I_r: Iq 55.55 uA at ff_hot_2v7
 against 57.2 uA with the class-A cell (`signoff sim signoff/crossings.toml iq --corner
 ff_hot_2v7`). The figures of the whole CI run are in README.md.
@@ -271,8 +272,7 @@ The other four leaves are drawn the same way, each signed off alone with one row
   edge through 20 fF, routed between VIN tracks, and nb between VIN tracks too (below, "Couplings
   in the macro"; the cell is now 58.7 um high). Row: the release threshold, at most 2.7 V.
 
-The macro (`layout/ldo.py`, 201.4 x 182.1 um, inside the 250 x 250 um target; 185.7 x 181.6 um
-before ea's wider loads) reads the eight
+The macro (`layout/ldo.py`, 185.5 x 182.1 um, inside the 250 x 250 um target) reads the eight
 leaves' GDS, places them in a floorplan typed in the script and joins them with straight typed
 wires: linefwd at the left, the pass device right of it with the boost mirrored against its
 right edge (MG's replica fingers level with the pass device's), ea above the pass device and
@@ -320,17 +320,17 @@ run at 16879b4), at the three corners; every row is still met:
 ## The load release
 
 On the release, 3 -> 0.1 mA with a 1 us edge (the step bench's falling edge, row `release`), out
-rises 75.7 / 81.1 / 70.3 mV over its level before the step and peaks at 1.277 / 1.282 / 1.273 V
-at tt / ss_cold / ff_hot (`signoff sim signoff/ldo.toml step --corner X`, the drawn macro with
-the wider ea loads and the class-AB feed-forward): within the 250 mV transient allowance, above
-the 1.236 V design target (row `release_peak`, stretch) by 37 to 46 mV. The peak sits at the end
+rises 74.8 / 80.3 / 69.4 mV over its level before the step and peaks at 1.276 / 1.281 / 1.271 V
+at tt / ss_cold / ff_hot (the CI run of README.md, on the drawn macro): within the 250 mV
+transient allowance, above the 1.236 V design target (row `release_peak`, stretch) by 35 to
+45 mV. The peak sits at the end
 of the edge, not after it: out climbs while the load falls, as the pass device still gives the
 current it gave at the start of the edge. The gate must rise by the difference of the pass
 device's Vsg at 3 and 0.1 mA within the edge, and the amplifier gives the current that this
 needs through Cc and the gate's capacitance only from an error of that current over gm1, which
 the degeneration resistors set (the same limit as the line transient before the feed-forward).
-By reading, not isolated by a run: neither ea's loads (75.1 -> 75.7 mV at tt) nor the
-feed-forward changed it. A smaller error needs a larger gm1 (tail current, against the current
+By reading, not isolated by a run; neither ea's loads nor the feed-forward changed it by more
+than a millivolt (75.1 mV at tt before both). A smaller error needs a larger gm1 (tail current, against the current
 budget below) or a path that acts on out's rise itself, a sink on out above the band that takes
 the excess for the edge's length; that path belongs with the discharge mode of architecture
 section 9, and is not built here. The undershoot and the release are both in the datasheet's
@@ -338,10 +338,10 @@ load-step plot and table.
 
 ## The current budget
 
-Iq at 0.1 mA on the drawn macro: 41.2 / 28.7 / 57.0 uA at tt / ss_cold / ff_hot, and 55.55 uA at
-the fast and hot crossing ff_hot_2v7 (`signoff sim signoff/ldo.toml iq --corner X`; `signoff sim
-signoff/crossings.toml iq --corner ff_hot_2v7`), against the 60 uA row; the class-AB feed-forward
-took 1.6 uA off the crossing's 57.2 uA. Where it goes at ff_hot (a copy of the iq bench with an
+Iq at 0.1 mA on the drawn macro: 41.2 uA at tt and at most 55.5 uA over the crossings
+(ff_hot_2v7_vdiglo), in the CI run of README.md, against the 60 uA row; 57.0 uA at ff_hot
+(`signoff sim signoff/ldo.toml iq --corner ff_hot`, with the first ea). The class-AB
+feed-forward took 1.6 uA off the fast, hot crossing's 57.2 uA. Where it goes at ff_hot (a copy of the iq bench with an
 ammeter in each block's VIN lead, schematic, with the class-A feed-forward): the amplifier 40.0,
 the feed-forward 11.0, the bias 5.5, the guard 1.7 uA, the shifters and the boost nothing. Every
 block follows nb, whose unit current spreads 1.94 times from ss_cold to ff_hot (1.46 from
@@ -449,8 +449,8 @@ levels from copies of the extracted vout deck that print them, ff_hot, VIN 3.6 V
 | M1's current over M2's (their Rs drops) | 1.041 | 1.001 |
 | out - vref = (Vgs1 - Vgs2) + (drop1 - drop2) | 9.1 + 7.2 = 16.3 mV | 1.7 mV |
 
-At 0.1 mA the output-side load has 0.54 V across it against its diode's 1.48 V (the 8u/4u load
-at 20 uA a side): it has left saturation and copies about 4 % less than the diode side carries,
+At 0.1 mA the output-side load has 0.54 V across it against its diode's 1.48 V (the first
+loads, four 2u/4u units a side, at 20 uA a side): it has left saturation and copies about 4 % less than the diode side carries,
 and M1 must carry that much more than M2, so fb (out) rises by about dI/gm1 above ref. Four hand
 runs split it, each a copy of the vout deck at ff_hot, 0.1 mA, 3.6 V with one ideal DC source
 added (an experiment, not a design): 0.94 V between the amplifier's output and the pass gate,
@@ -464,15 +464,20 @@ threshold and the largest tail current (40 uA).
 No cheap cure left ea as drawn: the pass cell cannot close the gap (a pass device that needed
 1 V at 0.1 mA would not give 5 mA at ss_cold, 2.7 V), a bleed on out would need milliamperes, and
 a level shift between the amplifier and the pass gate is a new stage in the loop. The cure is in
-ea: its PMOS loads went from 2u/4u to 8u/4u a unit (two 4u fingers, four units a side), which
-brings their Vsg from 1.31 to 1.48 V to about 1.03 V, so the output-side load stays saturated at
-the pass device's 0.56 V light-load Vsg. What remains is the two sides' Vds difference through
-the output conductances: +2.9 / +1.7 / +1.2 mV at 0.1 mA and -0.7 / -1.0 / -1.4 mV at 3 mA at
-ff_hot / tt / ss_cold (ea_offset bench, rows `offset_light` and `offset_heavy`, `signoff run
-signoff/ea.toml`, extracted). In the regulator on the macro, out is 1.1984 to 1.2032 V over
-corners, line and load (vout bench, nominal) and 1.1915 to 1.2106 V at mean ± 3 sigma of 30
-samples (about ±0.9 %). The higher d1 (VIN - 1.03 V) keeps the fb-side input device saturated
-down to the trip, so out stays within 1.196 to 1.204 V until vin_ok falls at every corner and
-slope (R-14; rows `guard_trip_top_*`, vinlow bench). The costs: the drawn ea is 55.1 x 57.65 um
-(the macro 201.4 x 182.1 um), and the light-load phase margin at ff_hot is 66.3 deg (was 73.3),
-since the mirror now copies fully. The table above is the old cell's.
+ea: its PMOS loads went from 2u/4u to 8u/2u a unit (two 4u fingers, four units a side, W/L 4
+where it was 0.5), which lowers their overdrive, so the output-side load stays saturated at the
+pass device's 0.56 V light-load Vsg. What remains is the two sides' Vds difference through the
+output conductances: +1.3 / +0.8 / +2.3 mV at 0.1 mA and -1.7 / -2.0 / -1.7 mV at 3 mA at tt /
+ss_cold / ff_hot (ea_offset bench, rows `offset_light` and `offset_heavy`, signoff/ea.toml in the
+CI run of README.md, extracted). In the regulator on the macro, out is 1.192 to 1.208 V at mean
+± 3 sigma of 30 samples over corners, line and load (within 0.7 %, the ±2 % target met). The
+higher d1 keeps the fb-side input device saturated down to the trip, so out stays within 1.195 to
+1.198 V until vin_ok falls at every corner and slope (R-14; rows `guard_trip_top_*` and
+`guard_trip_low_mid`, vinlow bench). A first cure, 8u/4u units (four times the first area at the
+same L), gave the same offset within 0.6 mV but let the wake-up overshoot: while out is below ref
+the diode side carries nothing and d1 sits at VIN, and when out first reaches ref the mirror
+turns on only once d1 has fallen by about 1.2 V, later with four times the gate area on it; at
+the ss_cold_bcs crossing, 0.1 mA, out reached 1.268 V (docs/failures.md). 8u/2u has the first
+units' gate area: 1.218 V there. The cell is 39.15 x 57.65 um, as before; PM at 0.1 mA is 69.6
+deg at ff_hot (73.3 before, 66.3 with 8u/4u), and PSRR at 1 kHz, ff_hot, 0.1 mA is 58.0 dB (49.4
+before; the 56 dB target met). The table above is the first cell's.
