@@ -419,7 +419,10 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   or 20u/4u): 54.6 and 55.1 dB; (4) as an attribution test only, the line feed-forward
   disconnected from the gate: 56.9 dB, so that cell costs about 1.9 dB. Above the loop's
   dominant pole (about 0.6 kHz at light load) PSRR at 1 kHz follows the loop's bandwidth, not
-  the amplifier's gain. Left at 8u/4u: the target stays unmet at ff_hot, light load.
+  the amplifier's gain. Left at 8u/4u then; with the class-AB feed-forward beside it the same
+  point read 56.6 dB (a merged branch, `signoff sim signoff/ldo.toml psrr --corner ff_hot`),
+  and with the 8u/2u loads that followed (below) 58.0 dB in the CI run at da0b4e0: the target
+  is met.
 - **VIN first with vdig absent, out 57.8 mV at ss_cold_bcs against the 60 mV row** (the design
   note had blamed eb's 8.9 fF to the guard's xs, by reading). Isolated by a probed copy of the
   power bench's 1 us half at ss_cold_bcs: below VIN of about 1 V, hold sits at 0.17 VIN and the
