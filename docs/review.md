@@ -34,10 +34,10 @@ whole, at tt, ss_cold and ff_hot); the figures and the run are in README.md.
 | Lesser: enables_follow labelled the longest disagreement | the row's `about` and the run bench's comment say what is summed; figure and limit unchanged | done |
 | Lesser: benches/iq.sp re-wires ip/ldo.sp by hand | iq.sp instantiates ip/ldo.sp; the tail current from the voltages across the amplifier's degeneration resistors and a replica rppd in the bench; row `ea_tail_slow` | met |
 | Lesser: ip/ea.sp's stale comments | comments only (16 units, about 14 uA a side, Cc 3.5 pF, the loads' Vsg); `signoff run signoff/ea.toml` PASS | done |
-| Lesser: systematic offset +17 mV at ff_hot, 0.1 mA, unexplained | explained in DESIGN.md, "Systematic offset at light load" (the output-side load leaves saturation; vout bench and four hand experiments); the cure is a re-drawn ea, not made | explained; within the ±3 % row, over the 5 mV budget |
+| Lesser: systematic offset +17 mV at ff_hot, 0.1 mA, unexplained | explained in DESIGN.md, "Systematic offset at light load" (the output-side load leaves saturation; vout bench and four hand experiments); cured by ea's 8u/2u loads, redrawn: rows `offset_light` and `offset_heavy` in signoff/ea.toml (the ea_offset bench, within ±5 mV at each corner and load: +2.3 mV at worst) | met |
 | R-12 the line feed-forward cuts off on a fast VIN edge, then leaves the gate unsunk | `ip/linefwd.sp` class AB (XMSF a diode on nf whose half copy returns its current into the gate; XMF's gate from a replica stack, kicked from en; DESIGN.md, "Line transients", with the capacity per corner: 4.5 / 3 / 3 V/us at tt / ss_cold / ff_hot from linestep runs at 200 to 300 ns edges); `linestep` bench runs 5 to 7 (2.7 -> 3.6 V at 25 us and back at 40 us with 600, 300 and 100 ns edges, sequencer acting, 3 and 0.1 mA); rows `linestep_fast_vout_max`, `_vout_min`, `_vin_ok`, `_ready` (600 ns: in the band, no trip), `linestep_edge_vout_max`, `_vout_min`, `_vin_ok`, `_ready`, `_settled_max`, `_settled_min` (100 ns: within 1.2 V ± 250 mV, no trip, back within 2 % 2 us after each edge), `linestep_300ns_vout_max`, `_vout_min` (stretch: the 300 ns design target) | met |
 | R-13 the load release is not measured | `rutile_wake.transient.undershoot` gives the release overshoot and peak; rows `release` (3 -> 0.1 mA, 1 us edge, at most 250 mV) and `release_peak` (stretch: out at most 1.236 V); the datasheet's load-step plot gives both edges' figures at each corner | `release` met; `release_peak` (design target) missed: 1.27 to 1.28 V (DESIGN.md, "The load release") |
-| R-14 out leaves the band at the top as VIN sags towards the trip | cause isolated by run: the fb-side input device in triode near VIN 2.0 V, ea's loads needing 1.48 V of Vsg (docs/failures.md); `ip/ea.sp` loads 8u/4u a unit (Vsg about 1.03 V); `vinlow` bench prints out's highest and lowest value before the trip at 1 V/ms, 10 V/ms and 1 V/us; rows `guard_trip_top_slow`, `guard_trip_top_mid`, `guard_trip_top_fast` (at most 1.236 V) and `guard_trip_low_mid` (at least 1.164 V) beside `guard_trip_regulating` | met |
+| R-14 out leaves the band at the top as VIN sags towards the trip | cause isolated by run: the fb-side input device in triode near VIN 2.0 V, ea's loads needing 1.48 V of Vsg (docs/failures.md); `ip/ea.sp` loads 8u/2u a unit (less Vsg, so d1 sits higher); `vinlow` bench prints out's highest and lowest value before the trip at 1 V/ms, 10 V/ms and 1 V/us; rows `guard_trip_top_slow`, `guard_trip_top_mid`, `guard_trip_top_fast` (at most 1.236 V) and `guard_trip_low_mid` (at least 1.164 V) beside `guard_trip_regulating` | met |
 | Lesser (drawn regulator): couplings onto nb (vin_ok 11 fF, eb 13 fF), hold to vin_ok, the guard's nA nodes | each measured by a probed copy of the wake or vinlow bench, extracted against schematic (DESIGN.md, "Couplings in the macro"): nb's track in the guard now runs between VIN tracks (0.02 fF to en and vin_ok); hold/vin_ok, bo/bob and the guard's nA nodes left, with the runs that show why | done |
 | Lesser (drawn regulator): out reaches 1.144 V during the load step at ff_hot | row `undershoot` (at most 250 mV) at every corner | met |
 | Lesser (drawn regulator): en toggled during the boost and after ready | the reviewer's runs found no fault (the sequence restarts from cycle 0 with the boost, out at most 1.205 V); `seq_tb` case "falls" (en raised, dropped at each cycle 0 to 24 of the sequence and raised again, on the regulator's model, row `seq_bench`); no transistor-level bench repeats the reviewer's runs | no fault found; the transistor-level case not rerun |
