@@ -23,7 +23,7 @@ whole, at tt, ss_cold and ff_hot); the figures and the run are in README.md.
 | R-4 mirror loads and degeneration not drawable common-centroid | `ip/ea.sp`: pair, degeneration resistors and PMOS loads each four equal units a side as separate instances; layout/ea.py places each in two rows crossed (ABBA over BAAB), with dummies at the MOS row ends; LVS in `signoff run signoff/ea.toml` | met |
 | R-5 the kit's deck misses wide-metal spacing and LU.b as worded | `rutile_wake/drawing_rules.py` with tests/test_drawing_rules.py (the R-5 cases among them); bench `rules` on every drawn cell and the macro (ea, bias, comp, ls, guard, linefwd, pass, boost, ldo) with rows `rules_CELL_tie` (LU.b, on every cell with an N+ area) and `rules_CELL_space` (on every cell with wide-metal cases); planted fault `ea_tie_row` (a dropped tie row: 23 um) | met |
 | R-6 the record | signoff/pending rewritten, one reason a row; DESIGN.md and the cells' comments brought to the cells as they are (16 tail units, four units a side, Rz bars, Cc 3.5 pF, A = 3 and B = 4) | done |
-| R-7 a VIN step inside the range trips the guard | `ip/guard.sp`: the start-up's pull-up 0.3u/100u against a 4-unit hold-down (an in-range rise no longer re-fires it), and the slow comparison masked while the regulator is enabled (only the fast one, biased from the bias, can trip then); `linestep` bench: VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting; rows `linestep_vin_ok`, `linestep_ready`, `linestep_vout_max`, `linestep_vout_min`; out during the step, the loop's line transient, answered by the line feed-forward `ip/linefwd.sp` (DESIGN.md, "Line transients") | met |
+| R-7 a VIN step inside the range trips the guard | `ip/guard.sp`: the start-up's pull-up 0.3u/100u against a 4-unit hold-down (an in-range rise no longer re-fires it), and the slow comparison masked while the regulator is enabled (only the fast one, biased from the bias, can trip then); `linestep` bench: VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after power-up, 3 and 0.1 mA, sequencer acting; rows `linestep_vin_ok`, `linestep_ready`, `linestep_vout_max`, `linestep_vout_min` (25 us) and `linestep_slow_vin_ok`, `_ready`, `_vout_max`, `_vout_min` (1 ms, benches/linestep_slow.sp, a run for each load and direction); out during the step, the loop's line transient, answered by the line feed-forward `ip/linefwd.sp` (DESIGN.md, "Line transients") | met |
 | R-8 the release threshold about 3 sigma from the range's bottom | the guard's ratio devices 0.6u/20u and a wider sensing PMOS (sigma 80 to 85 mV became about 35 mV); row `guard_threshold_3sigma` (mean + 3 sigma of 30 samples at each corner, at most 2.7 V; design target 2.6 V) beside `guard_threshold_mismatch` (every sample) | met |
 | R-9 no start at a legal crossing | the crossings configuration, now `signoff/crossings.toml`, run whole by CI: every row at the 11 crossings (the guard's release among them, 2.02 to 2.36 V); docs/crossings.md | met: 28 of 28 rows at every crossing |
 | R-10 a short guard trip invisible to the sequencer | `rtl/seq.sv`: vin_ok low clears every flop at once, released through the two-flop synchroniser; `seq_tb` "trips" case: 3 to 15 ns vin_ok pulses between clock edges, in the synchroniser, at cycles 1, 3, 10 and 30, and with en low, checked by `rutile_wake/seq_check.py` (coverage for each span) and `tests/test_seq_check.py` (known answers; the old RTL fails 134 checks); row `seq_bench` | met |
