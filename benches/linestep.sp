@@ -103,7 +103,7 @@ alterparam tback=40u
 foreach e 600 300 100
 alterparam trn=$e
 reset
-* time step at most a tenth of the edge (40 ns as in runs 1 to 4 for the slower edges)
+* time step at most a tenth of the edge (40 ns as in runs 1 and 2 for the slower edges)
 let tm = min(40n, $e*0.1n)
 tran 10n 48u 0 $&tm
 meas tran fo max v(out) from=22u to=45u

@@ -3,8 +3,8 @@ rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample
 * so that the guard releases vin_ok as it does at power-up; then the enables rise in the
 * sequencer's order (bias and boost at 2.5 us, the amplifier at 3.1 us, boost off at 3.3 us)
 * through the kit buffers and the shifters, with 0.2 ns edges (no sequencer: DR-8 keeps this
-* row short). Resistive load for {iload} at
-* 1.2 V. vout_v is the mean of out over 6 to 7 us, in regulation, 2.9 us after the
+* row short). Resistive load for {iload} at 1.2 V. vout_v is the mean of out over 6 to 7 us,
+* in regulation, 2.9 us after the
 * amplifier's enable: against the mean over 8 to 10 us it differs by 7 uV at most (10 samples
 * at each load and VIN at ss_cold and ff_hot, a copy of this deck printing both), and the
 * shorter transient takes 30 % off the 360 runs of the row. A DC operating

@@ -49,10 +49,9 @@ XRS2b r2a r2b  vss rppd w=2u l=19u b=0 ; matched unit
 XRS2c r2b r2c  vss rppd w=2u l=19u b=0 ; matched unit
 XRS2d r2c tail vss rppd w=2u l=19u b=0 ; matched unit
 
-* PMOS mirror load, 4 units a side of 8u/4u, each two 4u fingers (32u/4u a side, W/L 8
-* a side): l=4u for output resistance, W*L = 128 um^2 a side for matching (four times the
-* former 2u/4u units' area: half their Vt sigma). The width sets the cell's systematic
-* offset. The output side's load sits at the pass device's Vsg (0.56 V at ff_hot, 0.1 mA,
+* PMOS mirror load, 4 units a side of 8u/2u, each two 4u fingers (32u/2u a side, W/L 16
+* a side): W*L = 64 um^2 a side for matching (twice the first 2u/4u units' area, half the
+* 8u/4u units' that came between). The width sets the cell's systematic offset. The output side's load sits at the pass device's Vsg (0.56 V at ff_hot, 0.1 mA,
 * down to 0.81 V at ss_cold), the diode side at the load's own Vsg; the 2u/4u units needed
 * 1.31 / 1.38 / 1.48 V at ss_cold / tt / ff_hot (10 / 14 / 20 uA a side), more than that
 * Vsd plus a threshold, so the output side left saturation at light load and out sat
@@ -78,8 +77,9 @@ XMP2c gate d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; matched unit
 XMP2d gate d1 hd vin sg13_hv_pmos w=8u l=2u ng=2 ; matched unit
 * Head switch, on (enb = 0) while enabled: 12u/0.45u in three 4u fingers (the loads'
 * finger, so that it stands in their row), a little wider than the former 10u/0.45u, which
-* dropped about 10 mV at 30 uA; common to both mirror halves. Off, it cuts every path from VIN through the amplifier, so the disabled
-* amplifier neither sources into nor sinks from the gate
+* dropped about 10 mV at 30 uA; common to both mirror halves. Off, it cuts every path
+* from VIN through the amplifier, so the disabled amplifier neither sources into nor sinks
+* from the gate
 XMHD hd   enb vin vin sg13_hv_pmos w=12u l=0.45u ng=3
 * Off state: en = 0 ties the mirror gate to VIN (no float); minimum size, off
 * (gate at VIN) while enabled. The tail node is left to float when off: tying it

@@ -481,8 +481,9 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   (a copy of the wake deck printing d1, the gate and out): while out is below ref the diode side
   carries nothing and d1 sits at VIN; when out first reaches ref, d1 must fall about 1.2 V
   before the mirror pulls the gate up, and four times the first gate area on d1 made that late,
-  so out ran on to 1.251 V within 0.25 us of the amplifier's enable. Fix: 8u/2u units, the same
-  W/L 4 times larger than the first, a quarter of the 8u/4u area: 1.204 V on the schematic
+  so out ran on to 1.251 V within 0.25 us of the amplifier's enable. Fix: 8u/2u units (W/L 4,
+  eight times the first's 0.5; twice the first units' gate area, half the 8u/4u's): 1.204 V on
+  the schematic
   (6u/3u 1.206 V, 8u/3u 1.220 V, 4u/2u 1.205 V) and 1.218 V on the extracted macro at
   ss_cold_bcs, at most 1.203 V at the other crossings and corners (`signoff sim ... wake`);
   offset +2.3 / +1.3 / +0.8 mV at 0.1 mA (ff_hot / tt / ss_cold), ea back to 39.15 um wide.
