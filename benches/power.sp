@@ -36,8 +36,12 @@ Rload2 out2 0 400
 * crossing sf_cold (-40 to -33 C) stopped, at 0.86 and 10 us (the loop, 1 us copy), 217 us
 * (okb) and 468 us (the reference), and 2 of 20 at ss_cold_bcs. A maximum step of 0.2 us
 * and a tolerance of 1 shorten the steps as each event starts: 0 of 20 at each, 0 of 66
-* over the 11 crossings.
-.options trtol=1
+* over the 11 crossings. chgtol 1e-16 C (default 1e-14), as in the guard, brownout and vinlow
+* benches (the guard's nA nodes): the slow comparison's sensing PMOS draws its current from
+* the reference's mirror, so with vdig absent it switches as the reference starts, near VIN
+* 1.3 V in the 1 ms copy, and with the default charge tolerance that run stopped there at
+* crossings ff_hot_2v7 and ff_hot_2v7_vdiglo ("timestep too small" at vdig, 381 us).
+.options trtol=1 chgtol=1e-16
 
 .control
 set num_threads=1

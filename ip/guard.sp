@@ -12,16 +12,28 @@
 * M4 (4 units) sets x at about nVT ln 4 over vss; the self-cascode M2 over M1 (each four
 * 0.3u/10u in series, on gate g) turns that PTAT voltage into a current of the order of the
 * specific current of a 0.3u/40u device, about 2 nA a unit at tt. The PMOS mirror (M5 : M6 :
-* M7 = 2 : 3 : 3 fingers) closes the loop with a gain of 1.5. Start-up: n is held near vss by
-* Cn while VIN rises; Mpu (0.3u/100u) then pulls xs high and Ms pulls pb down until the mirror
-* copy Mn lifts n to VIN; Md (4 units) then holds xs at vss, also while n lags a VIN step
-* inside the range, so that such a step does not re-fire it.
+* M7 = 2 : 3 : 3 fingers) closes the loop with a gain of 1.5. Its nodes settle with a time
+* constant of tens of us (nA into the ratio devices' gates), so the start-up brings h to about
+* its settled level at once and lets the loop take over from there, without driving the mirror
+* past its level. Start-up: Cn holds n near vss while VIN rises, so Mpu pulls xs up (clamped at
+* two Vgs by Mxc1, Mxc2) from VIN of about 1.2 V. From xs the follower Msi charges h, drawing
+* its current out of pb (so the mirror moves only by what h takes), and the follower Msg lifts
+* g to about h's level, so that the self-cascode conducts. Md, 67 units of M3 in W/L, takes
+* Mpu's current once h is near its settled level: xs falls, both followers stop, and the loop
+* runs on its own; the mirror copy Mn then lifts n to VIN and Mpu turns off. Md also holds xs
+* at vss while n lags a VIN step inside the range, so that such a step does not re-fire it.
 * vdig absent: Mvd (gate on vdig) pulls a to vss against the mirror copy Mpa; Ca couples a to
 * VIN so that a fast VIN edge keeps hold high before the reference runs.
-* Slow VIN comparison, which sets the release: Mc (0.6u/100u, gate on vdig, source and n-well
-* on VIN) lifts e once VIN > vdig + Vsg(Mc) at the sink current, against Mk1 (1 unit) plus Mk2
-* (3 units, steered into e only while ok = 0): release at 4 units, fall at 1. One Vsg, so that
-* the threshold moves with vdig and a single device's spread.
+* Slow VIN comparison, which sets the release: Mc (0.6u/100u, gate on vdig, n-well on VIN,
+* source on VIN through Mqp) lifts e once VIN > vdig + Vsg(Mc) at the sink current, against Mk1
+* (1 unit) plus Mk2 (3 units, steered into e only while ok = 0): release at 4 units, fall at 1.
+* One Vsg, so that the threshold moves with vdig and a single device's spread. Mqp, a wide copy
+* of the mirror (gate pb), is Mc's supply: while the reference has not started the sinks carry
+* nothing and e would rise at any VIN above vdig + Vth, but Mqp carries nothing either, so e
+* stays low until the reference runs; once it runs Mqp can pass about 10 times the release's
+* sink current, with a few mV across it at the release. Ce holds e under Mno's threshold
+* against its wiring while VIN rises (in the drawn cell pb's track, which rises with VIN while
+* the reference is off, runs between VIN tracks, clear of e's).
 * Fast, biased from the bias while the regulator is enabled: Mcf (5u/1u, gate on vdig)
 * against half an nb unit trips at vdig + Vsg(Mcf); nothing flows while the bias is off. Its
 * trip discharges e and sets okb, so that the slow comparison needs its release again.
@@ -47,12 +59,15 @@ XM7  g pb vin vin sg13_hv_pmos w=1.8u l=20u ng=3       ; 3 fingers into the self
 XCh  h vss cap_cmim w=8u l=8u                          ; 100 fF on h: the sinks' gate node stays put while e and e2 switch (their drain charge kicked h and stalled the transient)
 
 * --- start-up of the reference ---
-XMn  n pb vin vin sg13_hv_pmos w=0.3u l=10u ng=1       ; copy of the reference (0.7 nA) lifts n to VIN once running
-XCn  n vss cap_cmim w=5u l=5u                          ; 37 fF: holds n near vss while VIN rises, against Mn's well junction
+XMn  n pb vin vin sg13_hv_pmos w=1.2u l=10u ng=4       ; 4 fingers of the 0.3u/10u copy (about 3 nA): lift n and Cn to VIN within about 120 us of power-up, after which Mpu draws nothing (1 finger took over 400 us with this Cn)
+XCn  n vss cap_cmim w=12u l=12u                        ; 216 fF: holds n near 1/3 of VIN while VIN rises, against Mpu's gate (75 fF) and Mn's well junction, so that Mpu pulls xs up from VIN of about 1.2 V (with 37 fF n followed VIN to 2/3 and the start-up waited for VIN near 2 V)
 XMnl n vss vss vss sg13_hv_nmos w=1u l=0.45u ng=1      ; off device: leakage (pA) lowers n if the reference ever stops
-XMpu xs n vin vin sg13_hv_pmos w=0.3u l=100u ng=1      ; on while n is low: raises xs; 0.3u/100u: tens of nA at power-up (Vsg = VIN), a few nA while n lags a VIN step by < 1 V, under Md's hold
-XMd  xs h vss vss sg13_hv_nmos w=1.2u l=10u ng=4        ; 4 units of M3: holds xs at vss once running, against Mpu while n lags a VIN step (with 0.3u/1u and 1 unit, every in-range VIN rise re-fired the start-up)
-XMs  pb xs vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; injector: pulls pb down, so the mirror kicks h and g, until n rises
+XMpu xs n vin vin sg13_hv_pmos w=0.3u l=100u ng=1      ; on while n is low: raises xs; 0.3u/100u: 0.1 to 0.5 uA at power-up (n at 1/3 of VIN), a few nA while n lags a VIN step by < 1 V, under Md's hold
+XMd  xs h vss vss sg13_hv_nmos w=4u l=2u ng=1          ; W/L 2, 67 units of M3: takes Mpu's 0.1 to 0.5 uA with h within about +-40 mV of its settled level, so the start-up stops there; holds xs at vss once running, also while n lags a VIN step (with 4 units of M3 the start-up stopped only with h far above its level)
+XMxc1 xs xs xm vss sg13_hv_nmos w=0.3u l=10u ng=1      ; clamp diode, upper: xs at most two Vgs (about 1.7 V), so that Msg cannot lift g far above its level
+XMxc2 xm xm vss vss sg13_hv_nmos w=0.3u l=10u ng=1     ; clamp diode, lower
+XMsi pb xs h vss sg13_hv_nmos w=0.3u l=1u ng=1         ; follower into h, its current drawn from pb: h reaches its level in about 1 us and the mirror follows what h takes (a pull-down on pb drove the mirror far past its level: h rose to 1.2 to 1.9 V, twice its settled value, and took 20 us to come back)
+XMsg vin xs g vss sg13_hv_nmos w=0.3u l=1u ng=1        ; follower into g: g to about h's level, so that M1 conducts and x settles (without it x rose with M4's source and the loop stalled with h held)
 
 * --- vdig absent ---
 XMpa a pb vin vin sg13_hv_pmos w=1.5u l=10u ng=5       ; pull-up of a, 5 fingers: about 3.6 nA at tt, 5 nA at ff_hot
@@ -60,14 +75,15 @@ XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA
 XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
 
 * --- VIN low ---
-XMc  e vdig vin vin sg13_hv_pmos w=0.6u l=100u ng=1   ; compares VIN with vdig: on once VIN > vdig + Vsg; twice the first 0.3u/100u, in weaker inversion, so a sink error moves Vsg less; one device (a series stack's inner nodes stalled the transient)
+XMc  e vdig cs vin sg13_hv_pmos w=0.6u l=100u ng=1    ; compares VIN with vdig: on once VIN > vdig + Vsg; twice the first 0.3u/100u, in weaker inversion, so a sink error moves Vsg less; one device (a series stack's inner nodes stalled the transient)
+XMqp cs pb vin vin sg13_hv_pmos w=3u l=1u ng=1         ; Mc's supply, gate pb: no current, so no release, while the reference has not started; W/L 3 (100 of M5's fingers in W/L): about 100 nA at tt against the 4 units' 10 nA at the release, a few mV across it (a series NMOS on h under Mno did the same, but slowed okb through mid-rail to 80-130 ns at the release and vin_ok chattered on the macro)
 XMk1 e h vss vss sg13_hv_nmos w=0.6u l=20u ng=1        ; sink, 1 unit of the reference: falling threshold
 XMk2 e2 h vss vss sg13_hv_nmos w=1.8u l=20u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
 XMsw e okx e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; steers Mk2 into e while ok = 0 (hysteresis); gate okx = not ok, a full logic level, so that the loop e, okb, ok, okx has the gain of two inverters and snaps (with okb on its gate the loop's gain at VIN ~1.8 V, 85 C, was under 1: okb dwelt at mid-rail and the transient stopped)
 XMsd vin ok e2 vss sg13_hv_nmos w=0.3u l=1u ng=1       ; ... and into VIN while ok = 1, so Mk2 stays saturated: a switched-off Mk2 fell into triode and its gate charge kicked h (timestep too small at h)
 XCe2 e2 vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: e2 and ok, the fast nodes of the hysteresis loop, get a capacitance that the
 XCok ok vss cap_cmim w=2.6u l=2.6u                     ; transient can follow (with junctions alone, 1 to 3 of 30 runs stopped as ok switched)
-XCe  e vss cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: e stays low on a fast VIN edge
+XCe  e vss cap_cmim w=6u l=6u                          ; 54 fF: e stays low on a fast VIN edge, against its wiring to h, xs and VIN (about 17 fF in the drawn cell), so that Mno does not release before the reference runs (with 20 fF e reached 0.13 VIN at ff_hot, over Mno's threshold at 3.6 V)
 XMpo okb pb vin vin sg13_hv_pmos w=0.9u l=10u ng=3     ; nA pull-up of okb (e moves slowly through mid-rail near the threshold, so no CMOS gate on e)
 XMno okb e vss vss sg13_hv_nmos w=1u l=1u ng=1         ; pulls okb low once e rises
 XCo  vin okb cap_cmim w=3.7u l=3.7u                    ; 20 fF skew: okb follows VIN (not ok) while VIN rises

@@ -1,7 +1,7 @@
 # rutile-wake guard: the always-on supply guard (ip/guard.sp, `guard vin vdig vss hold vin_ok
-# en nb`, 66 sg13_hv devices and 8 cap_cmim), drawn from the IHP SG13_dev PCells one finger at
-# a time with straight wires typed here, ports labelled on metal at the cell's edges; the kit's
-# facts are in layout/kit.py.
+# en nb`, 62 sg13_hv devices of 81 fingers and 8 cap_cmim), drawn from the IHP SG13_dev PCells
+# one finger at a time (85 MOS PCells with 4 dummies) with straight wires typed here, ports
+# labelled on metal at the cell's edges; the kit's facts are in layout/kit.py.
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/guard.py \
 #       -rd out=build/layout [-rd png=docs]
@@ -19,11 +19,15 @@
 #     D are dummies on vss.
 #   Stack B (NMOS, 0.3u/10u): the self-cascode, M1d..M1a then M2d..M2a in series, one unit
 #     above the other, each link a straight Metal1 strip.
-#   Stack C (NMOS, 0.3u/10u): Ms, then Md's 4 units.
+#   Stack C (NMOS, 0.3u/10u): the clamp on xs, Mxc2 then Mxc1 over it, each gate joined to
+#     its drain on Metal1 (xm local).
 #   Stack P1 (PMOS, 0.6u/20u, gates on pb): D C B A C B A B C D: the mirror M5 (A, 2) : M6 (B, 3)
 #     : M7 (C, 3) interleaved, A's centroid on the middle, B and C a third of a pitch either side.
-#   Stack P2 (PMOS, 0.3u/10u, gates on pb): Mpa (5), Mn, Mpo (3).
+#   Stack P2 (PMOS, 0.3u/10u, gates on pb): Mpa (5), Mn (4), Mpo (3).
 #   XMc and XMpu (0.6u/100u, 0.3u/100u) each one PCell, across the top of the cell.
+#   The logic rows hold the other devices one finger each, among them the start-up's Md
+#     (4u/2u, hanging from the NMOS row's top edge), the followers Msi and Msg, and XMqp
+#     (3u/1u, the supply of XMc's source cs) at the PMOS row's right end.
 # Wires: Metal1 within a device and along x from a strip to its column's side track; Metal2
 # side tracks and risers in the NMOS band, Metal4 in the PMOS band and from the capacitors;
 # Metal3 channel tracks; the capacitors' plates on Metal5 (MINUS) and TopMetal1 (PLUS, the
@@ -49,17 +53,23 @@ PORTS_LEFT = ["hold", "vin_ok", "en", "nb", "vdig"]   # on Metal3 at the left ed
 # nb (the fast comparison's bias, a gate node of the bias cell's mirror) had its port track
 # beside en's and vin_ok's: 10.6 fF to each in this cell's extraction; en's rise at the bias's
 # enable kicked nb about 100 mV over its start-up peak and doubled its settling (DESIGN.md,
-# "Couplings in the macro"). It runs between two VIN tracks as well.
-SHIELDED = ["a", "okb", "nb"]
+# "Couplings in the macro"). It runs between two VIN tracks as well. pb (the reference mirror's
+# gate, a node that sits a Vsg under VIN) had its track beside e's, the slow comparison's
+# sensing node: 10.4 fF, which lifted e to 0.2 VIN on a fast VIN rise before the reference ran
+# and released vin_ok at ff_hot (VIN 2.5 V, h at 0.12 V); it runs between VIN tracks too,
+# where its coupling is to the rail it is referred to. Bottom to top:
+SHIELDED = ["pb", "nb", "okb", "a"]
 BOTTOM = "ab"            # on the channel's lowest track: its NMOS riser beside a's is short
-LOCAL = {"m1a", "m1b", "m1c", "m2a", "m2b", "m2c", "nn", "g1p", "okep"}
+LOCAL = {"m1a", "m1b", "m1c", "m2a", "m2b", "m2c", "nn", "g1p", "okep", "xm"}
 
 # NMOS logic row, left to right: (name, w, l, drain, gate, source); source on the left strip
 N_LOGIC = [
     ("XMvd", 1, 1, "a", "vdig", "vss"), ("XIn2", 0.3, 0.45, "ab", "a", "vss"),
     ("XNn2", 1, 0.45, "nn", "oke", "vss"), ("XNn1", 1, 0.45, "hold", "ab", "nn"),
     ("XDn3", 0.3, 0.45, "vin_ok", "a", "vss"), ("XMno", 1, 1, "okb", "e", "vss"),
-    ("XIn1", 0.3, 0.45, "ok", "okb", "vss"), ("XMnl", 1, 0.45, "n", "vss", "vss"),
+    ("XIn1", 0.3, 0.45, "ok", "okb", "vss"),
+    ("XMnl", 1, 0.45, "n", "vss", "vss"), ("XMd", 4, 2, "xs", "h", "vss"),
+    ("XMsi", 0.3, 1, "pb", "xs", "h"), ("XMsg", 0.3, 1, "vin", "xs", "g"),
     ("XMsw", 0.3, 1, "e", "okx", "e2"), ("XMsd", 0.3, 1, "vin", "ok", "e2"),
     ("XMte", 1, 0.45, "e", "efb", "vss"),
     ("XMkf", 1, 2, "ef", "nb", "vss"), ("XFn", 0.3, 0.45, "efb", "ef", "vss"),
@@ -75,12 +85,12 @@ P_LOGIC = [
     ("XFp", 0.5, 0.45, "efb", "ef", "vin"), ("XF2p", 0.5, 0.45, "ef2", "efb", "vin"),
     ("XIp3", 0.5, 0.45, "okx", "ok", "vin"), ("XGp1", 1, 0.45, "g1p", "ok", "vin"),
     ("XGp2", 1, 0.45, "g1", "en", "g1p"), ("XHp1", 1, 0.45, "okep", "g1", "vin"),
-    ("XHp2", 1, 0.45, "oke", "efb", "okep")]
+    ("XHp2", 1, 0.45, "oke", "efb", "okep"), ("XMqp", 3, 1, "cs", "pb", "vin")]
 P_VDIG = [("XDp1", 0.5, 0.45, "okd", "oke", "vdig"), ("XDp2", 2, 0.45, "vin_ok", "okd", "vdig")]
 # capacitors: (name, side, PLUS, MINUS), in one row over the NMOS band (Metal4 up), each
 # under the devices of its signal net (PLUS, or MINUS where PLUS is vin)
-CAPS = [("XCh", 8, "h", "vss"), ("XCn", 5, "n", "vss"), ("XCa", 3.7, "vin", "a"),
-        ("XCe", 3.7, "e", "vss"), ("XCo", 3.7, "vin", "okb"), ("XCe2", 2.6, "e2", "vss"),
+CAPS = [("XCh", 8, "h", "vss"), ("XCn", 12, "n", "vss"), ("XCa", 3.7, "vin", "a"),
+        ("XCe", 6, "e", "vss"), ("XCo", 3.7, "vin", "okb"), ("XCe2", 2.6, "e2", "vss"),
         ("XCok", 2.6, "ok", "vss"), ("XCk", 2.6, "oke", "vss")]
 
 
@@ -139,12 +149,14 @@ def mos1(c, kind, x, y, w, l, strap="top", goff=None, pad=0.3):
             "x1": x + l + 0.68}
 
 
-def stack(c, kind, x, y, w, l, pitch, units, goff, rail, rail_dn, rail_up, rail_mid):
+def stack(c, kind, x, y, w, l, pitch, units, goff, rail, rail_dn, rail_up, rail_mid,
+          diodes=()):
     """Units bottom to top, each (left strip, gate, right strip) net, one above the other.
     Equal neighbouring strips are joined by a Metal1 bar; a net on the rail goes to it (rail_dn:
     the bottom row's top edge, rail_up: the top row's bottom edge); a net at the channel's end
     of the column rises from its strip; any other leaves along x to a side track. Gates: one
-    riser a gate net at its own place along the gate (goff). Returns the right edge."""
+    riser a gate net at its own place along the gate (goff); a gate on a net in diodes joins
+    its own unit's strip of that net on Metal1 instead. Returns the right edge."""
     p = kind == "pmosHV"
     n = len(units)
     devs = []
@@ -167,6 +179,10 @@ def stack(c, kind, x, y, w, l, pitch, units, goff, rail, rail_dn, rail_up, rail_
         if gn == rail:
             c.r("Metal1", gx - 0.15, rail_dn if i == 0 else gy, gx + 0.15,
                 gy if i == 0 else rail_up)
+        elif gn in diodes:                            # over the Activ's top edge to the strip
+            sx = devs[i]["sl"] if units[i][0] == gn else devs[i]["sr"]
+            c.r("Metal1", min(gx, sx) - 0.08, gy - 0.08, max(gx, sx) + 0.08, gy + 0.08)
+            c.m1v(sx, devs[i]["y1"], gy)
         else:
             via(gx, gy)
             gates.setdefault(gn, []).append((gx, gy))
@@ -305,7 +321,8 @@ def cap(c, x, y, s, plus, minus, cols):
 
 def channel(pins, x_left):
     """Left-edge packing of the nets' spans into Metal3 tracks: {net: track index}; above
-    them, from the top: vin, a, vin, okb, vin, nb, vin, the VIN tracks spanning all seven."""
+    them the SHIELDED nets, each between two VIN tracks (vin, a, vin, okb, ..., vin from the
+    top), the VIN tracks spanning them all."""
     span = {}
     for net, x, _, _ in pins:
         a, b = span.get(net, (x, x))
@@ -329,9 +346,10 @@ def channel(pins, x_left):
             ends.append(b)
             track[net] = len(ends) - 1
     k = len(ends)
-    track.update({"nb": k + 1, "okb": k + 3, "a": k + 5, "vin": k + 6})
+    track.update({net: k + 1 + 2 * i for i, net in enumerate(SHIELDED)})
+    track["vin"] = k + 2 * len(SHIELDED)
     span["vin"] = shield
-    return track, span, k + 7, [k, k + 2, k + 4, k + 6]
+    return track, span, k + 2 * len(SHIELDED) + 1, [k + 2 * i for i in range(len(SHIELDED) + 1)]
 
 
 def draw(top, ntracks):
@@ -351,9 +369,9 @@ def draw(top, ntracks):
                ("x", "g", "m2c"), ("m2b", "g", "m2c"), ("m2b", "g", "m2a"), ("g", "g", "m2a")]
     xb = stack(c, "nmosHV", xa + 1.0, 0.0, 0.3, 10, P10, b_units, {}, vss, Y_NB[1], None,
                rail_n_mid)
-    c_units = [(vss, "xs", pb)] + [(vss, h, "xs")] * 4
-    xc = stack(c, "nmosHV", xb + 0.6, 0.0, 0.3, 10, P10, c_units, {"xs": 3.0, h: 7.0}, vss,
-               Y_NB[1], None, rail_n_mid)
+    c_units = [(vss, "xm", "xm"), ("xs", "xs", "xm")]     # the clamp: Mxc2, Mxc1 over it
+    stack(c, "nmosHV", xb + 0.6, 0.0, 0.3, 10, P10, c_units, {"xm": 9.5, "xs": 0.5}, vss,
+          Y_NB[1], None, rail_n_mid, diodes=("xm", "xs"))
     # the NMOS logic row over stacks B and C (their tops lie 5 um lower), clear of their risers
     xn0 = xa + 0.3 + GAP / 2
     xn = logic_row(c, "nmosHV", xn0, N_LOGIC, Y_LOGIC_N, Y_NT[0], vss,
@@ -380,7 +398,7 @@ def draw(top, ntracks):
     y_mid = (yp + 9 * P20 + 0.6 + 1.0, yp + 9 * P20 + 0.6 + 2.0)   # VIN tie row over P1
     xp1 = stack(c, "pmosHV", 0.5, yp, 0.6, 20, P20, p1_units, {}, "vin", Y_PB[1], y_mid[0],
                 None)
-    p2_units = [("vin", pb, "a")] * 5 + [("vin", pb, "n")] + [("vin", pb, "okb")] * 3
+    p2_units = [("vin", pb, "a")] * 5 + [("vin", pb, "n")] * 4 + [("vin", pb, "okb")] * 3
     # P2 right over the NMOS logic's start, so that a and okb (its outputs, their inverters,
     # Mvd, Mno and Ca, Co) lie within a few um
     x2 = max(xp1 + 0.8, xn0 - 11.0)
@@ -389,7 +407,7 @@ def draw(top, ntracks):
     xl1 = logic_row(c, "pmosHV", xl0, P_LOGIC, yp, Y_PB[1], "vin")
     # one pSD a group (pSD.b), the VIN tie row under them, the VIN n-well
     c.r("pSD", 0.5 - 0.18, yp - 0.4, 0.5 + 20.68 + 0.18, yp + 9 * P20 + 1.0)
-    c.r("pSD", x2 - 0.18, yp - 0.4, x2 + 10.68 + 0.18, yp + 8 * P10 + 0.7)
+    c.r("pSD", x2 - 0.18, yp - 0.4, x2 + 10.68 + 0.18, yp + (len(p2_units) - 1) * P10 + 0.7)
     c.r("pSD", xl0 - 0.18, yp - 0.4, xl1 + 0.18, yp + 10.4)
     tie_row(top, "ntap1", 0.5, Y_PB[0], xl1 - 0.5, 1.0)
     c.r("Metal1", 0.5, Y_PB[0], xl1, Y_PB[1])
@@ -429,11 +447,15 @@ def draw(top, ntracks):
     c.r("Metal1", tx, yx - 0.08, mpu["sl"], yx + 0.08)
     via_stack(top, tx, yx, 0, 3)
     c.pin("xs", tx, yx, 4)
-    c.m1v(mc["sr"], y_mid[1], top_row[0])              # both sources, both tie rows
+    via_stack(top, mc["sr"], y100 + 0.3, 0, 3)         # XMc's source: cs, to XMqp
+    c.pin("cs", mc["sr"], y100 + 0.3, 4)
+    c.m1v(mpu["sr"], y100 + P20, top_row[0])           # XMpu's source to the top tie row
+    xj = mc["x1"] + 0.45                               # the two tie rows joined past XMc's end
     c.r("pSD", x100 - 0.18, y100 - 0.4, mc["x1"] + 0.18, y100 + P20 + 0.7)
     for y1, y2 in (y_mid, top_row):                   # from P1's left edge (its vin bar)
         tie_row(top, "ntap1", 0.5, y1, x100 + 100.68 - 0.5, 1.0)
-        c.r("Metal1", 0.5, y1, x100 + 100.68, y2)
+        c.r("Metal1", 0.5, y1, xj + 0.15, y2)
+    c.m1v(xj, y_mid[0], top_row[1], 0.3)
     c.r("NWell", 0.5 - 0.62, y_mid[0] - 0.62, x100 + 100.68 + 0.62, top_row[1] + 0.62)
     label(top, 1, x100 + 1.0, sum(top_row) / 2, "vin")
 

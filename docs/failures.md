@@ -329,6 +329,53 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   bench's fast run): e's 20 fF skew capacitor, there so that vin_ok cannot rise on a fast VIN
   edge before the reference runs, charges through the sensing PMOS's tens of nA. Kept: a late
   release only delays the restart; the release threshold is a slow-ramp figure.
+- **vin_ok rose, fell and stayed low for up to 20 us after a fast VIN power-up (poweron bench).**
+  vdig present, en low, VIN from 0 in 2 us: at tt the guard released vin_ok at 2.4 us while its
+  nA reference had not started (h 0.02 V against 0.56 V settled; the sinks carried nothing, so
+  e rose with Mc). The start-up fired only near the ramp's end (Cn, 37 fF, let n follow VIN to
+  2/3 through Mpu's 75 fF gate, and the inversion charge of Mpu's 100 um channel pulls xs below
+  vss while VIN rises fast), and Ms, a pull-down on pb, drove the mirror far past its level: h
+  reached 1.2 to 1.9 V over the corners. The sinks pulled e down, ok fell, Mk2's three units
+  came in, and vin_ok stayed low until h had decayed to about 0.7 V. On the extracted macro
+  (`signoff sim signoff/ldo.toml poweron`, old guard) en to out within 2 % took 9.65 us at tt
+  (en 4 us after VIN passed 2.7 V) and 17.7 us at ss_cold (6 us after); on a 100 us ramp vin_ok
+  was low from 70.5 to 88.9 us at tt and released only at VIN 2.99 V at ff_hot. The
+  reference's nodes relax with a time constant of tens of us (a hand run of the guard alone at
+  tt from h 0.60 V, 40 mV above its level: 0.566 V after 60 us), so the release cannot wait
+  for it to settle, and a start-up that overshoots leaves it high for that long. Attempts, each
+  a hand run of the guard alone (schematic, VIN from 0 in 2 us, tt / ss_cold / ff_hot and four
+  crossings): (1) Cn 216 fF, so that the start-up acts from VIN of about 1.2 V on slower
+  ramps, and xs clamped by a diode so that Ms follows Mpu's current: h still peaked at 0.75 /
+  0.81 / 0.65 V; (2) with Md 2u to 8u over 2u in place of four 0.3u/10u units: within 20 mV of
+  that, since the overshoot is pb's (driven past its level while h charges, and back only at
+  nA); (3) a 100 to 300 fF capacitor on g: h still 0.75 V at tt; (4) a follower from VIN into
+  h, with Md regulating h: h at its level within 3 mV, but the loop stalled (x rose with M4's
+  source while g stayed at 0) and the start-up never ended; (5) the follower's current drawn
+  from pb, and a second follower into g, with xs clamped at two Vgs (kept): h within +15 to
+  +75 mV of its settled level at every corner and crossing, no overshoot beyond; (6) the
+  release held by an NMOS on e while xs is high: on a 100 us ramp the start-up stays active
+  until VIN stops rising, so vin_ok waited for that; (7) an NMOS on h in series under Mno: okb
+  then crossed mid-rail in 80 to 130 ns instead of 7 to 13 (the guard alone, 100 us ramp) and
+  vin_ok chattered three times at the release on the extracted macro (tt, 100 us ramp); (8)
+  Mc's supply through Mqp, a wide PMOS copy on pb (kept): clean on the schematic, but on the
+  macro e's track ran beside pb's (10.4 fF; pb rises with VIN while the reference is off) and
+  lifted e to 0.2 VIN before the reference ran, and Mno released vin_ok at VIN 2.5 V at ff_hot
+  with h at 0.12 V; (9) a diode under Mno, so that e must reach two Vgs: the low okb then sat a
+  Vgs above vss and the ok inverter drew 35 nA at ff_hot (guard_current 69 nA against 50); (10)
+  the same with an NMOS on ok shorting the diode: the power bench stopped at tt (VIN 1.32 V,
+  vdig absent, before its charge tolerance was tightened; below) and the guard bench's runs
+  took ten times the steps in 5 of 90 mismatch samples, vin_ok oscillating near VIN 1.7 V on
+  the falling ramp (extracted guard); both taken back;
+  (11) pb's track between two VIN tracks, away from e's, and e's capacitor 54 fF instead of
+  20 fF (kept): e reaches 0.1 VIN before the reference runs (0.37 V at ff_hot), and the release
+  comes with h at its level. Fix: (5), (8) and (11), with Md 4u/2u and Mn four fingers so that
+  n reaches VIN within about 120 us of power-up (DESIGN.md, "Supply supervision"). With Mc's
+  supply from the mirror, the slow comparison switches as the reference starts even with vdig
+  absent (near VIN 1.3 V on the power bench's 1 ms ramp), and that run stopped there at the
+  crossings ff_hot_2v7 and ff_hot_2v7_vdiglo ("timestep too small" at vdig, 381 us); the power
+  bench now takes chgtol 1e-16 C, as the guard, brownout and vinlow benches do: 11 of 11
+  crossings and 3 of 3 corners ran (`signoff sim ... power`). Figures of the fix: README.md
+  (the poweron rows).
 
 ## Benches
 

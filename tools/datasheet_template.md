@@ -48,14 +48,15 @@ The regulator, `ldo` (ip/ldo.sp), in its port order:
 | en_bias | input | 0 / vdig | enables the bias and releases the pass gate's pull-up |
 | en_amp | input | 0 / vdig | enables the error amplifier |
 | boost | input | 0 / vdig | the boost pre-charges the pass gate while high |
-| vin_ok | output | 0 / vdig | VIN is in its working range and vdig present (guard) |
+| vin_ok | output | 0 / vdig | VIN is in its working range, vdig present and the guard's nA reference running (guard); once risen, high while VIN stays in range |
 
 en_bias, en_amp and boost come from the sequencer through one sg13g2_buf_1 each and cross to VIN
 in cross-coupled level shifters, which the guard holds off while vdig is absent or VIN low. The
-guard has two parts: an always-on nA part that releases vin_ok once VIN is in range (and holds
-the shifters while vdig is absent), and a fast VIN-low comparison, biased from the bias while the
-regulator is enabled, that drops vin_ok at any VIN slope; the sequencer clears at once on vin_ok
-low and restarts from its first cycle, with the boost, once VIN is back.
+guard has two parts: an always-on nA part that releases vin_ok once VIN is in range and its nA
+reference runs (and holds the shifters while vdig is absent), and a fast VIN-low comparison,
+biased from the bias while the regulator is enabled, that drops vin_ok at any VIN slope; the
+sequencer clears at once on vin_ok low and restarts from its first cycle, with the boost, once
+VIN is back.
 
 The sequencer, `seq` (rtl/seq.sv), in the vdig domain:
 
@@ -144,7 +145,7 @@ them in that run (reading the kit's models, a fixed cost of about 0.2 s, is left
 
 The macro and its cells, from `make layout-png` (layout/ldo.py placing the leaves that
 layout/ea.py, bias.py, comp.py, ls.py, pass.py, boost.py, linefwd.py and guard.py draw from the
-kit's SG13_dev PCells): 185.7 x 181.6 um, pins at its edges, a LEF beside its GDS.
+kit's SG13_dev PCells): 185.5 x 183.1 um, pins at its edges, a LEF beside its GDS.
 
 ![ldo macro](layout_ldo.png)
 
