@@ -1,13 +1,14 @@
 rutile-wake vout bench: output voltage at {vdd} and {iload}, one mismatch sample a run
 * Everything starts off, VIN at 0: VIN rises to {vdd} from 0.5 to 1.5 us with vdig present,
-* so that the guard releases vin_ok as it does at power-up; then the enables rise in the
-* sequencer's order (bias and boost at 2.5 us, the amplifier at 3.1 us, boost off at 3.3 us)
-* through the kit buffers and the shifters, with 0.2 ns edges (no sequencer: DR-8 keeps this
-* row short). Resistive load for {iload} at 1.2 V. vout_v is the mean of out over 6 to 7 us,
-* in regulation, 2.9 us after the
-* amplifier's enable: against the mean over 8 to 10 us it differs by 7 uV at most (10 samples
-* at each load and VIN at ss_cold and ff_hot, a copy of this deck printing both), and the
-* shorter transient takes 30 % off the 360 runs of the row. A DC operating
+* so that the guard releases vin_ok as it does at power-up (once its nA reference runs: 4.8 us
+* at ss_cold, VIN 2.7 V, on the extracted macro); then the enables rise in the sequencer's
+* order (bias and boost at 6.0 us, the amplifier at 6.6 us, boost off at 6.8 us) through the
+* kit buffers and the shifters, with 0.2 ns edges (no sequencer: DR-8 keeps this row short).
+* With the enables at 2.5 us, before the release, hold dropped with all three already high
+* and out came up without the boost. Resistive load for {iload} at 1.2 V. vout_v is the mean
+* of out over 9.5 to 10.5 us, in regulation, 2.9 us after the amplifier's enable: against
+* the mean over a further 2 us it differed by 7 uV at most (10 samples at each load and VIN at
+* ss_cold and ff_hot, a copy of this deck printing both, with the enables 3.5 us earlier). A DC operating
 * point with the enables held on (the plan's first form) did not converge in 110 of
 * 120 runs without ngspice's transient fallback, and that fallback left out at 0 V or
 * failed in 5 of them: this short transient from the off state replaces it. A bias
@@ -26,9 +27,9 @@ XCref vref 0 cap_cmim w=26u l=26u
 * and boost switched inside one step of about 1 ns, that step's Newton iteration failed,
 * and no shorter step recovered. A sharp edge puts the switching inside the short steps
 * that follow the edge's start (0 of 10).
-Vsb sb 0 pwl(0 0 2.5u 0 2.5002u {vdig})
-Vsa sa 0 pwl(0 0 3.1u 0 3.1002u {vdig})
-Vsc sc 0 pwl(0 0 2.5u 0 2.5002u {vdig} 3.3u {vdig} 3.3002u 0)
+Vsb sb 0 pwl(0 0 6.0u 0 6.0002u {vdig})
+Vsa sa 0 pwl(0 0 6.6u 0 6.6002u {vdig})
+Vsc sc 0 pwl(0 0 6.0u 0 6.0002u {vdig} 6.8u {vdig} 6.8002u 0)
 Rsb sb ab 1k
 Rsa sa aa 1k
 Rsc sc ac 1k
@@ -69,8 +70,8 @@ Rload out 0 {1.2/iload}
 .control
 set num_threads=1
 optran 1 1 1 10n 20u 1u
-tran 5n 7u 0 10n
-meas tran vout_v avg v(out) from=6u to=7u
+tran 5n 10.5u 0 10n
+meas tran vout_v avg v(out) from=9.5u to=10.5u
 print vout_v
 .endc
 .end

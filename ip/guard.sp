@@ -30,8 +30,8 @@
 * One Vsg, so that the threshold moves with vdig and a single device's spread. Mqp, a wide copy
 * of the mirror (gate pb), is Mc's supply: while the reference has not started the sinks carry
 * nothing and e would rise at any VIN above vdig + Vth, but Mqp carries nothing either, so e
-* stays low until the reference runs; once it runs Mqp can pass about 10 times the release's
-* sink current, with a few mV across it at the release. Ce holds e under Mno's threshold
+* stays low until the reference runs; once it runs Mqp can pass some 10 to 30 times the
+* release's sink current, with a few mV across it at the release. Ce holds e under Mno's threshold
 * against its wiring while VIN rises (in the drawn cell pb's track, which rises with VIN while
 * the reference is off, runs between VIN tracks, clear of e's).
 * Fast, biased from the bias while the regulator is enabled: Mcf (5u/1u, gate on vdig)
@@ -76,7 +76,7 @@ XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows V
 
 * --- VIN low ---
 XMc  e vdig cs vin sg13_hv_pmos w=0.6u l=100u ng=1    ; compares VIN with vdig: on once VIN > vdig + Vsg; twice the first 0.3u/100u, in weaker inversion, so a sink error moves Vsg less; one device (a series stack's inner nodes stalled the transient)
-XMqp cs pb vin vin sg13_hv_pmos w=3u l=1u ng=1         ; Mc's supply, gate pb: no current, so no release, while the reference has not started; W/L 3 (100 of M5's fingers in W/L): about 100 nA at tt against the 4 units' 10 nA at the release, a few mV across it (a series NMOS on h under Mno did the same, but slowed okb through mid-rail to 80-130 ns at the release and vin_ok chattered on the macro)
+XMqp cs pb vin vin sg13_hv_pmos w=10u l=1u ng=1        ; Mc's supply, gate pb: no current, so no release, while the reference has not started; W/L 10 (330 of M5's fingers in W/L): about 80 nA at ss_cold, where the mirror's Vsg is least, so that e rises at the release as fast as Mc lets it (with W/L 3, 25 nA there, the release came 3 us after the reference ran), a few mV across it at the release (a series NMOS on h under Mno did the same, but slowed okb through mid-rail to 80-130 ns at the release and vin_ok chattered on the macro)
 XMk1 e h vss vss sg13_hv_nmos w=0.6u l=20u ng=1        ; sink, 1 unit of the reference: falling threshold
 XMk2 e2 h vss vss sg13_hv_nmos w=1.8u l=20u ng=3       ; sink, 3 more units while VIN is low: rising threshold 4 units
 XMsw e okx e2 vss sg13_hv_nmos w=0.3u l=1u ng=1        ; steers Mk2 into e while ok = 0 (hysteresis); gate okx = not ok, a full logic level, so that the loop e, okb, ok, okx has the gain of two inverters and snaps (with okb on its gate the loop's gain at VIN ~1.8 V, 85 C, was under 1: okb dwelt at mid-rail and the transient stopped)

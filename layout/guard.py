@@ -27,7 +27,7 @@
 #   XMc and XMpu (0.6u/100u, 0.3u/100u) each one PCell, across the top of the cell.
 #   The logic rows hold the other devices one finger each, among them the start-up's Md
 #     (4u/2u, hanging from the NMOS row's top edge), the followers Msi and Msg, and XMqp
-#     (3u/1u, the supply of XMc's source cs) at the PMOS row's right end.
+#     (10u/1u, the supply of XMc's source cs) at the PMOS row's right end.
 # Wires: Metal1 within a device and along x from a strip to its column's side track; Metal2
 # side tracks and risers in the NMOS band, Metal4 in the PMOS band and from the capacitors;
 # Metal3 channel tracks; the capacitors' plates on Metal5 (MINUS) and TopMetal1 (PLUS, the
@@ -85,7 +85,7 @@ P_LOGIC = [
     ("XFp", 0.5, 0.45, "efb", "ef", "vin"), ("XF2p", 0.5, 0.45, "ef2", "efb", "vin"),
     ("XIp3", 0.5, 0.45, "okx", "ok", "vin"), ("XGp1", 1, 0.45, "g1p", "ok", "vin"),
     ("XGp2", 1, 0.45, "g1", "en", "g1p"), ("XHp1", 1, 0.45, "okep", "g1", "vin"),
-    ("XHp2", 1, 0.45, "oke", "efb", "okep"), ("XMqp", 3, 1, "cs", "pb", "vin")]
+    ("XHp2", 1, 0.45, "oke", "efb", "okep"), ("XMqp", 10, 1, "cs", "pb", "vin")]
 P_VDIG = [("XDp1", 0.5, 0.45, "okd", "oke", "vdig"), ("XDp2", 2, 0.45, "vin_ok", "okd", "vdig")]
 # capacitors: (name, side, PLUS, MINUS), in one row over the NMOS band (Metal4 up), each
 # under the devices of its signal net (PLUS, or MINUS where PLUS is vin)

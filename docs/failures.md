@@ -368,8 +368,14 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   the falling ramp (extracted guard); both taken back;
   (11) pb's track between two VIN tracks, away from e's, and e's capacitor 54 fF instead of
   20 fF (kept): e reaches 0.1 VIN before the reference runs (0.37 V at ff_hot), and the release
-  comes with h at its level. Fix: (5), (8) and (11), with Md 4u/2u and Mn four fingers so that
-  n reaches VIN within about 120 us of power-up (DESIGN.md, "Supply supervision"). With Mc's
+  comes with h at its level; (12) Mqp W/L 3 passed only 25 nA at ss_cold, where the mirror's
+  Vsg is least, and e took 3 us to rise after the reference ran (vin_ok at 5.6 us on the 2 us
+  ramp); W/L 10 (kept): 5.0 us. Fix: (5), (8), (11) and (12), with Md 4u/2u and Mn four
+  fingers so that n reaches VIN within about 120 us of power-up (DESIGN.md, "Supply
+  supervision"). The vout bench raised its enables at 2.5 us, before the release at ss_cold,
+  VIN 2.7 V (4.8 us after VIN began to rise): hold dropped with all three enables high, out
+  came up without the boost and read 1.144 V at 0.1 mA in one of three samples over its 6 to
+  7 us window; it now raises them at 6.0 us and reads out over 9.5 to 10.5 us. With Mc's
   supply from the mirror, the slow comparison switches as the reference starts even with vdig
   absent (near VIN 1.3 V on the power bench's 1 ms ramp), and that run stopped there at the
   crossings ff_hot_2v7 and ff_hot_2v7_vdiglo ("timestep too small" at vdig, 381 us); the power
