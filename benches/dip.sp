@@ -62,6 +62,11 @@ Xdut vin 0 vdig vref out out en_bias en_amp boost vin_ok ldo
 XCL out 0 cap_cmim w=258u l=258u
 Rload out 0 400
 
+* chgtol 1e-16 C and trtol 1, as in the brownout bench, whose power-up this is: without them
+* the tt run stopped at 3.65 us ("timestep too small"), as the guard released vin_ok and the
+* sequencer started, in the CI run at 7a34976
+.options chgtol=1e-16 trtol=1
+
 .control
 set num_threads=1
 

@@ -70,7 +70,7 @@ XMsi pb xs h vss sg13_hv_nmos w=0.3u l=1u ng=1         ; follower into h, its cu
 XMsg vin xs g vss sg13_hv_nmos w=0.3u l=1u ng=1        ; follower into g: g to about h's level, so that M1 conducts and x settles (without it x rose with M4's source and the loop stalled with h held)
 
 * --- vdig absent ---
-XMpa a pb vin vin sg13_hv_pmos w=1.5u l=10u ng=5       ; pull-up of a, 5 fingers: about 3.6 nA at tt, 5 nA at ff_hot
+XMpa a pb vin vin sg13_hv_pmos w=1.5u l=5u ng=5        ; pull-up of a, 5 fingers of 0.3u/5u: after vdig's loss the regulator is off within 2.7 to 4.6 us over the crossings on the macro (0.3u/10u: 25 us at ss_cold_bcs, against the row's 20); it flows through Mvd while vdig is present: the guard's static current at ff_hot 42.7 nA (34.3 with 0.3u/10u)
 XMvd a vdig vss vss sg13_hv_nmos w=1u l=1u ng=1        ; on vdig (>= 1.08 V): uA against nA, a = 0; vdig = 0: leakage only
 XCa  vin a cap_cmim w=3.7u l=3.7u                      ; 20 fF skew: a follows VIN on a 1 us edge before the reference runs
 
@@ -104,7 +104,7 @@ XIn1 ok okb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; ok = not okb
 XIp3 okx ok vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1   ; okx = not ok, for the hysteresis switch
 XIn3 okx ok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; okx = not ok
 XIp2 ab a vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1     ; ab = not a
-XIn2 ab a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1     ; ab = not a
+XIn2 ab a vss vss sg13_hv_nmos w=1u l=0.45u ng=1       ; ab = not a; 1u: pulls ab down while a follows a fast VIN rise with vdig absent, so that hold is up by VIN 1 V at ss, -40 C (with 0.3u hold rose only at VIN 1.05 V at ss_cold_3v6 and ss_cold_bcs, drawn guard), and sooner after vdig's loss
 XGp1 g1p ok vin vin sg13_hv_pmos w=1u l=0.45u ng=1     ; g1 = not (ok or en)
 XGp2 g1 en g1p vin sg13_hv_pmos w=1u l=0.45u ng=1      ; NOR, series pull-up
 XGn1 g1 ok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; NOR pull-down

@@ -23,7 +23,8 @@
 #     its drain on Metal1 (xm local).
 #   Stack P1 (PMOS, 0.6u/20u, gates on pb): D C B A C B A B C D: the mirror M5 (A, 2) : M6 (B, 3)
 #     : M7 (C, 3) interleaved, A's centroid on the middle, B and C a third of a pitch either side.
-#   Stack P2 (PMOS, 0.3u/10u, gates on pb): Mpa (5), Mn (4), Mpo (3).
+#   Stacks P2 (PMOS, gates on pb): Mpa's 5 units of 0.3u/5u in one column, then Mn (4) and
+#     Mpo (3), 0.3u/10u, in the next.
 #   XMc and XMpu (0.6u/100u, 0.3u/100u) each one PCell, across the top of the cell.
 #   The logic rows hold the other devices one finger each, among them the start-up's Md
 #     (4u/2u, hanging from the NMOS row's top edge), the followers Msi and Msg, and XMqp
@@ -64,7 +65,7 @@ LOCAL = {"m1a", "m1b", "m1c", "m2a", "m2b", "m2c", "nn", "g1p", "okep", "xm"}
 
 # NMOS logic row, left to right: (name, w, l, drain, gate, source); source on the left strip
 N_LOGIC = [
-    ("XMvd", 1, 1, "a", "vdig", "vss"), ("XIn2", 0.3, 0.45, "ab", "a", "vss"),
+    ("XMvd", 1, 1, "a", "vdig", "vss"), ("XIn2", 1, 0.45, "ab", "a", "vss"),
     ("XNn2", 1, 0.45, "nn", "oke", "vss"), ("XNn1", 1, 0.45, "hold", "ab", "nn"),
     ("XDn3", 0.3, 0.45, "vin_ok", "a", "vss"), ("XMno", 1, 1, "okb", "e", "vss"),
     ("XIn1", 0.3, 0.45, "ok", "okb", "vss"),
@@ -398,16 +399,19 @@ def draw(top, ntracks):
     y_mid = (yp + 9 * P20 + 0.6 + 1.0, yp + 9 * P20 + 0.6 + 2.0)   # VIN tie row over P1
     xp1 = stack(c, "pmosHV", 0.5, yp, 0.6, 20, P20, p1_units, {}, "vin", Y_PB[1], y_mid[0],
                 None)
-    p2_units = [("vin", pb, "a")] * 5 + [("vin", pb, "n")] * 4 + [("vin", pb, "okb")] * 3
+    p2a_units = [("vin", pb, "a")] * 5                               # Mpa, 0.3u/5u
+    p2b_units = [("vin", pb, "n")] * 4 + [("vin", pb, "okb")] * 3     # Mn, Mpo, 0.3u/10u
     # P2 right over the NMOS logic's start, so that a and okb (its outputs, their inverters,
     # Mvd, Mno and Ca, Co) lie within a few um
     x2 = max(xp1 + 0.8, xn0 - 11.0)
-    xp2 = stack(c, "pmosHV", x2, yp, 0.3, 10, P10, p2_units, {}, "vin", Y_PB[1], None, None)
+    xp2a = stack(c, "pmosHV", x2, yp, 0.3, 5, P10, p2a_units, {}, "vin", Y_PB[1], None, None)
+    x2b = xp2a + 0.8
+    xp2 = stack(c, "pmosHV", x2b, yp, 0.3, 10, P10, p2b_units, {}, "vin", Y_PB[1], None, None)
     xl0 = xp2 + 0.8 + GAP / 2
     xl1 = logic_row(c, "pmosHV", xl0, P_LOGIC, yp, Y_PB[1], "vin")
     # one pSD a group (pSD.b), the VIN tie row under them, the VIN n-well
     c.r("pSD", 0.5 - 0.18, yp - 0.4, 0.5 + 20.68 + 0.18, yp + 9 * P20 + 1.0)
-    c.r("pSD", x2 - 0.18, yp - 0.4, x2 + 10.68 + 0.18, yp + (len(p2_units) - 1) * P10 + 0.7)
+    c.r("pSD", x2 - 0.18, yp - 0.4, x2b + 10.68 + 0.18, yp + (len(p2b_units) - 1) * P10 + 0.7)
     c.r("pSD", xl0 - 0.18, yp - 0.4, xl1 + 0.18, yp + 10.4)
     tie_row(top, "ntap1", 0.5, Y_PB[0], xl1 - 0.5, 1.0)
     c.r("Metal1", 0.5, Y_PB[0], xl1, Y_PB[1])

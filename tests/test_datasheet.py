@@ -91,6 +91,14 @@ def test_status_and_pending(tmp_path):
         "unmet after three recorded attempts"
 
 
+def test_condition_words():
+    # each key in its unit, in the order given; an unknown key stays as written
+    assert ds.words("iload=0.0001 vdd=2.7") == "0.1 mA, VIN 2.7 V"
+    assert ds.words("den=6e-06 tr=2e-06") == "en 6 us after VIN 2.7 V, VIN ramp 2 us"
+    assert ds.words("tr=0.0001 den=2e-06") == "VIN ramp 100 us, en 2 us after VIN 2.7 V"
+    assert ds.words("up=1") == "up=1"
+
+
 def test_garbled_table_fails(tmp_path):
     (tmp_path / "table.md").write_text(TABLE.replace(" Status |", " State |", 1))
     with pytest.raises(ds.DatasheetError, match="header"):

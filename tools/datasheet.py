@@ -178,7 +178,9 @@ def fmt(x):
 
 
 CONDITION_WORDS = {"iload": lambda v: f"{float(v) * 1e3:g} mA", "rload": lambda v: f"{float(v):g} Ohm",
-                   "vdd": lambda v: f"VIN {float(v):g} V"}
+                   "vdd": lambda v: f"VIN {float(v):g} V",
+                   "tr": lambda v: f"VIN ramp {float(v) * 1e6:g} us",
+                   "den": lambda v: f"en {float(v) * 1e6:g} us after VIN 2.7 V"}
 
 
 def words(cond):

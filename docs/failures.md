@@ -382,6 +382,24 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   bench now takes chgtol 1e-16 C, as the guard, brownout and vinlow benches do: 11 of 11
   crossings and 3 of 3 corners ran (`signoff sim ... power`). Figures of the fix: README.md
   (the poweron rows).
+- **vdig lost while on: out still on 20 us later at ss_cold_bcs (the first whole CI run with
+  the new start-up, at 7a34976).** The crossings' brownout bench removes vdig 20 us after
+  power-up; hold then rises only once Mpa, the reference's copy, has charged a (about 55 fF on
+  the macro) to the ab inverter's threshold: 24.5 us at ss_cold_bcs (out 1.198 V at the row's
+  20 us). The old start-up had left the reference at two or three times its current 20 us
+  after power-up, so a rose within 1 us then; the guard alone (schematic) took 5 to 6 us at
+  every corner, old and new alike, with vdig lost 500 us after power-up. Fix: Mpa's fingers
+  0.3u/5u (was 0.3u/10u): out below 0.6 V 2.7 to 4.6 us after vdig's loss over the 11
+  crossings (`signoff sim signoff/crossings.toml brownout`); the guard's static current at
+  ff_hot 42.7 nA (was 34.3; 50 allowed). Mpa's stack, now of its own, moved the guard's logic
+  row, and on a 1 us VIN ramp with vdig absent hold then rose only at VIN 1.05 V at
+  ss_cold_3v6 and ss_cold_bcs (row guard_vin_first_fast: hold at 0.8 VIN from VIN 1 V): ab
+  stayed up against its coupling to hold while a followed VIN. Fix: XIn2, the NMOS of ab, 1u
+  (was 0.3u): margin 0.197 V at both (`signoff sim signoff/crossings.toml guard`).
+- **dip bench stopped at tt in the same CI run** ("timestep too small" at 3.65 us, as the guard
+  released vin_ok and the sequencer started): the bench had the default charge and
+  truncation tolerances, where the brownout bench, whose power-up it repeats, has chgtol
+  1e-16 C and trtol 1. Fix: the same options: the three corners ran.
 
 ## Benches
 
