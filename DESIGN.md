@@ -107,12 +107,31 @@ It is now two parts, each spending current only where it is needed:
   times the area, half the sigma), and the sensing PMOS is twice as wide, in less strong inversion,
   so that a given error in the sink current moves the threshold less: sigma 35 mV at tt (30
   samples), mean + 3 sigma 2.20 / 2.31 / 2.40 V at ss_cold / tt / ff_hot on the schematic (guard
-  bench, hand runs of 2026-12-25) and 2.23 / 2.35 / 2.44 V on the drawn guard (CI run at
-  16879b4; README.md), inside the 2.6 V target. The start-up no longer fires on a VIN rise: its pull-up is 0.3u/100u (tens of nA
-  at power-up, a few nA while its hold node lags a VIN step by under 1 V) against a hold-down of
-  4 reference units. The hysteresis switch takes a full logic level (two inverters after the
-  comparison) and steers its 3 units either into the sensing node or into VIN, so that the sink
-  stays saturated and the loop snaps instead of dwelling at mid-rail.
+  bench, hand runs of 2026-12-25) and 2.23 / 2.34 / 2.43 V on the drawn guard (CI run at
+  c77f582; README.md), inside the 2.6 V target. The hysteresis switch takes a full logic level
+  (two inverters after the comparison) and steers its 3 units either into the sensing node or
+  into VIN, so that the sink stays saturated and the loop snaps instead of dwelling at mid-rail.
+- **The nA reference's start-up, and the release after power-up.** The reference's nodes are the
+  ratio devices' gates, charged by nA, and relax with a time constant of tens of us, so the
+  start-up must bring the reference near its level rather than kick it past, and vin_ok must
+  not be released before it runs. Cn (216 fF) holds the start-up's node n near a third of VIN
+  while VIN rises, so its pull-up (0.3u/100u) raises xs, clamped at two Vgs; from xs a follower
+  charges h with a current drawn out of pb, so that the mirror moves only by what h takes, and a
+  second follower lifts g to about h's level, so that the self-cascode conducts. Md (4u/2u, 67
+  units of the reference's diode in W/L) takes the pull-up's current once h is within some tens
+  of mV of its level: xs falls, both followers stop and the loop runs on its own; four fingers
+  of the reference's copy then lift n to VIN within about 120 us, after which the pull-up draws
+  nothing. Md also holds xs at vss while n lags a VIN step inside the range, so that such a step
+  does not re-fire it (R-7). The slow comparison's PMOS draws its current through Mqp, a wide
+  PMOS on the mirror's gate, which carries nothing before the reference runs, so that the
+  sinks' absence cannot release vin_ok; e's capacitor (54 fF) and a drawn cell in which pb's
+  track runs between VIN tracks, not beside e's, keep e under the NMOS that reads it while VIN
+  rises fast (e reached 0.1 VIN before the reference ran, at ff_hot, 2 us ramp, on the macro).
+  After a 2 us VIN ramp from 0 with vdig present, vin_ok rises at 3.5 / 4.9 / 3.2 us at tt /
+  ss_cold / ff_hot and does not fall again (least 0.951 / 0.956 / 0.952 of vdig); on a 100 us
+  ramp it rises at VIN 2.39 / 2.33 / 2.41 V (least 0.945 / 0.954 / 0.959); an enable 4 or 6 us
+  (2 us ramp) or 2 us (100 us ramp) after VIN passes 2.7 V brings out within 2 % in 1.15 /
+  1.21 / 1.12 us (poweron bench, CI run at c77f582; README.md).
 - **Fast, biased from the bias while the regulator is enabled.** A 5u/1u PMOS with its gate on
   vdig against half an nb unit (about 1 uA at tt; nothing while the bias is off) trips at vdig +
   Vsg(Mcf at that current): 1.89 / 1.92 / 1.95 V at ss_cold / tt / ff_hot on a 1 V/ms ramp, 49 to
@@ -132,8 +151,9 @@ a VIN edge, is masked; while it is off the slow one alone decides. hold = a or n
 oke on vdig, tied low while vdig is absent. The trip lies above dropout: out is within 2 mV of
 its level when vin_ok falls at 1 V/ms (dropout, where out leaves 3 % at 3 mA, is at VIN 1.51 to
 1.73 V over seven MOS/temperature corners, hand runs with the guard held off). The budget: the
-guard draws 18 / 26 / 34 nA at ss_cold / tt / ff_hot with vdig present (50 nA allowed at ff_hot);
-the whole regulator off 39 nA at ff_hot (ioff bench; target 60 nA, row 300 nA); enabled, the fast
+guard draws 23.5 / 33.6 / 42.7 nA at ss_cold / tt / ff_hot with vdig present (50 nA allowed at
+ff_hot); the whole regulator off 53.4 nA at ff_hot (ioff bench; target 60 nA, row 300 nA; both
+from the CI run at c77f582); enabled, the fast
 comparison adds half an nb unit, about 1 uA, to Iq (one unit gave 35.0 uA at tt before the line
 feed-forward below; half a unit helps the fast and hot crossings stay under 60 uA).
 
@@ -265,14 +285,15 @@ The other four leaves are drawn the same way, each signed off alone with one row
   dummy places and the kick capacitor XMKG in the right one, with a PMOS group for its bias.
   Row: the current it takes from the gate on a 0.9 V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33
   (0.984 at each corner).
-- **guard** (`layout/guard.py`, 103.2 x 58.2 um, its width set by the two 100 um devices): the
+- **guard** (`layout/guard.py`, 103.2 x 59.7 um, its width set by the two 100 um devices): the
   ratio devices as one-finger units in columns, common centroid on M3 (D B C B K A C B C B D:
   M3, M4's four units, Mk1 and Mk2's three on h) and on M5 (the mirror's column D C B A C B A B
   C D); the vdig inverters in an n-well of their own; a and okb, which must follow VIN on a fast
-  edge through 20 fF, routed between VIN tracks, and nb between VIN tracks too (below, "Couplings
-  in the macro"; the cell is now 58.7 um high). Row: the release threshold, at most 2.7 V.
+  edge through 20 fF, routed between VIN tracks, and nb and pb between VIN tracks too (below,
+  "Couplings in the macro", and above, "Supply supervision"). Row: the release threshold, at
+  most 2.7 V.
 
-The macro (`layout/ldo.py`, 185.5 x 182.1 um, inside the 250 x 250 um target) reads the eight
+The macro (`layout/ldo.py`, 185.5 x 183.1 um, inside the 250 x 250 um target) reads the eight
 leaves' GDS, places them in a floorplan typed in the script and joins them with straight typed
 wires: linefwd at the left, the pass device right of it with the boost mirrored against its
 right edge (MG's replica fingers level with the pass device's), ea above the pass device and

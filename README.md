@@ -7,7 +7,7 @@ regulation within 3 us of its enable. Its loop is a two-stage Miller OTA whose s
 hv PMOS pass device; a wake-up boost pre-charges the pass gate while the bias starts, and a
 SystemVerilog sequencer (10 MHz, 1.2 V domain) orders bias, amplifier and boost. Every analog
 device is sg13_hv; resistors and capacitors are the kit's. Every cell is drawn, one KLayout
-script a cell under `layout/`, and the regulator itself is one drawn macro, `ldo` (185.5 x 182.1
+script a cell under `layout/`, and the regulator itself is one drawn macro, `ldo` (185.5 x 183.1
 um, `layout/ldo.py`, with a LEF for placement): every row of the regulator runs on the macro's
 extraction, the wires between the cells included. A two-part supply guard (an always-on nA part that sets
 the release, a fast VIN-low comparison biased from the bias while the regulator runs) keeps the
@@ -47,9 +47,9 @@ the sequencer's self-checking bench runs around it (`benches/seq_tb.sp`).
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone beside a copy of shared/, empty
-HOME, 2026-12-26, at commit da0b4e0 (35.4 minutes in all; the configurations side by side:
-`signoff run signoff/ldo.toml` 34.4, the crossings 26.2, the nine other configurations 0.6 to 1.4
-each). The verdict of all eleven is `SIGNOFF PASS`; signoff/pending is empty. **Every
+HOME, 2026-12-26, at commit c77f582 (72.3 minutes in all, with other simulations sharing the
+machine for most of it; the configurations side by side: `signoff run signoff/ldo.toml` 70.6,
+the crossings 56.1, the nine other configurations 1.2 to 2.8 each). The verdict of all eleven is `SIGNOFF PASS`; signoff/pending is empty. **Every
 regulator row is simulated on the drawn macro `ldo`, extracted whole** (Magic, capacitance: the
 eight leaves and the wires between them, build/signoff/ldo/netlists/); the benches of one block
 (bias, guard, shift, the model's block runs) on that leaf's extraction; the enables' kit buffers
@@ -64,27 +64,30 @@ made from the same run, has every row at each corner.
 (configurations one after another: ldo 19.3, crossings 13.4), 31.6 at 16879b4 (ldo 17.5,
 crossings 12.1), 38.8 at 469b5bf (configurations side by side, the faster line edges' runs
 added; ldo 37.9, crossings 29.4), and 35.4 at da0b4e0 (the linestep bench's 1 ms runs split into
-their own bench, the long benches' rows first, vout's runs 30 % shorter). The 30-minute aim is
-not met: the two heavy configurations are bound by the total of their simulations, about 240
+their own bench, the long benches' rows first, vout's runs 30 % shorter). The CI run that
+accepted c77f582 took 49.5 minutes (2969 s), with the poweron bench added and vout's runs
+30 % longer again (the enables wait for the guard's release after power-up); the 72.3 minutes
+of the run above are not a measure of CI time, as other simulations ran beside it. The
+30-minute aim is not met: the two heavy configurations are bound by the total of their simulations, about 240
 core-minutes, and the sign-off starts a configuration's runs in the order of its rows, the
 locked rows first (docs/failures.md, "CI took 38.8 minutes").
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Phase margin, 0.1 to 3 mA, 100 pF | >= 50 deg | 72.72 | 74.22 | 69.59 |
-| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.055 | 1.075 | 0.9909 |
+| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.055 | 1.076 | 0.9907 |
 | Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 65.89 | 69.7 | 63.39 |
-| Active quiescent current (tt) | <= 60 uA | 41.22 |  |  |
-| Power-down input current (ff_hot) | <= 300 nA |  |  | 43.36 |
-| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.192 to 1.207 | 1.192 to 1.206 | 1.192 to 1.208 |
+| Active quiescent current (tt) | <= 60 uA | 41.21 |  |  |
+| Power-down input current (ff_hot) | <= 300 nA |  |  | 53.4 |
+| Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.191 to 1.208 | 1.191 to 1.208 | 1.191 to 1.209 |
 | PSRR at 1 kHz | >= 45 dB | 75.24 | 63.58 | 58.05 |
-| Stretch: PSRR at 100 kHz | >= 25 dB | 61.74 | 58.85 | 56.35 |
-| Stretch: enable to regulation | <= 1.5 us | 1.055 | 1.075 | 0.9909 |
+| Stretch: PSRR at 100 kHz | >= 25 dB | 61.74 | 58.8 | 56.35 |
+| Stretch: enable to regulation | <= 1.5 us | 1.055 | 1.076 | 0.9907 |
 | Whole circuit, sequencer acting: worst settled error (tt) | <= 3 % | 0.1583 |  |  |
 | Whole circuit, every corner: worst settled error | <= 3 % | 0.1583 | 0.1789 | 0.1968 |
 | Gain margin | >= 10 dB | 20.07 | 21.75 | 18.88 |
 | Bias start-up | <= 500 ns | 189.1 | 216.6 | 175.5 |
-| Model against the transistors, load-step undershoot | <= 15 % | 0.7644 | 0.385 | 0.2959 |
+| Model against the transistors, load-step undershoot | <= 15 % | 0.7645 | 0.385 | 0.2959 |
 | Sequencer's bench around the model: failed checks | <= 0 | 0 |  |  |
 | Sequencer's reset test in Icarus: unknown outputs | <= 0 | 0 |  |  |
 | Sequencer through the OpenROAD flow: DRC, unrouted, antenna | <= 0 | 0 |  |  |
@@ -93,29 +96,30 @@ locked rows first (docs/failures.md, "CI took 38.8 minutes").
 
 The sequencer's bench ran 38 cases (6315 checks; the short vin_ok pulses of R-10 among them).
 Targets of the design (architecture): PM >= 55 deg on the drawn layout at every corner (69.6 deg
-at worst, ff_hot 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.075 us at worst), and
-output within ±2 % at 3 sigma: met at every corner (1.192 to 1.208 V, within 0.7 %; the
+at worst, ff_hot 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.076 us at worst), and
+output within ±2 % at 3 sigma: met at every corner (1.191 to 1.209 V, within 0.8 %; the
 amplifier's systematic offset within 2.3 mV, DESIGN.md). Both stretch rows are met at every
 corner. The model's targets: within 5 % of the transistors on undershoot (0.8 / 0.4 / 0.3 %:
 65.2 against 65.7, 69.8 against 69.5, 63.4 against 63.2 mV) and at least 20 times faster on the
-same step (its transient analysis 406 / 1199 / 646 times shorter).
+same step (its transient analysis 1799 / 874 / 586 times shorter).
 
 Rows of the project's own (same run). The supply events (R-7 to R-11, R-14): the guard's release
 over mismatch, its trip in the running regulator at 1 V/ms, 10 V/ms and 1 V/us and out's highest
 and lowest value before it, the line steps (VIN 2.7 <-> 3.6 V in 1 us, 25 us and 1 ms after
-power-up; in 600, 300 and 100 ns, R-12; 3 and 0.1 mA, sequencer acting), the load release (R-13)
-and the VIN dips; the rule script on every drawn cell and on the macro:
+power-up; in 600, 300 and 100 ns, R-12; 3 and 0.1 mA, sequencer acting), the load release (R-13),
+the VIN dips and VIN powered up from 0 with vdig present (in 2 and 100 us, then an enable); the
+rule script on every drawn cell and on the macro:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.202 | 1.201 | 1.203 |
-| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.04706 | 0.01497 | 0.07957 |
-| The same at 0.1 mA | >= 0 V | 0.04192 | 0.01278 | 0.07186 |
-| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.569 | 1.549 | 1.633 |
-| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.763 | 1.79 | 1.803 |
-| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 12.95 | 19.74 | 10.68 |
-| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 17.86 | 17.72 | 16.16 |
-| VIN first, vdig absent: input current (DR-5) | <= 300 nA | 23.19 | 15.89 | 32.99 |
+| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.04705 | 0.01495 | 0.07956 |
+| The same at 0.1 mA | >= 0 V | 0.04191 | 0.01278 | 0.07186 |
+| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.569 | 1.548 | 1.633 |
+| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.762 | 1.79 | 1.802 |
+| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 13.12 | 19.62 | 11.26 |
+| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 15.44 | 15.77 | 14.79 |
+| VIN first, vdig absent: input current (DR-5) | <= 300 nA | 22.09 | 13.51 | 31.98 |
 | Shifter rise delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 8.083 |  |
 | Shifter fall delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 5.849 |  |
 | hold forces the shifter off | >= 1 | 1 | 1 | 1 |
@@ -123,44 +127,48 @@ and the VIN dips; the rule script on every drawn cell and on the macro:
 | Guard: hold high, VIN in 1 us, vdig absent (DR-5) | >= 1 | 1 | 1 | 1 |
 | Guard: hold high, VIN in 1 ms, vdig absent (DR-5) | >= 1 | 1 | 1 | 1 |
 | Guard: release once vdig arrives | >= 1 | 1 | 1 | 1 |
-| Guard: vin_ok release VIN | <= 2.7 V | 2.219 | 2.111 | 2.307 |
-| Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 34.34 |
+| Guard: vin_ok release VIN | <= 2.7 V | 2.232 | 2.126 | 2.317 |
+| Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 42.7 |
 | en high before VIN: highest out (DR-6) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
-| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.558 | 1.534 | 1.624 |
-| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.5e-08 | 4.75e-09 | 1.18e-06 |
-| vdig lost while on: input current (DR-5) | <= 300 nA | 23.4 | 16.46 | 33.2 |
+| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.559 | 1.508 | 1.623 |
+| VIN from 0 in 2 us, en 4 and 6 us after 2.7 V: enable to within 2 %, 3 mA | <= 3 us | 1.148 | 1.207 | 1.12 |
+| VIN from 0 in 2 us: least vin_ok once risen, fraction of vdig | >= 0.9 | 0.9511 | 0.9559 | 0.9524 |
+| VIN from 0 in 100 us, en 2 us after 2.7 V: enable to within 2 %, 3 mA | <= 3 us | 1.159 | 1.206 | 1.118 |
+| VIN from 0 in 100 us: least vin_ok once risen, fraction of vdig | >= 0.9 | 0.9454 | 0.9539 | 0.9589 |
+| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.482e-08 | 4.88e-09 | 1.177e-06 |
+| vdig lost while on: input current (DR-5) | <= 300 nA | 21.7 | 14.97 | 31.68 |
 | VIN dip to 1.5 V for 5 us: highest out (R-11) | <= 1.236 V | 1.198 | 1.198 | 1.199 |
 | VIN dip to 1.5 V: ready falls | >= 1 | 1 | 1 | 1 |
-| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.561 | 1.522 | 1.629 |
+| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.558 | 1.52 | 1.626 |
 | VIN dip to 2.4 V for 5 us: highest out | <= 1.236 V | 1.202 | 1.206 | 1.2 |
 | VIN dip to 2.4 V: error from 3 us after VIN's return | <= 2 % | 0.158 | 0.1579 | 0.1545 |
-| Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 210.9 | 252.0 | 194.0 |
-| Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.282 | 2.172 | 2.372 |
-| Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.324 | 2.208 | 2.416 |
+| Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 210.9 | 252 | 194 |
+| Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.337 | 2.225 | 2.425 |
+| Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.341 | 2.226 | 2.43 |
 | vin_ok falls above dropout: out at the trip, 1 V/ms (R-11) | >= 1.164 V | 1.196 | 1.196 | 1.197 |
-| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.3091 | 0.2406 | 0.3635 |
-| Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.433 | 1.466 | 1.399 |
-| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.05435 | 0.06028 | 0.05003 |
-| Release after a trip, in the regulator | <= 2.7 V | 2.231 | 2.135 | 2.315 |
+| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.3253 | 0.2586 | 0.3769 |
+| Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.437 | 1.471 | 1.402 |
+| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.05831 | 0.06523 | 0.05358 |
+| Release after a trip, in the regulator | <= 2.7 V | 2.247 | 2.153 | 2.328 |
 | Highest out before the trip, 1 V/ms (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
 | Highest out before the trip, 10 V/ms (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
 | Lowest out before the trip, 10 V/ms (R-14) | >= 1.164 V | 1.196 | 1.195 | 1.197 |
 | Highest out before the trip, 1 V/us (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
 | Line steps 2.7 <-> 3.6 V in 1 us, 25 us after power-up: highest out (R-7) | <= 1.236 V | 1.206 | 1.21 | 1.205 |
 | Line steps: lowest out (R-7) | >= 1.164 V | 1.195 | 1.192 | 1.196 |
-| Line steps: least vin_ok, fraction of vdig (R-7) | >= 0.9 | 0.946 | 0.9547 | 0.9685 |
+| Line steps: least vin_ok, fraction of vdig (R-7) | >= 0.9 | 0.9999 | 0.9998 | 0.9999 |
 | Line steps: least ready, fraction of vdig (R-7) | >= 0.9 | 1 | 1 | 1 |
 | Line steps in 1 us 1 ms after power-up: highest out (R-7) | <= 1.236 V | 1.206 | 1.21 | 1.205 |
 | Line steps 1 ms after power-up: lowest out (R-7) | >= 1.164 V | 1.195 | 1.192 | 1.196 |
-| Line steps 1 ms after power-up: least vin_ok, fraction of vdig | >= 0.9 | 0.9999 | 0.9999 | 0.9999 |
+| Line steps 1 ms after power-up: least vin_ok, fraction of vdig | >= 0.9 | 0.9999 | 0.9998 | 0.9999 |
 | Line steps 1 ms after power-up: least ready, fraction of vdig | >= 0.9 | 1 | 1 | 1 |
 | Line steps in 600 ns (1.5 V/us): highest out (R-12) | <= 1.236 V | 1.21 | 1.217 | 1.207 |
 | Line steps in 600 ns: lowest out (R-12) | >= 1.164 V | 1.192 | 1.187 | 1.195 |
-| Line steps in 600 ns: least vin_ok, fraction of vdig | >= 0.9 | 0.944 | 0.9547 | 0.9687 |
+| Line steps in 600 ns: least vin_ok, fraction of vdig | >= 0.9 | 0.9998 | 0.9997 | 0.9999 |
 | Line steps in 600 ns: least ready, fraction of vdig | >= 0.9 | 1 | 1 | 1 |
 | Line steps in 100 ns (9 V/us): highest out (R-12) | <= 1.45 V | 1.25 | 1.265 | 1.239 |
 | Line steps in 100 ns: lowest out (R-12) | >= 0.95 V | 1.137 | 1.123 | 1.15 |
-| Line steps in 100 ns: least vin_ok, fraction of vdig | >= 0.9 | 0.9442 | 0.9547 | 0.9688 |
+| Line steps in 100 ns: least vin_ok, fraction of vdig | >= 0.9 | 0.9989 | 0.9981 | 0.9992 |
 | Line steps in 100 ns: least ready, fraction of vdig | >= 0.9 | 1 | 1 | 1 |
 | Line steps in 100 ns: highest out from 2 us after each edge | <= 1.224 V | 1.201 | 1.201 | 1.202 |
 | Line steps in 100 ns: lowest out from 2 us after each edge | >= 1.176 V | 1.198 | 1.198 | 1.198 |
@@ -184,7 +192,7 @@ and the VIN dips; the rule script on every drawn cell and on the macro:
 | Loop and psrr operating points: out (R-1) | 1.164 to 1.236 V | 1.198 to 1.201 | 1.198 to 1.201 | 1.198 to 1.202 |
 | Pass gate below VIN at those points (R-1) | >= 0.3 V | 0.6859 | 0.8127 | 0.5593 |
 | PM at ff_hot, VIN 2.7 V (R-1) | >= 50 deg |  |  | 69.42 |
-| PSRR at 1 kHz, ff_hot, VIN 2.7 V (R-1) | >= 45 dB |  |  | 65.81 |
+| PSRR at 1 kHz, ff_hot, VIN 2.7 V (R-1) | >= 45 dB |  |  | 65.8 |
 | PM at ss_cold, VIN 3.6 V (R-1) | >= 50 deg |  | 74.31 |  |
 | Amplifier tail current in the regulator (R-3) | >= 18 uA |  | 19.88 |  |
 | Model's gate capacitance over Cc (Miller split) | <= 0.333 | 0.1154 | 0.1071 | 0.127 |
@@ -194,8 +202,9 @@ crossings of process, temperature, passives, VIN and vdig): 28 of 28 rows met at
 crossing, `SIGNOFF PASS` (docs/crossings.md: that run's table, written by tools/crossings_doc.py;
 `make crossings` makes it anew). The closest: Iq 55.5 uA at ff_hot_2v7_vdiglo against 60 uA
 (the 50 uA design target is not met: DESIGN.md, "The current budget"), and the wake at 0.1 mA,
-out 1.218 V at ss_cold_bcs against 1.236 V; VIN first with vdig absent now reaches 22.2 mV (57.8
-mV before the bias cell's capacitor on eb) against 60 mV.
+out 1.218 V at ss_cold_bcs against 1.236 V; VIN first with vdig absent reaches 20.1 mV (57.8
+mV before the bias cell's capacitor on eb) against 60 mV; the off current is at most 48.2 nA
+(ff_hot_2v7_vdiglo) against 300 nA.
 
 The drawn cells and the macro, each signed off on its own in the same CI (its own
 configuration: zero DRC errors, LVS match, extracted, one row on the cell alone; the macro also
@@ -203,7 +212,7 @@ its LEF, size, pins and obstructions, by the sign-off's lef check):
 
 | cell | size | row on the cell alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ldo (macro) | 185.5 x 182.1 um | PM at 0.1 mA, 100 pF, >= 55 deg | 72.7 | 74.2 | 69.6 |
+| ldo (macro) | 185.5 x 183.1 um | PM at 0.1 mA, 100 pF, >= 55 deg | 72.7 | 74.2 | 69.6 |
 | ea | 39.2 x 57.7 um | DC gain into the pass gate, >= 40 dB; systematic offset at 0.1 and 3 mA, within ±5 mV | 45.6; 1.3, -1.7 | 44.8; 0.8, -2.0 | 45.1; 2.3, -1.7 |
 | bias | 57.8 x 27.1 um | start-up into its mirrors, <= 500 ns | 189.1 | 216.6 | 175.5 |
 | comp | 71.4 x 75.6 um | zero of Rz and Cc, 1.5 to 4 MHz | 3.01 | 3.03 | 3.28 |
@@ -211,7 +220,7 @@ its LEF, size, pins and obstructions, by the sign-off's lef check):
 | pass | 19.8 x 13.5 um | drop at 3 mA, gate at the amplifier's floor, VIN 2.7 V, <= 0.2 V (at ss_cold only) | | 0.112 | |
 | boost | 45.8 x 27.8 um | the pass device's current at the end of the boost window, 10 to 50 uA | 28.9 | 26.1 | 29.8 |
 | linefwd | 50.9 x 77.9 um | current taken from the gate on a 0.9 V/us VIN ramp over Cf dVIN/dt, 0.67 to 1.33 | 0.984 | 0.983 | 0.985 |
-| guard | 103.2 x 58.7 um | release threshold, <= 2.7 V | 2.22 | 2.11 | 2.31 |
+| guard | 103.2 x 59.7 um | release threshold, <= 2.7 V | 2.23 | 2.13 | 2.32 |
 
 ![ldo macro](docs/layout_ldo.png)
 
