@@ -67,7 +67,7 @@ The sequencer, `seq` (rtl/seq.sv), in the vdig domain:
 | en | input | 0 / vdig | enable (taken with vin_ok through a two-flop synchroniser) |
 | vin_ok | input | 0 / vdig | from the regulator's guard |
 | en_bias, en_amp, boost | output | 0 / vdig | to the regulator, in that order; boost falls after en_amp rises |
-| ready | output | 0 / vdig | 24 cycles after the synchronised enable; falls at once with en or vin_ok |
+| ready | output | 0 / vdig | 24 cycles after the synchronised enable; falls at once with vin_ok low, and two to three clock periods after en falls |
 
 ## Operating conditions
 
