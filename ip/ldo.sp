@@ -17,8 +17,12 @@ Xls_boost vin vdig vss boost   hold bo  bob  ls
 * bias, error amplifier and its line feed-forward, compensation, pass device, boost
 Xbias  vin vss eb ebb nb bias
 Xea    vin vss fb vref gate nb ea_en ea_enb ea
-* line feed-forward: the current Cc needs while the gate follows a VIN ramp
-Xlff   vin vss gate vref nb ea_en ea_enb linefwd
+* line feed-forward: the current Cc needs while the gate follows a VIN ramp. On the bias's
+* enable, not the amplifier's: at its enable it charges its 3.6 pF from the gate (nf from vss
+* to about 0.7 V), which must be over while the boost still holds the gate; drawn at the
+* boost's release, that charge drives the gate past its level and a partly charged out far
+* above 1.2 V (reenable bench)
+Xlff   vin vss gate vref nb eb ebb linefwd
 Xcomp  gate out vss comp
 Xpass  vin gate out eb pass
 Xboost vin vss gate nb bo bob boost

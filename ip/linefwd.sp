@@ -4,7 +4,8 @@
 *   ref    - the 1.2 V reference; not used inside since XMF's gate is biased by its own
 *            replica stack (kept so that the amplifier's ports stand; no current)
 *   nb     - the bias's NMOS diode (w=2u l=2u at I_unit, 2 uA at tt)
-*   en/enb - the amplifier's VIN-level enable (from its level shifter)
+*   en/enb - the bias's VIN-level enable (from its level shifter), so that the cell starts
+*            with the bias, while the boost holds the gate (ip/ldo.sp)
 * On a VIN ramp the pass gate must rise with VIN while out stays put, so Cc needs
 * Cc*dVIN/dt (3.2 uA at 0.9 V/us). The 5T amplifier gives that only from an input error of
 * Cc*dVIN/dt/gm1, about 58 mV (linestep bench: out moved 50 to 76 mV on a 2.7 <-> 3.6 V
@@ -66,8 +67,8 @@ XMAR nr   nr   vss  vss sg13_hv_nmos w=5u l=4u ng=1  ; replica of one XMSF finge
 * (the common-gate row's right end, where a dummy stood). en's edge (0 to VIN in ns) puts vg
 * near its level at once, where I_r alone took ~100 ns, so that nf rises to Vgs(XMSF) while
 * the boost still holds the gate. Without it the wake at 0.1 mA, ss_cold, overshot to
-* 1.2357 V (wake bench, extracted macro; 1.203 V with it, 4u/1u to 5u/4u alike); any excess
-* on vg bleeds through the XMFR/XMAR diodes
+* 1.2357 V (wake bench, extracted macro, with the cell then on the amplifier's enable; 1.203
+* V with it, 4u/1u to 5u/4u alike); any excess on vg bleeds through the XMFR/XMAR diodes
 XMKG vg   en   vg   vss sg13_hv_nmos w=4u l=1u ng=1
 * pb to VIN while disabled (XMPV off, no current into vg); minimum size, off while enabled
 XMPBO pb  en   vin  vin sg13_hv_pmos w=0.5u l=0.45u ng=1

@@ -248,7 +248,7 @@ for net in ("vin_ok", "vdig"):                     # straight up to their pins
     wire(4, (x, y), (x, H - RING))
     pin(net, 4, x - 0.15, H - RING, x + 0.15, H)
 
-# --- eb: ls_bias.y -> bias.en -> Metal3 riser (guard.en joins it) -> pass.en ---------------
+# --- eb: ls_bias.y -> bias.en -> Metal3 riser (guard.en joins it) -> pass.en, linefwd.en ----
 e_b = bia.at(51.2, 4.0)
 e_ls = (e_b[0], ls_bia.pin("y")[1])
 kit.pad_stack(top, e_ls, 2, 3, bare=(2,))
@@ -264,13 +264,35 @@ wire(4, (X_EB, ye3), (X_EB, ye4))
 kit.pad_stack(top, (X_EB, ye4), 2, 4)
 p_en = pas.pin("en")
 wire(2, (X_EB, ye4), (X_EB, p_en[1]), p_en)
+# linefwd.en: its left edge, a Metal3 riser beside it, Metal4 east in the band over linefwd
+# and ea to the riser above
+x_le, y_le = lff.box.left - 1.5, Y_MID + 6.5
+r = lff.pin("en")
+track(2, r, x_le)
+kit.pad_stack(top, (x_le, r[1]), 2, 3, bare=(2,))
+wire(3, (x_le, r[1]), (x_le, y_le))
+kit.pad_stack(top, (x_le, y_le), 3, 4)
+wire(4, (x_le, y_le), (X_EB, y_le))
+kit.pad_stack(top, (X_EB, y_le), 3, 4)
 
-# --- ebb: ls_bias.yb straight down to bias.enb ---------------------------------------------
+# --- ebb: ls_bias.yb straight down to bias.enb; on to linefwd.enb: Metal4 west across the
+# bias at its y 1.5 (clear of its Metal4 via stacks at y -0.85 and 3.64), then the Metal3
+# riser beside linefwd's left edge ------------------------------------------------------------
 b_b = bia.at(46.5, 3.5)
 b_ls = (b_b[0], ls_bia.pin("yb")[1])
 kit.pad_stack(top, b_ls, 2, 3, bare=(2,))
 wire(3, b_ls, b_b)
 kit.pad_stack(top, b_b, 2, 3, bare=(2,))
+b_lo = bia.at(46.5, 1.5)
+wire(3, b_b, b_lo)
+kit.pad_stack(top, b_lo, 3, 4)
+x_lb = lff.box.left - 2.5                           # linefwd's enb riser
+wire(4, b_lo, (x_lb, b_lo[1]))
+kit.pad_stack(top, (x_lb, b_lo[1]), 3, 4)
+r = lff.pin("enb")
+track(2, r, x_lb)
+kit.pad_stack(top, (x_lb, r[1]), 2, 3, bare=(2,))
+wire(3, (x_lb, r[1]), (x_lb, b_lo[1]))
 
 # --- hold: guard -> Metal4 under the shifters -> each shifter's hold track -----------------
 yh = (bia.box.top + ls_amp.box.bottom) / 2
@@ -297,9 +319,8 @@ for s, net in ((ls_amp, "en_amp"), (ls_bst, "boost"), (ls_bia, "en_bias")):
     wire(3, p, (p[0], H - RING))
     pin(net, 3, p[0] - 0.15, H - RING, p[0] + 0.15, H)
 
-# --- ea_en, ea_enb: ls_amp -> Metal5 down over bias -> Metal4 to ea and to linefwd's edge --
-for net, lsn, y, xl in (("en", "y", Y_MID + 9.5, lff.box.left - 1.5),
-                        ("enb", "yb", Y_MID + 8.5, lff.box.left - 2.5)):
+# --- ea_en, ea_enb: ls_amp -> Metal5 down over bias -> Metal4 to ea ------------------------
+for net, lsn, y in (("en", "y", Y_MID + 9.5), ("enb", "yb", Y_MID + 8.5)):
     p = ls_amp.at(3.5 if lsn == "y" else -3.5, ls_amp.pins[lsn][2])
     kit.pad_stack(top, p, 2, 5, bare=(2,))
     wire(5, p, (p[0], y))
@@ -310,12 +331,7 @@ for net, lsn, y, xl in (("en", "y", Y_MID + 9.5, lff.box.left - 1.5),
         kit.pad_stack(top, q, 3, 4, bare=(3,))
     else:                                           # ea's enb pad (Metal1)
         kit.pad_stack(top, q, 1, 4, bare=(1,))
-    wire(4, (xl, y), (q[0], y), q)
-    r = lff.pin(net)                                # linefwd's left edge
-    track(2, r, xl)
-    kit.pad_stack(top, (xl, r[1]), 2, 3, bare=(2,))
-    wire(3, (xl, r[1]), (xl, y))
-    kit.pad_stack(top, (xl, y), 3, 4)
+    wire(4, (p[0], y), (q[0], y), q)
 
 # --- bo, boostb: ls_boost -> Metal5 down over bias -> Metal4 -> Metal3 in the ea-comp gap ->
 # Metal4 to the boost's far edge ------------------------------------------------------------

@@ -96,6 +96,8 @@ def test_condition_words():
     assert ds.words("iload=0.0001 vdd=2.7") == "0.1 mA, VIN 2.7 V"
     assert ds.words("den=6e-06 tr=2e-06") == "en 6 us after VIN 2.7 V, VIN ramp 2 us"
     assert ds.words("tr=0.0001 den=2e-06") == "VIN ramp 100 us, en 2 us after VIN 2.7 V"
+    assert ds.words("toff=5e-07") == "0.5 us off"
+    assert ds.words("toff=2e-06 rload=12000") == "2 us off, 12000 Ohm"
     assert ds.words("up=1") == "up=1"
 
 

@@ -180,7 +180,8 @@ def fmt(x):
 CONDITION_WORDS = {"iload": lambda v: f"{float(v) * 1e3:g} mA", "rload": lambda v: f"{float(v):g} Ohm",
                    "vdd": lambda v: f"VIN {float(v):g} V",
                    "tr": lambda v: f"VIN ramp {float(v) * 1e6:g} us",
-                   "den": lambda v: f"en {float(v) * 1e6:g} us after VIN 2.7 V"}
+                   "den": lambda v: f"en {float(v) * 1e6:g} us after VIN 2.7 V",
+                   "toff": lambda v: f"{float(v) * 1e6:g} us off"}
 
 
 def words(cond):

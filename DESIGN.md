@@ -88,6 +88,20 @@ Each output reaches the VIN domain through a kit buffer (sg13g2_buf_1) and a lev
 (`ip/ls.sp`), and a guard cell (`ip/guard.sp`, below) holds the shifters off while vdig is absent
 or VIN is low (DR-5, DR-6). In ngspice the sequencer runs through d_cosim with Verilator.
 
+**A re-enable with out still charged.** At 0.1 mA out decays through the load with a time
+constant of 1.2 us, so an enable after a short off time finds it partly charged (about 1.0 V
+after 0.5 us off, 0.3 V after 2 us). The line feed-forward (below, "Line transients") starts by
+charging its 3.6 pF: nf rises from vss to about 0.7 V through XMF, whose drain is the gate, so
+that charge is taken from the gate. The cell therefore takes the bias's enable: the charge is
+drawn in the 400 ns while the boost holds the gate (its replica diode supplies it), and the
+amplifier meets the gate at the boost's level. Drawn at the boost's release instead, it drives
+the gate some 0.3 V past its level within 10 ns, faster than Rz lets Cc pull it back, and a
+partly charged out overshoots by hundreds of mV (docs/failures.md). Out's highest value after
+0.5 and 2 us off is 1.2024 / 1.2017 / 1.2045 V at tt / ss_cold / ff_hot (reenable bench,
+extracted macro, `signoff sim` runs; the CI figures are in README.md), and the wake from a
+discharged out at 3 mA takes 1.11 / 1.23 / 1.02 us, the boost's pre-charge margin 51 / 24 / 81
+mV at 3 mA and 42 / 12 / 73 mV at 0.1 mA (wake bench, the same runs).
+
 ## Supply supervision
 
 The guard (`ip/guard.sp`, ports `vin vdig vss hold vin_ok en nb`) must hold the shifters off while
@@ -176,7 +190,7 @@ first, did not: the pass gate must rise with VIN while Cc ties it to out, and th
 Cc dVIN/dt that Cc then needs (3.2 uA at 0.9 V/us) only from an input error of that over gm1,
 about 58 mV (+51 to +76 mV on the rise, -48 to -76 mV on the fall over the corners; the same
 transient made the shallow dip's overshoot). A line feed-forward (`ip/linefwd.sp`, a cell beside
-the drawn amplifier, on the amplifier's own ports) supplies it instead: a 3.6 pF cmim (Cc plus the
+the drawn amplifier, on the gate, nb and the bias's enable) supplies it instead: a 3.6 pF cmim (Cc plus the
 pass device's Cgd and the wire) from VIN into the source of a common-gate NMOS whose drain is the
 pass gate, so that Cf dVIN/dt reaches the gate as that much less sink, with no input error. The
 first cell (class A: XMSF a fixed sink of 3.7 / 5.3 / 7.5 uA from nb at ss_cold / tt / ff_hot,
@@ -191,8 +205,9 @@ at any slope: on a fast rise XMF turns off and the whole Cf dVIN/dt comes back t
 return; on a fast fall XMF carries it; nf moves only by the Vgs that XMSF needs and returns
 within about 100 ns, and at DC the return and XMF cancel whatever their bias. XMF's gate comes
 from a replica stack (one finger each of XMF and XMSF at I_r, 5/8 of an nb unit, through XMSB),
-kicked by a 4u/1u MOS capacitor from en so that nf charges while the boost still holds the gate
-(without it, out reached 1.2357 V in the wake at ss_cold, 0.1 mA). On the drawn macro out stays
+kicked by a 4u/1u MOS capacitor from its enable so that nf charges while the boost still holds
+the gate (without it, out reached 1.2357 V in the wake at ss_cold, 0.1 mA, with the cell then on
+the amplifier's enable; why the enable is now the bias's: "A re-enable with out still charged"). On the drawn macro out stays
 within 1.164 to 1.236 V up to 4.5 / 3 / 3 V/us at tt / ss_cold / ff_hot (the linestep deck with
 200, 250 and 300 ns edges, hand runs with the first ea; at ff_hot, 0.1 mA the band's top
 limits, 1.2388 V at 250 ns), so its capacity is at least twice the 1.5 V/us that the rows ask
@@ -300,7 +315,8 @@ right edge (MG's replica fingers level with the pass device's), ea above the pas
 comp right of ea (mirrored, Rz's column facing ea), bias above linefwd, the three shifters at
 the top left and the guard at the top right. The gate node's spine is the pass device's Metal1
 gate bus (linefwd at one end, the boost at the other, one Metal4 riser to ea and comp); nb is
-one Metal5 trunk over ea. VIN and out leave as 3 and 4 um Metal3 straps, vss is a 2 um Metal1
+one Metal5 trunk over ea. linefwd's two enables rise beside its left edge to eb (in the band over linefwd
+and ea) and to ebb (across the bias, clear of its via stacks). VIN and out leave as 3 and 4 um Metal3 straps, vss is a 2 um Metal1
 ring over a substrate tie row, and every port is a labelled pin at the edge; `layout/ldo.py`
 also writes the LEF (size, pins, obstructions), which the sign-off's lef check reads
 (signoff/macro.toml, with one row, PM at 0.1 mA on the macro alone, at least 55 deg). The

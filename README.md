@@ -113,6 +113,7 @@ rule script on every drawn cell and on the macro:
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.202 | 1.201 | 1.203 |
+| Re-enable at 0.1 mA after 0.5 and 2 us off: highest out (DR-1) | <= 1.236 V | | | |
 | Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.04705 | 0.01495 | 0.07956 |
 | The same at 0.1 mA | >= 0 V | 0.04191 | 0.01278 | 0.07186 |
 | ready after regulation, 3 mA (DR-6) | >= 0 us | 1.569 | 1.548 | 1.633 |

@@ -45,7 +45,7 @@ The regulator, `ldo` (ip/ldo.sp), in its port order:
 | vref | input | 1.2 V | reference, from a source of about 1 kOhm with 1 pF at the pin |
 | fb | input | out | Kelvin sense of out (an amplifier gate); tie to out at the load |
 | out | output | 1.2 V, 0.1 to 3 mA | regulated output, 100 pF on-chip load |
-| en_bias | input | 0 / vdig | enables the bias and releases the pass gate's pull-up |
+| en_bias | input | 0 / vdig | enables the bias and the line feed-forward, and releases the pass gate's pull-up |
 | en_amp | input | 0 / vdig | enables the error amplifier |
 | boost | input | 0 / vdig | the boost pre-charges the pass gate while high |
 | vin_ok | output | 0 / vdig | VIN is in its working range, vdig present and the guard's nA reference running (guard); once risen, high while VIN stays in range |

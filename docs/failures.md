@@ -580,3 +580,19 @@ extracted macro (2026-12-25), each cured and checked by `signoff sim` of the row
   direction (rows linestep_slow_*), the line-step rows lead ldo.toml's own rows and the power
   and brownout rows lead crossings.toml's, and vout's runs end at 7 us (its mean over 6 to 7
   us is within 7 uV of 8 to 10 us); the figure after is in README.md.
+
+## Re-enable with out still charged
+
+- **out reached 1.54 V on a re-enable at 0.1 mA after 0.5 us off (ss_cold; 1.31 V after 2 us
+  off, 1.237 V at tt after 0.5 us; reenable bench, extracted macro, `signoff sim`).** The wake
+  had been designed and checked only from a discharged out. Cause: the line feed-forward was on
+  the amplifier's enable, and at its start it charges its 3.6 pF (nf from vss to about 0.7 V)
+  from the gate through XMF. That charge came at the boost's release: the gate fell from 1.69 to
+  1.34 V within 10 ns (Vsg 1.36 V against 0.81 V in regulation), faster than Rz lets Cc pull it
+  back, and out, already at 0.87 V, ran to 1.54 V in about 40 ns; with 0.1 mA to discharge
+  100 pF it then dipped to 1.08 V. From 0 V the same charge only hastened the wake, so the wake
+  rows held. Fix: linefwd takes the bias's enable (ip/ldo.sp, and its two enable wires in
+  layout/ldo.py now join eb and ebb), so that nf charges while the boost still holds the gate:
+  1.2017 / 1.2014 V at ss_cold after 0.5 / 2 us off, 1.2024 V at tt, 1.2045 V at ff_hot (the
+  same benches). The wake at 3 mA is slower by the same token (1.23 us at ss_cold, 1.08 us
+  before), inside the 1.5 us stretch row. Figures of the CI run: README.md.

@@ -43,6 +43,7 @@ whole, at tt, ss_cold and ff_hot); the figures and the run are in README.md.
 | Lesser (drawn regulator): out reaches 1.144 V during the load step at ff_hot | row `undershoot` (at most 250 mV) at every corner | met |
 | Lesser (drawn regulator): en toggled during the boost and after ready | the reviewer's runs found no fault (the sequence restarts from cycle 0 with the boost, out at most 1.205 V); `seq_tb` case "falls" (en raised, dropped at each cycle 0 to 24 of the sequence and raised again, on the regulator's model, row `seq_bench`); no transistor-level bench repeats the reviewer's runs | no fault found; the transistor-level case not rerun |
 | VIN powered up fast: vin_ok released before the guard's nA reference ran, then low for 8 to 18 us | `ip/guard.sp` start-up that lands the reference at its level; release only once it runs; rows `poweron_enable`, `poweron_vin_ok`, `poweron_slow_*` | met |
+| Re-enable at 0.1 mA after a short off time: out to 1.54 V at ss_cold | the line feed-forward on the bias's enable, its start over while the boost holds the gate; row `reenable_overshoot` (0.5 and 2 us off) | met |
 | MR-1 quiescent current at the fast, hot crossing, with the modes' reference and limit to come | crossings row `iq` (at most 60 uA at every crossing): 55.5 uA at worst (ff_hot_2v7_vdiglo, CI run at c77f582; 57.2 before the class-AB feed-forward); where the current goes and four attempts at the bias's spread in DESIGN.md, "The current budget", and docs/failures.md | 60 uA row met; the 50 uA design target not met; the modes are not built |
 | MR-2 trim code 0 at one end of the range | the trimmed reference is not built yet | open: not built |
 | MR-3 VIN steps pass through the reference | the internal reference is not built yet; the line-step rows hold with the bench's reference | open: not built |
