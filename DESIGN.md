@@ -515,6 +515,7 @@ same L), gave the same offset within 0.6 mV but let the wake-up overshoot: while
 the diode side carries nothing and d1 sits at VIN, and when out first reaches ref the mirror
 turns on only once d1 has fallen by about 1.2 V, later with four times the gate area on it; at
 the ss_cold_bcs crossing, 0.1 mA, out reached 1.268 V (docs/failures.md). 8u/2u has half that
-gate area (twice the first units'): 1.218 V there. The cell is 39.15 x 57.65 um, as before; PM at 0.1 mA is 69.6
+gate area (twice the first units'): 1.218 V there, and 1.204 V since the line feed-forward
+takes the bias's enable (CI run at ac9a267). The cell is 39.15 x 57.65 um, as before; PM at 0.1 mA is 69.6
 deg at ff_hot (73.3 before, 66.3 with 8u/4u), and PSRR at 1 kHz, ff_hot, 0.1 mA is 58.0 dB (49.4
 before; the 56 dB target met). The table above is the first cell's.

@@ -47,9 +47,9 @@ the sequencer's self-checking bench runs around it (`benches/seq_tb.sp`).
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone beside a copy of shared/, empty
-HOME, 2026-12-26, at commit c77f582 (72.3 minutes in all, with other simulations sharing the
-machine for most of it; the configurations side by side: `signoff run signoff/ldo.toml` 70.6,
-the crossings 56.1, the nine other configurations 1.2 to 2.8 each). The verdict of all eleven is `SIGNOFF PASS`; signoff/pending is empty. **Every
+HOME, 2026-12-26, at commit ac9a267 (68.9 minutes in all, nothing else running; the
+configurations side by side: `signoff run signoff/ldo.toml` 67.4, the crossings 52.5, the nine
+other configurations 0.9 to 2.3 each). The verdict of all eleven is `SIGNOFF PASS`; signoff/pending is empty. **Every
 regulator row is simulated on the drawn macro `ldo`, extracted whole** (Magic, capacitance: the
 eight leaves and the wires between them, build/signoff/ldo/netlists/); the benches of one block
 (bias, guard, shift, the model's block runs) on that leaf's extraction; the enables' kit buffers
@@ -66,28 +66,29 @@ crossings 12.1), 38.8 at 469b5bf (configurations side by side, the faster line e
 added; ldo 37.9, crossings 29.4), and 35.4 at da0b4e0 (the linestep bench's 1 ms runs split into
 their own bench, the long benches' rows first, vout's runs 30 % shorter). The CI run that
 accepted c77f582 took 49.5 minutes (2969 s), with the poweron bench added and vout's runs
-30 % longer again (the enables wait for the guard's release after power-up); the 72.3 minutes
-of the run above are not a measure of CI time, as other simulations ran beside it. The
-30-minute aim is not met: the two heavy configurations are bound by the total of their simulations, about 240
+30 % longer again (the enables wait for the guard's release after power-up); the run above,
+with the reenable bench added as well, took 68.9 minutes on this machine (a run of c77f582 here
+took 72.3 minutes with other simulations beside it, so the two machines' times are not
+compared here). The 30-minute aim is not met: the two heavy configurations are bound by the total of their simulations, about 240
 core-minutes, and the sign-off starts a configuration's runs in the order of its rows, the
 locked rows first (docs/failures.md, "CI took 38.8 minutes").
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Phase margin, 0.1 to 3 mA, 100 pF | >= 50 deg | 72.72 | 74.22 | 69.59 |
-| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.055 | 1.076 | 0.9907 |
+| Enable to within 2 %, 3 mA, sequencer acting | <= 3 us | 1.112 | 1.234 | 1.017 |
 | Undershoot, 0.1 to 3 mA in 1 us | <= 250 mV | 65.89 | 69.7 | 63.39 |
 | Active quiescent current (tt) | <= 60 uA | 41.21 |  |  |
 | Power-down input current (ff_hot) | <= 300 nA |  |  | 53.4 |
 | Output, line and load, mean +- 3 sigma of 30 mismatch samples | 1.164 to 1.236 V | 1.191 to 1.208 | 1.191 to 1.208 | 1.191 to 1.209 |
 | PSRR at 1 kHz | >= 45 dB | 75.24 | 63.58 | 58.05 |
 | Stretch: PSRR at 100 kHz | >= 25 dB | 61.74 | 58.8 | 56.35 |
-| Stretch: enable to regulation | <= 1.5 us | 1.055 | 1.076 | 0.9907 |
+| Stretch: enable to regulation | <= 1.5 us | 1.112 | 1.234 | 1.017 |
 | Whole circuit, sequencer acting: worst settled error (tt) | <= 3 % | 0.1583 |  |  |
 | Whole circuit, every corner: worst settled error | <= 3 % | 0.1583 | 0.1789 | 0.1968 |
 | Gain margin | >= 10 dB | 20.07 | 21.75 | 18.88 |
 | Bias start-up | <= 500 ns | 189.1 | 216.6 | 175.5 |
-| Model against the transistors, load-step undershoot | <= 15 % | 0.7645 | 0.385 | 0.2959 |
+| Model against the transistors, load-step undershoot | <= 15 % | 0.7639 | 0.3847 | 0.2966 |
 | Sequencer's bench around the model: failed checks | <= 0 | 0 |  |  |
 | Sequencer's reset test in Icarus: unknown outputs | <= 0 | 0 |  |  |
 | Sequencer through the OpenROAD flow: DRC, unrouted, antenna | <= 0 | 0 |  |  |
@@ -96,12 +97,12 @@ locked rows first (docs/failures.md, "CI took 38.8 minutes").
 
 The sequencer's bench ran 38 cases (6315 checks; the short vin_ok pulses of R-10 among them).
 Targets of the design (architecture): PM >= 55 deg on the drawn layout at every corner (69.6 deg
-at worst, ff_hot 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.076 us at worst), and
+at worst, ff_hot 0.1 mA, on the macro), enable <= 1.5 us at every corner (1.234 us at worst), and
 output within ±2 % at 3 sigma: met at every corner (1.191 to 1.209 V, within 0.8 %; the
 amplifier's systematic offset within 2.3 mV, DESIGN.md). Both stretch rows are met at every
 corner. The model's targets: within 5 % of the transistors on undershoot (0.8 / 0.4 / 0.3 %:
 65.2 against 65.7, 69.8 against 69.5, 63.4 against 63.2 mV) and at least 20 times faster on the
-same step (its transient analysis 1799 / 874 / 586 times shorter).
+same step (its transient analysis 824 / 778 / 822 times shorter).
 
 Rows of the project's own (same run). The supply events (R-7 to R-11, R-14): the guard's release
 over mismatch, its trip in the running regulator at 1 V/ms, 10 V/ms and 1 V/us and out's highest
@@ -112,14 +113,14 @@ rule script on every drawn cell and on the macro:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.202 | 1.201 | 1.203 |
-| Re-enable at 0.1 mA after 0.5 and 2 us off: highest out (DR-1) | <= 1.236 V | | | |
-| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.04705 | 0.01495 | 0.07956 |
-| The same at 0.1 mA | >= 0 V | 0.04191 | 0.01278 | 0.07186 |
-| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.569 | 1.548 | 1.633 |
-| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.762 | 1.79 | 1.802 |
-| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 13.12 | 19.62 | 11.26 |
-| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 15.44 | 15.77 | 14.79 |
+| Wake at 0.1 mA: highest out (DR-1) | <= 1.236 V | 1.202 | 1.201 | 1.204 |
+| Re-enable at 0.1 mA after 0.5 and 2 us off: highest out (DR-1) | <= 1.236 V | 1.202 | 1.202 | 1.204 |
+| Boost pre-charge margin over the pass device's 10 uA threshold, 3 mA | >= 0 V | 0.05082 | 0.02414 | 0.08079 |
+| The same at 0.1 mA | >= 0 V | 0.04217 | 0.01206 | 0.07286 |
+| ready after regulation, 3 mA (DR-6) | >= 0 us | 1.512 | 1.389 | 1.607 |
+| ready after regulation, 0.1 mA (DR-6) | >= 0 us | 1.739 | 1.674 | 1.796 |
+| Enables follow the sequencer, summed disagreement (DR-7) | <= 100 ns | 15.67 | 22.52 | 12.95 |
+| VIN first, vdig absent: highest out (DR-5) | <= 60 mV | 17.49 | 18.61 | 16.21 |
 | VIN first, vdig absent: input current (DR-5) | <= 300 nA | 22.09 | 13.51 | 31.98 |
 | Shifter rise delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 8.083 |  |
 | Shifter fall delay, ss_cold, VIN 3.6 V | <= 20 ns |  | 5.849 |  |
@@ -131,25 +132,25 @@ rule script on every drawn cell and on the macro:
 | Guard: vin_ok release VIN | <= 2.7 V | 2.232 | 2.126 | 2.317 |
 | Guard: static VIN current, vdig present (ff_hot) | <= 50 nA |  |  | 42.7 |
 | en high before VIN: highest out (DR-6) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
-| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.559 | 1.508 | 1.623 |
-| VIN from 0 in 2 us, en 4 and 6 us after 2.7 V: enable to within 2 %, 3 mA | <= 3 us | 1.148 | 1.207 | 1.12 |
-| VIN from 0 in 2 us: least vin_ok once risen, fraction of vdig | >= 0.9 | 0.9511 | 0.9559 | 0.9524 |
-| VIN from 0 in 100 us, en 2 us after 2.7 V: enable to within 2 %, 3 mA | <= 3 us | 1.159 | 1.206 | 1.118 |
-| VIN from 0 in 100 us: least vin_ok once risen, fraction of vdig | >= 0.9 | 0.9454 | 0.9539 | 0.9589 |
-| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.482e-08 | 4.88e-09 | 1.177e-06 |
-| vdig lost while on: input current (DR-5) | <= 300 nA | 21.7 | 14.97 | 31.68 |
+| en high before VIN: ready after regulation (DR-6) | >= 0 us | 1.487 | 1.331 | 1.587 |
+| VIN from 0 in 2 us, en 4 and 6 us after 2.7 V: enable to within 2 %, 3 mA | <= 3 us | 1.205 | 1.365 | 1.146 |
+| VIN from 0 in 2 us: least vin_ok once risen, fraction of vdig | >= 0.9 | 0.9543 | 0.9551 | 0.9516 |
+| VIN from 0 in 100 us, en 2 us after 2.7 V: enable to within 2 %, 3 mA | <= 3 us | 1.226 | 1.366 | 1.149 |
+| VIN from 0 in 100 us: least vin_ok once risen, fraction of vdig | >= 0.9 | 0.9595 | 0.9591 | 0.9575 |
+| vdig lost while on: out 20 us later (DR-5) | <= 0.06 V | 1.466e-08 | 4.925e-09 | 1.177e-06 |
+| vdig lost while on: input current (DR-5) | <= 300 nA | 21.7 | 14.96 | 31.68 |
 | VIN dip to 1.5 V for 5 us: highest out (R-11) | <= 1.236 V | 1.198 | 1.198 | 1.199 |
 | VIN dip to 1.5 V: ready falls | >= 1 | 1 | 1 | 1 |
-| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.558 | 1.52 | 1.626 |
+| VIN dip to 1.5 V: ready after regulation | >= 0 us | 1.502 | 1.382 | 1.598 |
 | VIN dip to 2.4 V for 5 us: highest out | <= 1.236 V | 1.202 | 1.206 | 1.2 |
 | VIN dip to 2.4 V: error from 3 us after VIN's return | <= 2 % | 0.158 | 0.1579 | 0.1545 |
 | Bias start-up, 30 mismatch samples, every sample | <= 500 ns | 210.9 | 252 | 194 |
 | Guard release, 30 mismatch samples, every sample | <= 2.7 V | 2.337 | 2.225 | 2.425 |
 | Guard release, mean + 3 sigma of 30 samples (R-8) | <= 2.7 V | 2.341 | 2.226 | 2.43 |
 | vin_ok falls above dropout: out at the trip, 1 V/ms (R-11) | >= 1.164 V | 1.196 | 1.196 | 1.197 |
-| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.3253 | 0.2586 | 0.3769 |
+| Guard hysteresis in the regulator, 1 V/ms | >= 0 V | 0.3253 | 0.2586 | 0.3768 |
 | Guard hysteresis in the regulator, 1 V/us | >= 0 V | 1.437 | 1.471 | 1.402 |
-| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.05831 | 0.06523 | 0.05358 |
+| Trip at 1 V/us below the 1 V/ms trip by (R-11) | <= 0.1 V | 0.05834 | 0.06527 | 0.0536 |
 | Release after a trip, in the regulator | <= 2.7 V | 2.247 | 2.153 | 2.328 |
 | Highest out before the trip, 1 V/ms (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
 | Highest out before the trip, 10 V/ms (R-14) | <= 1.236 V | 1.198 | 1.198 | 1.198 |
@@ -203,7 +204,7 @@ crossings of process, temperature, passives, VIN and vdig): 28 of 28 rows met at
 crossing, `SIGNOFF PASS` (docs/crossings.md: that run's table, written by tools/crossings_doc.py;
 `make crossings` makes it anew). The closest: Iq 55.5 uA at ff_hot_2v7_vdiglo against 60 uA
 (the 50 uA design target is not met: DESIGN.md, "The current budget"), and the wake at 0.1 mA,
-out 1.218 V at ss_cold_bcs against 1.236 V; VIN first with vdig absent reaches 20.1 mV (57.8
+out 1.204 V at ss_cold_bcs against 1.236 V; VIN first with vdig absent reaches 23.7 mV (57.8
 mV before the bias cell's capacitor on eb) against 60 mV; the off current is at most 48.2 nA
 (ff_hot_2v7_vdiglo) against 300 nA.
 

@@ -11,11 +11,11 @@ Verdict of the run: `SIGNOFF PASS crossings: 2 passed; not applicable: logic, li
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VIN first with vdig absent: out stays near 0 | at most 60 | 20.064 | mV | ss_cold_bcs | 11.119 | 20.064 | met |
-| VIN first with vdig absent: input current within the off limit | at most 300 | 27.803 | nA | ff_hot_wcs | 12.967 | 27.803 | met |
+| VIN first with vdig absent: out stays near 0 | at most 60 | 23.745 | mV | ss_cold_bcs | 12.199 | 23.745 | met |
+| VIN first with vdig absent: input current within the off limit | at most 300 | 27.803 | nA | ff_hot_2v7 | 12.967 | 27.803 | met |
 | en high before VIN: out never above 1.236 V | at most 1.236 | 1.1983 | V | sf_cold | 1.1977 | 1.1983 | met |
-| en high before VIN: ready after regulation | at least 0 | 1.4086 | us | ff_hot_wcs | 1.4086 | 1.6838 | met |
-| vdig removed while on: out below 5 % 20 us later | at most 0.06 | 8.9468e-07 | V | ff_hot_2v7 | 4.5911e-09 | 8.9468e-07 | met |
+| en high before VIN: ready after regulation | at least 0 | 1.331 | us | ss_cold_2v7 | 1.331 | 1.5868 | met |
+| vdig removed while on: out below 5 % 20 us later | at most 0.06 | 8.9453e-07 | V | ff_hot_2v7 | 4.6272e-09 | 8.9453e-07 | met |
 | Level shifter rise delay (architecture: <= 20 ns) | at most 20 | 8.3925 | ns | ss_cold_2v7 | 5.2937 | 8.3925 | met |
 | Level shifter fall delay | at most 20 | 5.849 | ns | ss_cold_3v6 | 1.353 | 5.849 | met |
 | hold forces the shifter's output to 0 while its input is high | at least 1 | 1 |  | ss_cold_2v7 | 1 | 1 | met |
@@ -26,16 +26,16 @@ Verdict of the run: `SIGNOFF PASS crossings: 2 passed; not applicable: logic, li
 | Guard: static VIN current with vdig present | at most 50 | 40.304 | nA | ff_hot_wcs | 23.49 | 40.304 | met |
 | Beta-multiplier start-up (specification: 500 ns) | at most 500 | 216.59 | ns | ss_cold_2v7 | 179.36 | 216.59 | met |
 | Bias started at the end of a 1 ms VIN ramp (unit current) | at least 1 | 1.383 | uA | ss_cold_2v7 | 1.383 | 2.7699 | met |
-| Phase margin, 0.1 and 3 mA, 100 pF (specification: 50 deg) | at least 50 | 65.865 | deg | ss_cold_bcs iload=0.0001 | 65.865 | 126.2 | met |
-| Gain margin (specification: 10 dB) | at least 10 | 18.65 | dB | sf_hot iload=0.003 | 18.65 | 37.537 | met |
+| Phase margin, 0.1 and 3 mA, 100 pF (specification: 50 deg) | at least 50 | 65.866 | deg | ss_cold_bcs iload=0.0001 | 65.866 | 126.2 | met |
+| Gain margin (specification: 10 dB) | at least 10 | 18.649 | dB | sf_hot iload=0.003 | 18.649 | 37.536 | met |
 | The loop bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.1977 | V | fs_hot iload=0.003 | 1.1977 | 1.2022 | met |
 | PSRR at 1 kHz (specification: 45 dB) | at least 45 | 63.255 | dB | fs_hot iload=0.003 | 63.255 | 77.36 | met |
 | The psrr bench's operating point regulates: out within 3 % | at least 1.164, at most 1.236 | 1.1977 | V | fs_hot iload=0.003 | 1.1977 | 1.2022 | met |
-| Undershoot, 0.1 to 3 mA in 1 us (specification: 250 mV) | at most 250 | 73.321 | mV | ff_hot_wcs | 59.345 | 73.321 | met |
-| Enable to within 2 %, 3 mA, sequencer acting (specification: 3 us) | at most 3 | 1.1956 | us | ff_hot_wcs rload=400 | 0.91966 | 1.1956 | met |
-| Wake at 0.1 mA: no overshoot above 1.236 V | at most 1.236 | 1.218 | V | ss_cold_bcs rload=12000 | 1.201 | 1.218 | met |
-| ready rises after out is within 2 % | at least 0 | 1.4282 | us | ff_hot_wcs rload=400 | 1.4282 | 1.7043 | met |
-| Active quiescent current (the specification's 60 uA, held here at every crossing) | at most 60 | 55.504 | uA | ff_hot_2v7_vdiglo iload=0.0001 | 28.557 | 55.504 | met |
+| Undershoot, 0.1 to 3 mA in 1 us (specification: 250 mV) | at most 250 | 73.321 | mV | ff_hot_wcs | 59.344 | 73.321 | met |
+| Enable to within 2 %, 3 mA, sequencer acting (specification: 3 us) | at most 3 | 1.2456 | us | ff_hot_wcs rload=400 | 1.0124 | 1.2456 | met |
+| Wake at 0.1 mA: no overshoot above 1.236 V | at most 1.236 | 1.204 | V | ss_cold_bcs rload=12000 | 1.2013 | 1.204 | met |
+| ready rises after out is within 2 % | at least 0 | 1.3781 | us | ff_hot_wcs rload=400 | 1.3781 | 1.6109 | met |
+| Active quiescent current (the specification's 60 uA, held here at every crossing) | at most 60 | 55.504 | uA | ff_hot_2v7_vdiglo iload=0.0001 | 28.556 | 55.504 | met |
 | Error amplifier tail current in the regulator (DR-3: 18 uA) | at least 18 | 19.881 | uA | ss_cold_2v7 iload=0.003 | 19.881 | 39.166 | met |
 | Power-down input current (specification: 300 nA) | at most 300 | 48.158 | nA | ff_hot_2v7_vdiglo | 28.825 | 48.158 | met |
 | Output within 3 % over line and load (no mismatch samples here) | at least 1.164, at most 1.236 | 1.2024 | V | ff_hot_2v7 iload=0.0001 vdd=3.6 | 1.1977 | 1.2024 | met |
