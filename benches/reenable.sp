@@ -5,7 +5,8 @@ rutile-wake reenable bench: enable, disable, and enable again while out is still
 * guard, as in the wake bench. Load: 100 pF and 12 kOhm (0.1 mA at 1.2 V), the lightest
 * load, through which out decays slowest while the regulator is off (tau = 1.2 us).
 * en rises at 1.03 us (a wake from a discharged out), falls at 4.03 us and rises again
-* {toff} later, out then partly charged (about 0.8 V after 0.5 us off, 0.25 V after 2 us);
+* {toff} later, out then partly charged (0.96 to 1.01 V after 0.5 us off, 0.25 to 0.34 V
+* after 2 us, over tt, ss_cold and ff_hot, extracted macro: vout_re_v of the CI run at ac9a267);
 * the run ends 4 us after the second rise.
 * Prints:
 *   vout_max_v     out's highest value from the second rise of en to the end (as the wake
